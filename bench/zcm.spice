@@ -1,0 +1,33 @@
+Renflo zcm: common-mode output impedance at 1 kHz
+.include netlist/renflo.spice
+
+* supply and references
+vdd VDD 0 {vdd}
+vss VSS 0 0
+eagnd agnd_ref 0 VDD 0 0.5
+ragnd agnd_ref AGND 10
+cagnd AGND VSS 1u
+vrefsupply ref_supply 0 {vdd}
+iref ref_supply IREF 10u
+rref ref_supply IREF 10meg
+
+* idle source
+vemf EMF AGND 0
+rsource EMF INP 100
+vinn INN AGND 0
+
+xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+
+* both pins driven together from AGND, no load
+vdrive drive AGND dc 0 ac 1
+vsensep drive OUTP 0
+vsensen drive OUTN 0
+
+.control
+set num_threads=1
+ac lin 1 1k 1k
+
+let zcm_kohm = mag((v(drive) - v(agnd))/(i(vsensep) + i(vsensen)))/1e3
+echo "zcm_kohm = $&zcm_kohm"
+.endc
+.end

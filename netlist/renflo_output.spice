@@ -1,0 +1,35 @@
+* renflo_output: class-AB output leg with floating control and 50 ohm build-out
+
+.subckt renflo_output VDD VSS GP GN ABP ABN STAGE OUT
+
+* output pair, 300 uA quiescent each for about 3 mS apiece
+* L = 1 um, because at 0.5 um DIBL keeps the PMOS of a grounded leg conducting with 5 V across it.
+xmp STAGE GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 ad=360 as=360 pd=1201.2 ps=1201.2
+xmn STAGE GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=144 as=144 pd=481.2 ps=481.2
+
+* floating class-AB control, 20 uA each, twice the replicas in renflo_bias
+* Vov near 0.8 V, so that taking all of the branch current turns the other output
+* device almost off. A grounded leg then sources no more than the receiver asks for.
+xmabp GN ABP GP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmabn GP ABN GN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* gate-drive clamps, three Vt from the rail
+* They hold a clipped leg's integrator near saturation, so it recovers at once. The
+* level leaves the NMOS of a grounded leg strong enough (under 30 ohm) to take the
+* Rf current, so that only the receiver's current goes out through the build-out.
+xmcn1 GN GN cn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+xmcn2 cn1 cn1 cn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+xmcn3 cn2 cn2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+xmcp1 GP GP cp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
+xmcp2 cp1 cp1 cp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
+xmcp3 cp2 cp2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
+
+* build-out, 50 ohm
+xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
+
+* wire loads
+cw1 GP VSS 20f
+cw2 GN VSS 20f
+cw3 STAGE VSS 50f
+
+.ends renflo_output
