@@ -50,22 +50,22 @@ xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 p
 
 * cascoded PMOS mirror load, degenerated like the output transconductor it copies
 xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmldc dm PCASC ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmloc PI PCASC loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
 * PI network to VDD, the reference of the output transconductor, zero near 500 kHz
-xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=263
-xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790
+xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * output transconductor, replicas of the mirror load, 20 uA into each folding node at rest
 * Degenerated because any mismatch between the two enters as differential offset.
 xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 
 * wire loads
 cw1 SNSS VSS 30f

@@ -25,10 +25,10 @@ xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2
 xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 
 * Miller capacitors, 4 pF to each gate, 8 pF per integrator
-xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 
 * wire loads
 cw1 tail VSS 20f

@@ -39,10 +39,10 @@ xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2
 xmscp GPP PCASC sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
 xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
+xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 cw1 tail VSS 20f
 cw2 ICMP VSS 20f
 cw3 ICMN VSS 20f
@@ -76,17 +76,17 @@ xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 
 xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmldc dm PCASC ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmloc PI PCASC loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=263
-xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790
+xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4 ad=67.2 as=67.2 pd=225.2 ps=225.2
+xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 cw1 SNSS VSS 30f
 cw2 SNSO VSS 30f
 cw3 PI VSS 20f
