@@ -48,13 +48,13 @@ xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 
 xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
-* cascoded PMOS mirror load, degenerated like the output transconductor it copies
+* PMOS mirror load, degenerated like the output transconductor it copies
+* No cascode: at ss_cold the cascode and the 0.4 V across the degeneration leave
+* the mirror device in triode.
 xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xmldc dm PCASC ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xmld dm dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xmloc PI PCASC loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xmlo PI dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 
 * PI network to VDD, the reference of the output transconductor, zero near 500 kHz
 xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790

@@ -10,18 +10,19 @@ xmtc tail PCASC tailc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=8
 xmina ICMP SUMP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
 xminb ICMN SUMN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
 
-* folding sources, 70 uA (40 branch, 10 input, 20 from Gm2), long for matching
-xmfp ICMP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=4 ad=42 as=42 pd=141.2 ps=141.2
-xmfn ICMN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=4 ad=42 as=42 pd=141.2 ps=141.2
+* folding sources, 70 uA (40 branch, 10 input, 20 from Gm2)
+* Long and wide, since their mismatch and flicker noise enter as Gm1 input terms.
+xmfp ICMP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=140 l=8 ad=84 as=84 pd=281.2 ps=281.2
+xmfn ICMN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=140 l=8 ad=84 as=84 pd=281.2 ps=281.2
 
 * NMOS cascodes into the gate-drive nodes, 40 uA branch
 xmcp GNP NCASC ICMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xmcn GNN NCASC ICMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
-* PMOS branch sources, 40 uA
-xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
+* PMOS branch sources, 40 uA, sized for matching like the folding sources
+xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=96 as=96 pd=321.2 ps=321.2
 xmscp GPP PCASC sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
+xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=96 as=96 pd=321.2 ps=321.2
 xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 
 * Miller capacitors, 4 pF to each gate, 8 pF per integrator
