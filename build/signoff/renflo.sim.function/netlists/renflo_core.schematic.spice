@@ -48,10 +48,15 @@ xmfo fo NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 
 xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xmcgn lcg NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+xmcgp lcg lcg lcgs VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xrcg VDD lcgs VSS sky130_fd_pr__res_high_po w=2 l=243.7
 xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmld dm dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
+xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
+xmldc dm lcg ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmlo PI dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
+xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
+xmloc PI lcg loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790
 xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=121.7

@@ -1,241 +1,0 @@
-* run at ff, 5.5 V, 85 C, res low, cap low
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1 
-.temp 85
-.param vdd=5.5
-.include cells.spice
-.subckt renflo_ota VDD VSS SUMP SUMN GPP GNP GPN GNN MILLP MILLN ICMP ICMN NBIAS NCASC PBIAS PCASC
-xmt tailc PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
-xmtc tail PCASC tailc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmina ICMP SUMP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
-xminb ICMN SUMN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
-xmfp ICMP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=4 ad=42 as=42 pd=141.2 ps=141.2
-xmfn ICMN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=4 ad=42 as=42 pd=141.2 ps=141.2
-xmcp GNP NCASC ICMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmcn GNN NCASC ICMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
-xmscp GPP PCASC sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
-xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
-xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
-xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
-xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
-cw1 tail VSS 20f
-cw2 ICMP VSS 20f
-cw3 ICMN VSS 20f
-.ends renflo_ota
-.subckt renflo_cm_gm VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC
-xrsp1 STAGEP rsp VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsp2 rsp SNSS VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsn1 STAGEN rsn VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsn2 rsn SNSS VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsb1 SNSS rsb1 VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsb2 rsb1 rsb2 VSS sky130_fd_pr__res_high_po w=1 l=76
-xrsb3 rsb2 AGND VSS sky130_fd_pr__res_high_po w=1 l=76
-xrop1 OUTP rop VSS sky130_fd_pr__res_high_po w=1 l=76
-xrop2 rop SNSO VSS sky130_fd_pr__res_high_po w=1 l=76
-xron1 OUTN ron VSS sky130_fd_pr__res_high_po w=1 l=76
-xron2 ron SNSO VSS sky130_fd_pr__res_high_po w=1 l=76
-xrob1 SNSO rob1 VSS sky130_fd_pr__res_high_po w=1 l=76
-xrob2 rob1 rob2 VSS sky130_fd_pr__res_high_po w=1 l=76
-xrob3 rob2 AGND VSS sky130_fd_pr__res_high_po w=1 l=76
-xc3 SNSO AGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmpt ptc PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
-xmptc pt PCASC ptc VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xrds pt pds VSS sky130_fd_pr__res_high_po w=2 l=60.3
-xrdo pt pdo VSS sky130_fd_pr__res_high_po w=2 l=60.3
-xmss fo SNSS pds VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
-xmso fd SNSO pdo VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
-xmovf fd PBIAS pt VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
-xmfo fo NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
-xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
-xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xmldc dm PCASC ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xmloc PI PCASC loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790
-xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
-xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=121.7
-xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-cw1 SNSS VSS 30f
-cw2 SNSO VSS 30f
-cw3 PI VSS 20f
-.ends renflo_cm_gm
-.subckt renflo_feedback VSS INP INN SUMP SUMN STAGEP STAGEN
-xrinp INP SUMP VSS sky130_fd_pr__res_high_po w=2 l=120.98
-xrinn INN SUMN VSS sky130_fd_pr__res_high_po w=2 l=121.59
-xrfp1 STAGEN rfp VSS sky130_fd_pr__res_high_po w=2 l=121.9
-xrfp2 rfp SUMP VSS sky130_fd_pr__res_high_po w=2 l=121.9
-xrfn1 STAGEP rfn VSS sky130_fd_pr__res_high_po w=2 l=121.9
-xrfn2 rfn SUMN VSS sky130_fd_pr__res_high_po w=2 l=121.9
-.ends renflo_feedback
-.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN
-xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
-xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN  GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
-xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
-xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
-cw1 STAGEP VSS 50f
-cw2 STAGEN VSS 50f
-cw3 OUTP VSS 200f
-cw4 OUTN VSS 200f
-cw5 INP VSS 50f
-cw6 INN VSS 50f
-.ends renflo
-.subckt renflo_probed VDD VSS AGND IREF INP INN OUTP OUTN
-xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
-xcore VDD VSS AGND INP INN STAGEP STAGEN FBP FBN STAGEP STAGEN OUTP OUTN  GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
-xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
-xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
-vdmp FBP STAGEP dc 0 ac 0
-vdmn FBN STAGEN dc 0 ac 0
-vrp CMOP jp 0
-vfp jp ICMP 0
-icmp VSS jp dc 0 ac 0
-vrn CMON jn 0
-vfn jn ICMN 0
-icmn VSS jn dc 0 ac 0
-cw1 STAGEP VSS 50f
-cw2 STAGEN VSS 50f
-cw3 OUTP VSS 200f
-cw4 OUTN VSS 200f
-cw5 INP VSS 50f
-cw6 INN VSS 50f
-.ends renflo_probed
-vdd VDD 0 {vdd}
-vagnd agsrc 0 {vdd/2}
-ragnd agsrc AGND 10
-cagnd AGND 0 1u
-.subckt reference VDD IREF
-iref VDD IREF 10u
-rref VDD IREF 10meg
-.ends reference
-xref1 VDD iref1 reference
-vemf1 emf1 AGND 0
-rs1 emf1 inp1 100
-xdut1 VDD 0 AGND iref1 inp1 AGND outp1 outn1 renflo_probed
-rlp1 outp1 AGND 20k
-clp1 outp1 AGND 100p
-rln1 outn1 AGND 20k
-cln1 outn1 AGND 100p
-xref2 VDD iref2 reference
-vemf2 emf2 AGND 0
-rs2 emf2 inp2 100
-xdut2 VDD 0 AGND iref2 inp2 AGND outp2 outn2 renflo_probed
-vhp2 outp2 AGND 0
-vhn2 outn2 AGND 0
-xref3 VDD iref3 reference
-vemf3 emf3 AGND 0
-rs3 emf3 inp3 100
-xdut3 VDD 0 AGND iref3 inp3 AGND outp3 outn3 renflo_probed
-xref4 VDD iref4 reference
-vemf4 emf4 AGND 0.5
-rs4 emf4 inp4 100
-xdut4 VDD 0 AGND iref4 inp4 AGND outp4 outn4 renflo_probed
-rlp4 outp4 AGND 20k
-clp4 outp4 AGND 100p
-vgn4 outn4 0 0
-xref5 VDD iref5 reference
-vemf5 emf5 AGND -1
-rs5 emf5 inp5 100
-xdut5 VDD 0 AGND iref5 inp5 AGND outp5 outn5 renflo_probed
-rlp5 outp5 AGND 20k
-clp5 outp5 AGND 100p
-vgn5 outn5 0 0
-.control
-set num_threads=1
-op
-alter @v.xdut1.vdmp[acmag] = 0.5
-alter @v.xdut1.vdmn[acmag] = -0.5
-ac dec 40 1k 1g
-let tdm = -(v(xdut1.stagep) - v(xdut1.stagen)) / (v(xdut1.fbp) - v(xdut1.fbn))
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
-meas ac fc_dm when tdm_db=0 fall=last
-meas ac ph_dm find tdm_ph at=fc_dm
-let pm_dm = 180 + ph_dm
-let fc_dm_mhz = fc_dm/1e6
-echo "pm_differential_deg = $&pm_dm"
-echo "fc_differential_mhz = $&fc_dm_mhz"
-alter @v.xdut1.vdmp[acmag] = 0
-alter @v.xdut1.vdmn[acmag] = 0
-alter @i.xdut1.icmp[acmag] = 1
-alter @i.xdut1.icmn[acmag] = 1
-alter @i.xdut2.icmp[acmag] = 1
-alter @i.xdut2.icmn[acmag] = 1
-alter @i.xdut3.icmp[acmag] = 1
-alter @i.xdut3.icmn[acmag] = 1
-alter @i.xdut4.icmp[acmag] = 1
-alter @i.xdut4.icmn[acmag] = 1
-alter @i.xdut5.icmp[acmag] = 1
-alter @i.xdut5.icmn[acmag] = 1
-ac dec 40 1k 1g
-let tcm1 = -(i(v.xdut1.vrp) + i(v.xdut1.vrn)) / (i(v.xdut1.vfp) + i(v.xdut1.vfn))
-let tcm_db1 = db(tcm1)
-let tcm_ph1 = 180/pi*cph(tcm1)
-let tcm2 = -(i(v.xdut2.vrp) + i(v.xdut2.vrn)) / (i(v.xdut2.vfp) + i(v.xdut2.vfn))
-let tcm_db2 = db(tcm2)
-let tcm_ph2 = 180/pi*cph(tcm2)
-let tcm3 = -(i(v.xdut3.vrp) + i(v.xdut3.vrn)) / (i(v.xdut3.vfp) + i(v.xdut3.vfn))
-let tcm_db3 = db(tcm3)
-let tcm_ph3 = 180/pi*cph(tcm3)
-let tcm4 = -(i(v.xdut4.vrp) + i(v.xdut4.vrn)) / (i(v.xdut4.vfp) + i(v.xdut4.vfn))
-let tcm_db4 = db(tcm4)
-let tcm_ph4 = 180/pi*cph(tcm4)
-let tcm5 = -(i(v.xdut5.vrp) + i(v.xdut5.vrn)) / (i(v.xdut5.vfp) + i(v.xdut5.vfn))
-let tcm_db5 = db(tcm5)
-let tcm_ph5 = 180/pi*cph(tcm5)
-meas ac fc_cm1 when tcm_db1=0 fall=last
-meas ac ph_cm1 find tcm_ph1 at=fc_cm1
-let pm_cm1 = 180 + ph_cm1
-let fc_cm1_mhz = fc_cm1/1e6
-echo "pm_common_mode_deg = $&pm_cm1"
-echo "fc_common_mode_mhz = $&fc_cm1_mhz"
-meas ac fc_cm2 when tcm_db2=0 fall=last
-meas ac ph_cm2 find tcm_ph2 at=fc_cm2
-let pm_cm2 = 180 + ph_cm2
-echo "pm_cm_held_deg = $&pm_cm2"
-meas ac fc_cm3 when tcm_db3=0 fall=last
-meas ac ph_cm3 find tcm_ph3 at=fc_cm3
-let pm_cm3 = 180 + ph_cm3
-echo "pm_cm_open_deg = $&pm_cm3"
-meas ac fc_cm4 when tcm_db4=0 fall=last
-meas ac ph_cm4 find tcm_ph4 at=fc_cm4
-let pm_cm4 = 180 + ph_cm4
-echo "pm_cm_grounded_deg = $&pm_cm4"
-meas ac fc_cm5 when tcm_db5=0 fall=last
-meas ac ph_cm5 find tcm_ph5 at=fc_cm5
-let pm_cm5 = 180 + ph_cm5
-echo "pm_cm_clipped_deg = $&pm_cm5"
-.endc
-.param vdd=5.5
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.param signoff_spare0=0 signoff_spare1=0 signoff_spare2=0 signoff_spare3=0 signoff_spare4=0 signoff_spare5=0 signoff_spare6=0 signoff_spare7=0 signoff_spare8=0 signoff_spare9=0 signoff_spare10=0 signoff_spare11=0 signoff_spare12=0 signoff_spare13=0 signoff_spare14=0 signoff_spare15=0 signoff_spare16=0 signoff_spare17=0 signoff_spare18=0 signoff_spare19=0 signoff_spare20=0 signoff_spare21=0 signoff_spare22=0 signoff_spare23=0 signoff_spare24=0 signoff_spare25=0 signoff_spare26=0 signoff_spare27=0 signoff_spare28=0 signoff_spare29=0 signoff_spare30=0 signoff_spare31=0 signoff_spare32=0 signoff_spare33=0 signoff_spare34=0 signoff_spare35=0 signoff_spare36=0 signoff_spare37=0 signoff_spare38=0 signoff_spare39=0 signoff_spare40=0 signoff_spare41=0 signoff_spare42=0 signoff_spare43=0 signoff_spare44=0 signoff_spare45=0 signoff_spare46=0 signoff_spare47=0 signoff_spare48=0 signoff_spare49=0 signoff_spare50=0 signoff_spare51=0 signoff_spare52=0 signoff_spare53=0 signoff_spare54=0 signoff_spare55=0 signoff_spare56=0 signoff_spare57=0 signoff_spare58=0 signoff_spare59=0 signoff_spare60=0 signoff_spare61=0 signoff_spare62=0 signoff_spare63=0 signoff_spare64=0 signoff_spare65=0 signoff_spare66=0 signoff_spare67=0 signoff_spare68=0 signoff_spare69=0 signoff_spare70=0 signoff_spare71=0 signoff_spare72=0 signoff_spare73=0 signoff_spare74=0 signoff_spare75=0 signoff_spare76=0 signoff_spare77=0 signoff_spare78=0 signoff_spare79=0 signoff_spare80=0 signoff_spare81=0 signoff_spare82=0 signoff_spare83=0 signoff_spare84=0 signoff_spare85=0 signoff_spare86=0 signoff_spare87=0 signoff_spare88=0 signoff_spare89=0 signoff_spare90=0 signoff_spare91=0 signoff_spare92=0 signoff_spare93=0 signoff_spare94=0 signoff_spare95=0 signoff_spare96=0 signoff_spare97=0 signoff_spare98=0 signoff_spare99=0
-.end
