@@ -66,29 +66,27 @@ xrob3 rob2 AGND VSS sky130_fd_pr__res_high_po w=1 l=76
 xc3 SNSO AGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmpt ptc PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
 xmptc pt PCASC ptc VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xrds pt pds VSS sky130_fd_pr__res_high_po w=2 l=60.3
-xrdo pt pdo VSS sky130_fd_pr__res_high_po w=2 l=60.3
-xmss fo SNSS pds VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
-xmso fd SNSO pdo VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
+xmss fo SNSS pt VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
+xmso fd SNSO pt VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=120 as=120 pd=401.2 ps=401.2
 xmovf fd PBIAS pt VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
-xmfo fo NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
-xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
+xmfo fo NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
+xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
 xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xmcgn lcg NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 xmcgp lcg lcg lcgs VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xrcg VDD lcgs VSS sky130_fd_pr__res_high_po w=2 l=243.7
-xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=121.7
+xrcg VDD lcgs VSS sky130_fd_pr__res_high_po w=2 l=738
+xrld VDD lds VSS sky130_fd_pr__res_high_po w=2 l=368
 xmld ldc dm lds VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmldc dm lcg ldc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=121.7
+xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=368
 xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmloc PI lcg loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=790
 xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
-xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=121.7
+xrop VDD cops VSS sky130_fd_pr__res_high_po w=2 l=368
 xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
-xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=121.7
+xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=368
 xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 cw1 SNSS VSS 30f
 cw2 SNSO VSS 30f
