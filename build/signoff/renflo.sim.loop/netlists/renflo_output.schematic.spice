@@ -1,17 +1,0 @@
-* renflo_output
-.subckt renflo_output VDD VSS GP GN ABP ABN STAGE OUT
-xmp STAGE GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 ad=360 as=360 pd=1201.2 ps=1201.2
-xmn STAGE GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=144 as=144 pd=481.2 ps=481.2
-xmabp GN ABP GP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmabn GP ABN GN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmcn1 GN GN cn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-xmcn2 cn1 cn1 cn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-xmcn3 cn2 cn2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-xmcp1 GP GP cp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
-xmcp2 cp1 cp1 cp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
-xmcp3 cp2 cp2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
-xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
-cw1 GP VSS 20f
-cw2 GN VSS 20f
-cw3 STAGE VSS 50f
-.ends renflo_output
