@@ -14,7 +14,8 @@ xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
 
-* wire loads
+* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
+* 50 fF for a stage node, 200 fF for a pin net
 cw1 STAGEP VSS 50f
 cw2 STAGEN VSS 50f
 cw3 OUTP VSS 200f

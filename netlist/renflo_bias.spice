@@ -31,7 +31,8 @@ xmn7 ABP NCASC abps VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 
 xmp5 ABP ABP abpm VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmp6 abpm abpm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
-* wire loads
+* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
+* 50 fF for a stage node, 200 fF for a pin net
 cw1 NBIAS VSS 20f
 cw2 NCASC VSS 20f
 cw3 PBIAS VSS 20f

@@ -73,7 +73,8 @@ xmop CMOP PI cops VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=1
 xron VDD cons VSS sky130_fd_pr__res_high_po w=2 l=368
 xmon CMON PI cons VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 
-* wire loads
+* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
+* 50 fF for a stage node, 200 fF for a pin net
 cw1 SNSS VSS 30f
 cw2 SNSO VSS 30f
 cw3 PI VSS 20f

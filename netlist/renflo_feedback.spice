@@ -15,4 +15,6 @@ xrfp2 rfp SUMP VSS sky130_fd_pr__res_high_po w=2 l=121.9
 xrfn1 STAGEP rfn VSS sky130_fd_pr__res_high_po w=2 l=121.9
 xrfn2 rfn SUMN VSS sky130_fd_pr__res_high_po w=2 l=121.9
 
+* wire loads for SUMP and SUMN sit in renflo_core
+
 .ends renflo_feedback

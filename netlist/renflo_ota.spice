@@ -31,7 +31,8 @@ xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 
-* wire loads
+* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
+* 50 fF for a stage node, 200 fF for a pin net
 cw1 tail VSS 20f
 cw2 ICMP VSS 20f
 cw3 ICMN VSS 20f

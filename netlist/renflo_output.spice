@@ -2,7 +2,7 @@
 
 .subckt renflo_output VDD VSS GP GN ABP ABN STAGE OUT
 
-* output pair, 300 uA quiescent each for about 3 mS apiece
+* output pair, about 400 uA quiescent each
 * L = 1 um, because at 0.5 um DIBL keeps the PMOS of a grounded leg conducting with 5 V across it.
 xmp STAGE GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 ad=360 as=360 pd=1201.2 ps=1201.2
 xmn STAGE GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=144 as=144 pd=481.2 ps=481.2
@@ -27,7 +27,8 @@ xmcp3 cp2 cp2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.
 * build-out, 50 ohm
 xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
 
-* wire loads
+* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
+* 50 fF for a stage node, 200 fF for a pin net
 cw1 GP VSS 20f
 cw2 GN VSS 20f
 cw3 STAGE VSS 50f

@@ -1,0 +1,57 @@
+Renflo design
+=============
+
+Renflo drives a balanced line from a single-ended input around AGND, half the supply. Gm1 is a PMOS-input folded cascode whose two output branches end in the gate-drive nodes of two class-AB legs. Each leg is a Miller integrator, with 2 pF from its stage node to each gate. The feedback resistors close the differential loop from the stage nodes, ahead of the 50 ohm build-out resistors, so a clipped leg opens that loop cleanly. Gm2 senses the summed build-out drop through a resistive level shift toward AGND, integrates it in a PI node, and returns two equal currents into Gm1's folding nodes. In steady state the sense preamplifier's input is zero, so neither a clipped Gm1 nor a current error at the folding nodes moves the output common mode.
+
+Blocks
+------
+
+One block per file in ``netlist/``. The matched core, ``renflo_core``, is the block that will be drawn.
+
+=================  ===========================================================  ==============================================
+Cell               Contents                                                     Ports
+=================  ===========================================================  ==============================================
+renflo_bias        NMOS and PMOS mirrors from IREF, cascode gates, class-AB     VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN
+                   references
+renflo_ota         Gm1: PMOS pair, folding sources, cascodes into the gate      VDD VSS SUMP SUMN GPP GNP GPN GNN MILLP MILLN
+                   nodes, Miller capacitors                                     ICMP ICMN NBIAS NCASC PBIAS PCASC
+renflo_cm_gm       Gm2: level shift, C3, folded-cascode sense preamplifier,     VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON
+                   PI network, PMOS output pair                                 NBIAS NCASC PBIAS PCASC
+renflo_feedback    Rin and Rf of both sides from 20 kOhm units                  VSS INP INN SUMP SUMN STAGEP STAGEN
+renflo_core        renflo_ota, renflo_cm_gm and renflo_feedback                 VDD VSS AGND INP INN STAGEP STAGEN FBP FBN
+                                                                                MILLP MILLN OUTP OUTN GPP GNP GPN GNN CMOP CMON
+                                                                                ICMP ICMN NBIAS NCASC PBIAS PCASC
+renflo_output      output PMOS and NMOS, floating class-AB pair, gate-drive     VDD VSS GP GN ABP ABN STAGE OUT
+                   clamps, 50 ohm build-out
+renflo             the driver: bias, core, two output legs, wire loads          VDD VSS AGND IREF INP INN OUTP OUTN
+=================  ===========================================================  ==============================================
+
+The core brings out three pairs of nets that the top cell ties together: FBP and FBN (the Rf ends), MILLP and MILLN (the Miller capacitors) and CMOP and CMON (Gm2's outputs). In ``renflo`` FBP, MILLP and STAGEP are one net, as are CMOP and ICMP. The loop testbench builds the driver from its cells and opens the differential loop in series with Rf and the common-mode loop between Gm2's outputs and the folding nodes, so neither probe opens a Miller loop or a sense tap. ``renflo_feedback`` has a VSS port for the resistor bodies.
+
+Operating point
+---------------
+
+The currents are design values, checked against an operating point of the schematic at tt (output devices 415 uA each). The total is the iq bench of ``signoff run`` on the schematic.
+
+=============================  =========================  ===================================================
+Branch                         Current at tt, 5.0 V       Note
+=============================  =========================  ===================================================
+Bias                           60 uA                      IREF and five 10 uA branches
+Gm1 tail                       20 uA                      I1max 10 uA
+Gm1 branches                   2 x 40 uA                  folding sources carry 70 uA each
+Gm2 preamplifier               40 uA tail, 2 x 40 uA      folded cascode, plus 10 uA for its cascode gate
+Gm2 output pair                2 x 20 uA                  into the folding nodes
+Output legs                    2 x 415 uA                 class-AB quiescent, 300 uA planned
+Total                          1.13 mA                    iq bench, schematic, tt
+=============================  =========================  ===================================================
+
+Two choices differ from the first plan. Rf is 40 kOhm and Rin 20 kOhm rather than 10 and 5 kOhm, because a leg grounded at VSS must sink the Rf current through its NMOS in triode, and the share it cannot sink leaves through the build-out as common-mode current that the loop can't cancel. The floating class-AB devices run at a Vov near 0.8 V, so that a leg pulled to one rail turns its other device almost off. Both are described in the design notes.
+
+The PI zero of the common-mode path sits near 85 kHz (87 kOhm and 21.6 pF). In the loop bench of ``signoff run`` on the schematic, the loop with standard loads crosses between 2.6 and 3.3 MHz over the corners. The zero is low because a grounded leg drives only its build-out, so its stage is no integrator and the loop crosses near 120 to 160 kHz in that state.
+
+Capacitors total 31.4 pF of MIM: four Miller capacitors of 2 pF, C3 of 1.8 pF and the 21.6 pF integrating capacitor.
+
+Verification
+------------
+
+Each bench in ``bench/`` is a plain ngspice deck named after the figure prefix of the limits file. The loop bench also prints the common-mode margin with both outputs held at AGND, with open outputs, with OUT- grounded and OUT+ at 1 V, and with OUT- grounded and OUT+ clipped. The last two are held to 55 degrees by the project's own rows. The function, offset and startup benches print the output common mode as ``vcm_v``.
