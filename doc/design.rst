@@ -47,9 +47,9 @@ Total                          1.13 mA                    iq bench, schematic, t
 
 Two choices differ from the first plan. Rf is 40 kOhm and Rin 20 kOhm rather than 10 and 5 kOhm, because a leg grounded at VSS must sink the Rf current through its NMOS in triode, and the share it cannot sink leaves through the build-out as common-mode current that the loop can't cancel. The floating class-AB devices run at a Vov near 0.8 V, so that a leg pulled to one rail turns its other device almost off. Both are described in the design notes.
 
-The PI zero of the common-mode path sits near 85 kHz (87 kOhm and 21.6 pF). In the loop bench of ``signoff run`` on the schematic, the loop with standard loads crosses between 2.6 and 3.3 MHz over the corners. The zero is low because a grounded leg drives only its build-out, so its stage is no integrator and the loop crosses near 120 to 160 kHz in that state.
+The PI zero of the common-mode path sits near 52 kHz (87 kOhm and 34.8 pF). In the loop bench of ``signoff run`` on the schematic, the loop with standard loads crosses between 2.6 and 3.3 MHz over the corners. The zero is low because a grounded leg drives only its build-out, so its stage is no integrator and the loop crosses near 110 to 160 kHz in that state. A lower zero damps that state better but lets the clip current grow: with 40 pF the grounded margin was 58 degrees or more and the clip bench read 303 uA at ss_cold.
 
-Capacitors total 31.4 pF of MIM: four Miller capacitors of 2 pF, C3 of 1.8 pF and the 21.6 pF integrating capacitor.
+Capacitors total 44.6 pF of MIM (about 22,300 um2): four Miller capacitors of 2 pF, C3 of 1.8 pF and the 34.8 pF integrating capacitor, which is most of the area.
 
 Verification
 ------------

@@ -27,7 +27,7 @@ With a plain NMOS mirror load the preamplifier gain was about 300. In the clippe
 
 Common-mode loop badly damped with a grounded leg
 -------------------------------------------------
-With the PI zero at 500 kHz, the loop bench gave 6.5 degrees with OUT- grounded and 11 degrees with OUT+ also clipped at tt, and the clip bench rang with spikes of 200 to 460 uA after each clip exit. The Miller capacitors went from 4 to 2 pF per gate, the PI zero moved to about 85 kHz, and the proportional gain rose. The PI node's parasitic pole was then near 600 kHz, because of the large gates of the output transconductor, so those devices were cut to 56/2. The margins are now 45 to 62 degrees grounded and 58 to 68 degrees clipped.
+With the PI zero at 500 kHz, the loop bench gave 6.5 degrees with OUT- grounded and 11 degrees with OUT+ also clipped at tt, and the clip bench rang with spikes of 200 to 460 uA after each clip exit. The Miller capacitors went from 4 to 2 pF per gate, the PI zero moved down, and the proportional gain rose. The PI node's parasitic pole was then near 600 kHz, because of the large gates of the output transconductor, so those devices were cut to 56/2. With the zero at 52 kHz the margins are 55 to 70 degrees grounded and 67 to 72 degrees clipped. The zero trades against the clip current, which reads 274 uA at ss_cold.
 
 Gm2 mirror load in triode at ss_cold
 ------------------------------------

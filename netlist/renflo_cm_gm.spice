@@ -61,9 +61,10 @@ xrlo VDD los VSS sky130_fd_pr__res_high_po w=2 l=368
 xmlo loc dm los VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=2 ad=33.6 as=33.6 pd=113.2 ps=113.2
 xmloc PI lcg loc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
-* PI network to VDD, the reference of the output transconductor, zero near 500 kHz
+* PI network to VDD, the reference of the output transconductor, zero near 52 kHz
+* The zero sits this low for damping with a grounded leg, whose stage is no integrator.
 xrz PI pz VSS sky130_fd_pr__res_high_po w=2 l=534
-xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+xci pz VDD sky130_fd_pr__cap_mim_m3_1 w=132 l=132
 
 * output transconductor, replicas of the mirror load, 20 uA into each folding node at rest
 * 60 kOhm sets its gm near 15 uS, and any mismatch between the two enters as

@@ -25,20 +25,20 @@ Figures from `signoff run signoff/renflo.toml` on the schematic netlists with es
 |---|---|---|---|---|---|
 | function_typical, largest abs(Vod - 2 Vemf) | at most 40 mV | 2.23 mV | | | schematic |
 | function | at most 40 mV | 2.23 mV | 1.70 mV | 2.75 mV | schematic |
-| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 225 uA | 191 uA | 220 uA | schematic (extracted required) |
+| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 237 uA | 274 uA | 228 uA | schematic (extracted required) |
 | gain | 5.92 to 6.12 dB | 6.012 dB | 6.014 dB | 6.009 dB | schematic |
 | offset, worst of 30 samples | at most 15 mV | 9.14 mV | | | schematic |
-| zcm | at least 20 kOhm | 76.2 kOhm | 72.8 kOhm | 74.8 kOhm | schematic |
+| zcm | at least 20 kOhm | 76.3 kOhm | 71.5 kOhm | 74.9 kOhm | schematic |
 | pm_differential | at least 55 deg | 66.1 deg | 65.3 deg | 63.8 deg | schematic |
-| pm_common_mode | at least 55 deg | 68.2 deg | 59.1 deg | 85.9 deg | schematic |
-| startup | at most 100 us | 7.2 us | 10.0 us | 4.6 us | schematic |
-| thd | at most -70 dB | -120.6 dB | -109.0 dB | -120.5 dB | schematic |
+| pm_common_mode | at least 55 deg | 68.4 deg | 59.2 deg | 86.3 deg | schematic |
+| startup | at most 100 us | 18.9 us | 18.5 us | 12.7 us | schematic |
+| thd | at most -70 dB | -120.6 dB | -109.1 dB | -120.5 dB | schematic |
 | iq | at most 2.0 mA | 1.13 mA | | | schematic |
 | model_clip | at most 300 uA | not built | | | model |
 | model_agreement | at most 100 % | not built | | | model against extracted |
 | noise (stretch) | at most 60 nV/rtHz | 281 | 234 | 292 | schematic, .noise |
-| pm_common_mode_grounded (own row) | at least 55 deg | 54.9 deg | 62.3 deg | 45.0 deg | schematic |
-| pm_common_mode_clipped (own row) | at least 55 deg | 64.0 deg | 67.7 deg | 57.9 deg | schematic |
+| pm_common_mode_grounded (own row) | at least 55 deg | 64.4 deg | 70.0 deg | 55.3 deg | schematic |
+| pm_common_mode_clipped (own row) | at least 55 deg | 70.8 deg | 72.0 deg | 66.7 deg | schematic |
 
 Every row not yet met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
