@@ -30,7 +30,7 @@ R9     A loop probe at STAGEP and STAGEN also opens the    high      the core br
        the Miller loop and can pass falsely                          Rf and the common-mode probe at Gm2's outputs
 R10    With a grounded leg the stage is no integrator,     high      PI zero moved from 500 to 52 kHz with the           loop bench, own rows pm_common_mode_grounded
        so the common-mode loop is a double integrator                proportional gain raised and the PI-node pole       (55.3 to 70.0 deg) and
-       below the PI zero and is badly damped while                   moved up; at 500 kHz the bench read 6.5 deg         pm_common_mode_clipped (57.9 to 67.7 deg)
+       below the PI zero and is badly damped while                   moved up; at 500 kHz the bench read 6.5 deg         pm_common_mode_clipped (66.7 to 72.0 deg)
        clipping                                                      grounded and 11 deg clipped at tt
 =====  ==================================================  ========  ==================================================  ==================================================
 
