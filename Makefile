@@ -4,7 +4,7 @@ CONFIG := signoff/renflo.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup function bench test clean
+.PHONY: setup function bench test crossings clean
 
 setup:
 	bash tools/setup.sh
@@ -22,6 +22,10 @@ test: setup
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# the crossings of the specification's ranges, run by hand outside CI
+crossings: setup
+	signoff run runs/crossings.toml
 
 clean:
 	rm -rf build

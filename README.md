@@ -55,7 +55,7 @@ make function    # set-up, then the function bench at tt with its figures
 make test        # set-up, then the whole sign-off run and the pending list
 ```
 
-`make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `.ci/run` calls `make test`.
+`make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`), outside CI; its misses are listed in `signoff/pending`. `.ci/run` calls `make test`.
 
 ## Layout of the tree
 
@@ -64,5 +64,6 @@ make test        # set-up, then the whole sign-off run and the pending list
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| runs/ | configurations run by hand outside CI |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
 | doc/ | design description, design review and design notes |
