@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An NMOS Gm2 input has no headroom with the taps at VSS at ss_cold
      - medium
      - PMOS input pairs for Gm1 and the Gm2 preamplifier, level shift toward AGND
-     - clip bench at ss_cold, 274 uA; the crossing runs are not run yet
+     - clip bench at ss_cold, 274 uA, and at the slow, cold crossings of runs/crossings.toml, 237 and 273 uA
    * - R6
      - The start-up settle exceeds 100 us at ss_cold
      - medium
