@@ -1,15 +1,8 @@
 Renflo offset: differential output with the input at AGND
 .include netlist/renflo.spice
 
-* supply and references
-vdd VDD 0 {vdd}
-vss VSS 0 0
-eagnd agnd_ref 0 VDD 0 0.5
-ragnd agnd_ref AGND 10
-cagnd AGND VSS 1u
-vrefsupply ref_supply 0 {vdd}
-iref ref_supply IREF 10u
-rref ref_supply IREF 10meg
+* supply, AGND and IREF references
+.include bench/supply.spice
 
 * idle source
 vemf EMF AGND 0
