@@ -6,7 +6,7 @@
 xmt tailc PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmtc tail PCASC tailc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
-* input pair, weak inversion for gm near 0.27 mS and a 70 mV linear range
+* input pair, wide for weak inversion, so I1max / Vlin stays near 0.17 mS
 xmina ICMP SUMP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
 xminb ICMN SUMN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
 
@@ -25,7 +25,7 @@ xmscp GPP PCASC sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.
 xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=96 as=96 pd=321.2 ps=321.2
 xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 
-* Miller capacitors, 4 pF to each gate, 8 pF per integrator
+* Miller capacitors, 2 pF to each gate, 4 pF per integrator, for a 2 MHz crossover
 xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35

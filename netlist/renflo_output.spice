@@ -9,7 +9,7 @@ xmn STAGE GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=144 as=144 pd=481
 
 * floating class-AB control, 20 uA each, twice the replicas in renflo_bias
 * Vov near 0.8 V, so that taking all of the branch current turns the other output
-* device almost off. A grounded leg then sources no more than the receiver asks for.
+* device almost off. A grounded leg then sources little more than the receiver asks for.
 xmabp GN ABP GP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmabn GP ABN GN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
