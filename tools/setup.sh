@@ -1,15 +1,6 @@
 #!/usr/bin/env bash
-# Installs what the project needs and checks the EDA tools that come with the machine.
+# Checks the EDA tools that come with the machine; .ci/run installs make itself.
 set -euo pipefail
-
-missing=()
-for package in make python3; do
-  command -v "$package" >/dev/null 2>&1 || missing+=("$package")
-done
-if [ ${#missing[@]} -gt 0 ]; then
-  apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
-fi
 
 # The sign-off command, ngspice and the SKY130 kit are part of the machine image
 # and can't be installed from a registry.
