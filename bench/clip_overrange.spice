@@ -1,0 +1,40 @@
+Renflo clip_overrange: 2 V peak at 1 kHz, 6 dB over full scale, with OUTN grounded at VSS
+.include netlist/renflo.spice
+
+* supply, AGND and IREF references
+.include bench/supply.spice
+
+* source
+vemf EMF AGND dc 0 sin(0 2 1k)
+rsource EMF INP 100
+vinn INN AGND 0
+
+xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+
+* OUTP loaded as usual, OUTN shorted to VSS, both through ammeters
+vsensep OUTP loadp 0
+rloadp loadp AGND 20k
+cloadp loadp AGND 100p
+vsensen OUTN VSS 0
+
+.control
+set num_threads=1
+tran 1u 3m 0 1u
+
+let common = abs(i(vsensep) + i(vsensen))
+
+* A failed meas keeps the marker set here, and then nothing is printed.
+let common_peak = -1
+let live_peak = -1
+meas tran common_peak max common from=1m to=3m
+meas tran live_peak max v(outp) from=1m to=3m
+
+if common_peak ge 0
+  let peak_cm_ua = common_peak*1e6
+  echo "peak_cm_ua = $&peak_cm_ua"
+end
+if live_peak ge 0
+  echo "outp_peak_v = $&live_peak"
+end
+.endc
+.end
