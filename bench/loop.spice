@@ -37,55 +37,64 @@ cw6 INN VSS 50f
 .ends renflo_probed
 
 * supplies and references
+* Each driver has its own AGND, because the probe currents of one driver would
+* otherwise move the shared AGND and disturb the loops of the others.
 vdd VDD 0 {vdd}
 vagnd agsrc 0 {vdd/2}
-ragnd agsrc AGND 10
+.subckt agnd_reference SRC AGND
+ragnd SRC AGND 10
 cagnd AGND 0 1u
+.ends agnd_reference
 .subckt reference VDD IREF
 iref VDD IREF 10u
 rref VDD IREF 10meg
 .ends reference
 
 * standard load
+xag1 agsrc agnd1 agnd_reference
 xref1 VDD iref1 reference
-vemf1 emf1 AGND 0
+vemf1 emf1 agnd1 0
 rs1 emf1 inp1 100
-xdut1 VDD 0 AGND iref1 inp1 AGND outp1 outn1 renflo_probed
-rlp1 outp1 AGND 20k
-clp1 outp1 AGND 100p
-rln1 outn1 AGND 20k
-cln1 outn1 AGND 100p
+xdut1 VDD 0 agnd1 iref1 inp1 agnd1 outp1 outn1 renflo_probed
+rlp1 outp1 agnd1 20k
+clp1 outp1 agnd1 100p
+rln1 outn1 agnd1 20k
+cln1 outn1 agnd1 100p
 
 * outputs held at AGND
+xag2 agsrc agnd2 agnd_reference
 xref2 VDD iref2 reference
-vemf2 emf2 AGND 0
+vemf2 emf2 agnd2 0
 rs2 emf2 inp2 100
-xdut2 VDD 0 AGND iref2 inp2 AGND outp2 outn2 renflo_probed
-vhp2 outp2 AGND 0
-vhn2 outn2 AGND 0
+xdut2 VDD 0 agnd2 iref2 inp2 agnd2 outp2 outn2 renflo_probed
+vhp2 outp2 agnd2 0
+vhn2 outn2 agnd2 0
 
 * open outputs
+xag3 agsrc agnd3 agnd_reference
 xref3 VDD iref3 reference
-vemf3 emf3 AGND 0
+vemf3 emf3 agnd3 0
 rs3 emf3 inp3 100
-xdut3 VDD 0 AGND iref3 inp3 AGND outp3 outn3 renflo_probed
+xdut3 VDD 0 agnd3 iref3 inp3 agnd3 outp3 outn3 renflo_probed
 
 * OUT- grounded, OUT+ loaded and 1 V above it
+xag4 agsrc agnd4 agnd_reference
 xref4 VDD iref4 reference
-vemf4 emf4 AGND 0.5
+vemf4 emf4 agnd4 0.5
 rs4 emf4 inp4 100
-xdut4 VDD 0 AGND iref4 inp4 AGND outp4 outn4 renflo_probed
-rlp4 outp4 AGND 20k
-clp4 outp4 AGND 100p
+xdut4 VDD 0 agnd4 iref4 inp4 agnd4 outp4 outn4 renflo_probed
+rlp4 outp4 agnd4 20k
+clp4 outp4 agnd4 100p
 vgn4 outn4 0 0
 
 * OUT- grounded and OUT+ clipped at VSS by the negative input peak
+xag5 agsrc agnd5 agnd_reference
 xref5 VDD iref5 reference
-vemf5 emf5 AGND -1
+vemf5 emf5 agnd5 -1
 rs5 emf5 inp5 100
-xdut5 VDD 0 AGND iref5 inp5 AGND outp5 outn5 renflo_probed
-rlp5 outp5 AGND 20k
-clp5 outp5 AGND 100p
+xdut5 VDD 0 agnd5 iref5 inp5 agnd5 outp5 outn5 renflo_probed
+rlp5 outp5 agnd5 20k
+clp5 outp5 agnd5 100p
 vgn5 outn5 0 0
 
 .control
