@@ -4,7 +4,7 @@ CONFIG := signoff/renflo.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup function bench test crossings clean
+.PHONY: setup function bench test crossings light-load clean
 
 setup:
 	bash tools/setup.sh
@@ -26,6 +26,13 @@ test: setup
 # the crossings of the specification's ranges, run by hand outside CI
 crossings: setup
 	signoff run runs/crossings.toml
+
+# output common mode over the mismatch run with lighter loads, outside CI; the
+# table is written to runs/light_load.md whether the rows pass or not
+light-load: setup
+	-signoff run runs/light_load.toml
+	{ echo "Written by make light-load from signoff run runs/light_load.toml (schematic, tt, 30 mismatch samples)."; \
+	  echo; cat build/signoff/renflo-light-load/spec/table.md; } > runs/light_load.md
 
 clean:
 	rm -rf build

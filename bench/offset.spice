@@ -11,10 +11,11 @@ vinn INN AGND 0
 
 xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
 
-* balanced load
-rloadp OUTP AGND 20k
+* balanced load, 20 kOhm unless a lighter one is asked for
+.param rload=20k
+rloadp OUTP AGND {rload}
 cloadp OUTP AGND 100p
-rloadn OUTN AGND 20k
+rloadn OUTN AGND {rload}
 cloadn OUTN AGND 100p
 
 .control

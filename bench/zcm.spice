@@ -22,5 +22,11 @@ ac lin 1 1k 1k
 
 let zcm_kohm = mag((v(drive) - v(agnd))/(i(vsensep) + i(vsensen)))/1e3
 echo "zcm_kohm = $&zcm_kohm"
+
+* At 10 Hz the path integrates, so a negative real part here means a sample whose
+* common mode runs to a rail with a light load.
+ac lin 1 10 10
+let zcm_real_10hz_kohm = real((v(drive) - v(agnd))/(i(vsensep) + i(vsensen)))/1e3
+echo "zcm_real_10hz_kohm = $&zcm_real_10hz_kohm"
 .endc
 .end
