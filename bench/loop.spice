@@ -137,61 +137,42 @@ alter @i.xdut5.icmp[acmag] = 1
 alter @i.xdut5.icmn[acmag] = 1
 ac dec 40 1k 1g
 
-let tcm = -(i(v.xdut1.vrp) + i(v.xdut1.vrn)) / (i(v.xdut1.vfp) + i(v.xdut1.vfn))
-let tcm_db1 = db(tcm)
-let tcm_ph1 = 180/pi*cph(tcm)
+let tcm1 = -(i(v.xdut1.vrp) + i(v.xdut1.vrn)) / (i(v.xdut1.vfp) + i(v.xdut1.vfn))
+let tcm2 = -(i(v.xdut2.vrp) + i(v.xdut2.vrn)) / (i(v.xdut2.vfp) + i(v.xdut2.vfn))
+let tcm3 = -(i(v.xdut3.vrp) + i(v.xdut3.vrn)) / (i(v.xdut3.vfp) + i(v.xdut3.vfn))
+let tcm4 = -(i(v.xdut4.vrp) + i(v.xdut4.vrn)) / (i(v.xdut4.vfp) + i(v.xdut4.vfn))
+let tcm5 = -(i(v.xdut5.vrp) + i(v.xdut5.vrn)) / (i(v.xdut5.vfp) + i(v.xdut5.vfn))
+
 let fc_cm1 = -1
+let tcm_db1 = db(tcm1)
 meas ac fc_cm1 when tcm_db1=0 cross=last
 if fc_cm1 gt 0
-  meas ac ph_cm1 find tcm_ph1 at=fc_cm1
-  let pm_cm1 = 180 + ph_cm1 - 360*ceil(ph_cm1/360)
-  echo "pm_common_mode_deg = $&pm_cm1"
   let fc_cm_mhz = fc_cm1/1e6
   echo "fc_common_mode_mhz = $&fc_cm_mhz"
 end
 
-let tcm = -(i(v.xdut2.vrp) + i(v.xdut2.vrn)) / (i(v.xdut2.vfp) + i(v.xdut2.vfn))
-let tcm_db2 = db(tcm)
-let tcm_ph2 = 180/pi*cph(tcm)
-let fc_cm2 = -1
-meas ac fc_cm2 when tcm_db2=0 cross=last
-if fc_cm2 gt 0
-  meas ac ph_cm2 find tcm_ph2 at=fc_cm2
-  let pm_cm2 = 180 + ph_cm2 - 360*ceil(ph_cm2/360)
-  echo "pm_cm_held_deg = $&pm_cm2"
-end
-
-let tcm = -(i(v.xdut3.vrp) + i(v.xdut3.vrn)) / (i(v.xdut3.vfp) + i(v.xdut3.vfn))
-let tcm_db3 = db(tcm)
-let tcm_ph3 = 180/pi*cph(tcm)
-let fc_cm3 = -1
-meas ac fc_cm3 when tcm_db3=0 cross=last
-if fc_cm3 gt 0
-  meas ac ph_cm3 find tcm_ph3 at=fc_cm3
-  let pm_cm3 = 180 + ph_cm3 - 360*ceil(ph_cm3/360)
-  echo "pm_cm_open_deg = $&pm_cm3"
-end
-
-let tcm = -(i(v.xdut4.vrp) + i(v.xdut4.vrn)) / (i(v.xdut4.vfp) + i(v.xdut4.vfn))
-let tcm_db4 = db(tcm)
-let tcm_ph4 = 180/pi*cph(tcm)
-let fc_cm4 = -1
-meas ac fc_cm4 when tcm_db4=0 cross=last
-if fc_cm4 gt 0
-  meas ac ph_cm4 find tcm_ph4 at=fc_cm4
-  let pm_cm4 = 180 + ph_cm4 - 360*ceil(ph_cm4/360)
-  echo "pm_cm_grounded_deg = $&pm_cm4"
-end
-
-let tcm = -(i(v.xdut5.vrp) + i(v.xdut5.vrn)) / (i(v.xdut5.vfp) + i(v.xdut5.vfn))
-let tcm_db5 = db(tcm)
-let tcm_ph5 = 180/pi*cph(tcm)
-let fc_cm5 = -1
-meas ac fc_cm5 when tcm_db5=0 cross=last
-if fc_cm5 gt 0
-  meas ac ph_cm5 find tcm_ph5 at=fc_cm5
-  let pm_cm5 = 180 + ph_cm5 - 360*ceil(ph_cm5/360)
-  echo "pm_cm_clipped_deg = $&pm_cm5"
+* Each load's margin is the worst over all of its 0 dB crossings, because a grounded
+* or clipped leg can give the loop more than one.
+foreach n 1 2 3 4 5
+  let tcm = tcm$n
+  source $ROOT/bench/margin_scan.cir
+  if pm_min lt 1000
+    if $n eq 1
+      echo "pm_common_mode_deg = $&pm_min"
+    end
+    if $n eq 2
+      echo "pm_cm_held_deg = $&pm_min"
+    end
+    if $n eq 3
+      echo "pm_cm_open_deg = $&pm_min"
+    end
+    if $n eq 4
+      echo "pm_cm_grounded_deg = $&pm_min"
+    end
+    if $n eq 5
+      echo "pm_cm_clipped_deg = $&pm_min"
+    end
+  end
 end
 .endc
 .end

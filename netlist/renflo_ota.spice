@@ -11,18 +11,19 @@ xmina ICMP SUMP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd
 xminb ICMN SUMN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=801.2 ps=801.2
 
 * folding sources, 70 uA (40 branch, 10 input, 20 from Gm2)
-* Long and wide, since their mismatch and flicker noise enter as Gm1 input terms.
-xmfp ICMP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=140 l=8 ad=84 as=84 pd=281.2 ps=281.2
-xmfn ICMN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=140 l=8 ad=84 as=84 pd=281.2 ps=281.2
+* 4480 um2 each, since their mismatch and flicker noise enter as Gm1 input terms
+* and the noise gain is 5.
+xmfp ICMP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=280 l=16 ad=168 as=168 pd=561.2 ps=561.2
+xmfn ICMN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=280 l=16 ad=168 as=168 pd=561.2 ps=561.2
 
 * NMOS cascodes into the gate-drive nodes, 40 uA branch
 xmcp GNP NCASC ICMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xmcn GNN NCASC ICMN VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
 * PMOS branch sources, 40 uA, sized for matching like the folding sources
-xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=96 as=96 pd=321.2 ps=321.2
+xmsp sp PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=320 l=16 ad=192 as=192 pd=641.2 ps=641.2
 xmscp GPP PCASC sp VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
-xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=96 as=96 pd=321.2 ps=321.2
+xmsn sn PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=320 l=16 ad=192 as=192 pd=641.2 ps=641.2
 xmscn GPN PCASC sn VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 
 * Miller capacitors, 2 pF to each gate, 4 pF per integrator, for a 2 MHz crossover
@@ -30,11 +31,5 @@ xcmpp MILLP GPP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmpn MILLP GNP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmnp MILLN GPN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
-
-* wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,
-* 50 fF for a stage node, 200 fF for a pin net
-cw1 tail VSS 20f
-cw2 ICMP VSS 20f
-cw3 ICMN VSS 20f
 
 .ends renflo_ota

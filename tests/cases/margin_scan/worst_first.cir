@@ -1,0 +1,11 @@
+Margin scan case: four crossings with margins 17.5, 32.5, 47.5 and 62.5 deg, the worst first
+* |T| = 10 cos(pi (x - 3)) dB and phase -170 + 15 (x - 3) deg, x = log10(f)
+.control
+source tests/cases/margin_scan/sweep.cir
+let magnitude = 10^((10*cos(pi*(x - 3)))/20)
+let phase = (-170 + 15*(x - 3))*pi/180
+let tcm = magnitude*(cos(phase) + j(sin(phase)))
+source bench/margin_scan.cir
+echo "pm = $&pm_min"
+.endc
+.end
