@@ -3,8 +3,9 @@
 CONFIG := signoff/renflo.toml
 BENCH ?= function
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: setup function bench test crossings light-load clean
+.PHONY: setup function bench layout layout-plot test crossings light-load clean
 
 setup:
 	bash tools/setup.sh
@@ -17,8 +18,18 @@ function: setup
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the drawn core, build/gds/renflo_core.gds, from the klayout.db script
+layout:
+	$(PYTHON_EXE) layout/renflo_core.py
+
+# the committed picture of the drawn core (doc/renflo_core_layout.png)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # the sign-off run, every bench at every corner, then the open items
-test: setup
+test: setup layout
+	python3 -m unittest discover -v -s tests -p "test_*.py"
+	signoff run signoff/renflo_core.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
