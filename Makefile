@@ -36,7 +36,9 @@ test: setup layout
 
 # the crossings of the specification's ranges, run by hand outside CI
 crossings: setup
-	signoff run runs/crossings.toml
+	-signoff run runs/crossings.toml
+	{ echo "Written by make crossings from signoff run runs/crossings.toml (schematic, the four crossings and tt)."; \
+	  echo; cat build/signoff/renflo-crossings/spec/table.md; } > runs/crossings.md
 
 # output common mode over the mismatch run with lighter loads, outside CI; the
 # table is written to runs/light_load.md whether the rows pass or not

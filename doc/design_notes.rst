@@ -66,3 +66,53 @@ Lowering the PI zero to 33 kHz with 104 pF and the old 40 uA tail raised the gro
 Loop bench with a shared AGND
 -----------------------------
 The five drivers of the loop bench shared one AGND behind 10 ohm and 1 uF, so the probe currents of one driver could move the reference of the others. Each driver now has its own AGND network. The margins moved by less than half a degree.
+
+Feedback-leg layout fault went stale
+------------------------------------
+The planted feedback-leg patch changes one line of the layout script. When the Rg ground returns entered the feedback array the line moved, the patch no longer applied, and the fault stage failed. The patch was regenerated against the new array; it now wires the Rf unit of the positive side to FBN, and lvs catches it.
+
+C3 fault had nothing to catch on the extracted core
+---------------------------------------------------
+Once renflo_core was simulated from its layout, the C3 patch changed only the netlist, and the extracted core still had C3 on the pin side: pm_common_mode stayed at 59 to 74 deg under the fault. The patch now moves C3 in the layout script too and the fault rebuilds the layout (``build = "make layout"``). Under the fault pm_common_mode reads 3.7 deg at tt.
+
+Common-mode margin lost with extraction
+---------------------------------------
+On the extracted core pm_common_mode fell from 58.0 (schematic) to 53.3 deg at ss_cold_high, with the standard-load crossover at 3.3 MHz. A plain ngspice copy of the sign-off deck, with groups of extracted capacitors removed, put the loss at the PI node (5.5 deg, about 250 fF of wiring beside the gates of the output pair, behind the 37 kOhm Rz), the preamplifier's tail and folding nodes (2.2 deg) and the pin-side sense node (2.7 deg). A chain of transfer functions at 3.3 MHz showed 32 deg of lag from the sense input to the PI node, nearly all of it from the PI node's own pole near 5 MHz. Three steps, each run with the loop bench at ss_cold_high on the extracted core:
+
+- Rz at 80% (29 kOhm): 66.6 deg, but the over-range clip current rose to 302 uA at ss_cold, and the grounded margin fell to 35 deg.
+- Output pair at L = 1 um instead of 2 um, Rz as before: 60.0 deg, grounded 38.7 deg, clip figures unchanged.
+- With the output degeneration at 20 kOhm (see the over-range clip below) Rz went to 21 kOhm to keep the loop gain above the zero: 72.4 to 87.9 deg over the corners.
+
+The held-output margin (printed, not judged) reads about 40 deg at ss_cold_high.
+
+Loop bench operating point fell back to a transient op
+------------------------------------------------------
+With five drivers in one deck, the operating point at ss_cold_high failed Newton, gmin stepping and source stepping on some sizes and fell back to ngspice's transient op. That state was not settled: pm_common_mode read 50.6 deg where the same circuit alone gave 60.0, and the sign-off run noted the fallback. Each driver alone converged. The grounded and clipped drivers moved to their own bench, loop_faulted, and both decks now converge at every corner.
+
+Real part of Zcm negative at 10 Hz on two samples
+-------------------------------------------------
+On the extracted core samples 29 and 30 of the mismatch run read -746 and -257 kOhm at 10 Hz. A ratio error between the stage-side and pin-side level shifts is sensed as a common-mode conductance of either sign, beside the pin-side shift's own 10 uS, and its spread over 30 samples is about +-10 uS. The last stage-side unit to AGND is now 0.24% long, which adds about 8 uS on purpose. In a schematic mismatch run 0.47% gave 28 to 60 kOhm, but added 40 uA to the clip figure at ss_cold_high, so half of it was kept. The extracted run now reads 35.3 to 154 kOhm.
+
+Over-range clip current against the common-mode margin
+------------------------------------------------------
+The over-range clip current (OUT- grounded, 2 V peak) rose to 329 uA at ss_cold_high with the output pair at L = 1 um and the ratio bias. Its peak is a pulse of about 25 us when the live leg enters its clip at VSS. Lowering Rz lowers it a little (302 to 296 uA for 10% on Rz) and costs margin; a lower output degeneration lowers it a lot, but raises the loop gain. In plain ngspice copies of the sign-off decks at ss_cold_high, 23 kOhm with Rz 27.6 kOhm gave 286 uA and 64 deg, and 20 kOhm with Rz 21 kOhm gave 270 uA and 72 deg. The second was kept: the sign-off run reads 211 to 270 uA and the clip figure 136 to 219 uA. The differential offset grew with the lower degeneration, from 9.6 to 14.1 mV worst of 30 samples, because the output pair's mismatch reaches Gm1's input with less degeneration in front of it.
+
+Margins with a grounded leg: three attempts
+-------------------------------------------
+pm_common_mode_grounded and pm_common_mode_clipped stay unmet.
+
+1. PI zero lowered from 42 to 33 kHz: grounded at ff_hot_low rose from 42 to 51 deg on the schematic, but the clip figure rose to 297 to 320 uA.
+2. Gm2 authority (80 uA preamplifier tail, 30 kOhm output degeneration, 104 pF): still short of 55 deg at ff_hot_low and ss_cold_high.
+3. Feedback ground returns for beta 1/5, with the bench judging every 0 dB crossing: 48 deg grounded at ff_hot_low on the schematic, 39.6 deg at ss_cold_high on the extracted core.
+
+The retuning for the locked margin on the extracted core then lowered both: 34.5 deg grounded and 40.3 deg clipped at ss_cold_high. The grounded loop is a double integrator below the PI zero, and its phase is still rising where it crosses (100 to 200 kHz), so every step that lowers the loop gain above the zero (which the standard load needs) costs this state margin. A zero low enough for both costs clip current (attempt 1). At 5.5 V the grounded state is much worse than at 4.5 V (34.5 against 61.4 deg at ss), which was not traced in this release.
+
+Over-range swing: three attempts
+--------------------------------
+With OUT- at VSS, I(OUT-) cannot go negative, so OUT+ at 3.9 V into 20 kOhm to AGND forces at least 70 uA of common-mode current, within the 300 uA limit. In that state the common-mode loop must lose to Gm1, while in the clip bench's clipped half it must beat Gm1; both are "Gm1 pushes a leg up", so the difference must come from Gm1 itself.
+
+1. A complementary NMOS input pair in Gm1 with its tail steered in above AGND + 0.3 V: OUT+ reached 3.07 V at tt on the schematic, with 399 uA over range and a clip spread of 97 to 335 uA over mismatch.
+2. The same pair at four times the transconductance: 3.83 V at best on the schematic.
+3. Feedback ground returns, which keep the summing nodes inside the PMOS pair's range: 2.35 to 3.10 V on the extracted core.
+
+The row stays unmet. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began.
