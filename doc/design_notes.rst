@@ -73,7 +73,7 @@ The planted feedback-leg patch changes one line of the layout script. When the R
 
 C3 fault had nothing to catch on the extracted core
 ---------------------------------------------------
-Once renflo_core was simulated from its layout, the C3 patch changed only the netlist, and the extracted core still had C3 on the pin side: pm_common_mode stayed at 59 to 74 deg under the fault. The patch now moves C3 in the layout script too and the fault rebuilds the layout (``build = "make layout"``). Under the fault pm_common_mode reads 3.7 deg at tt.
+Once renflo_core was simulated from its layout, the C3 patch changed only the netlist, and the extracted core still had C3 on the pin side: pm_common_mode stayed at 59 to 74 deg under the fault. The patch now moves C3 in the layout script too and the fault rebuilds the layout (``build = "make layout"``). Under the fault pm_common_mode reads -9.6 to -12.6 deg over the five corners in the sign-off run.
 
 Common-mode margin lost with extraction
 ---------------------------------------
@@ -99,7 +99,7 @@ The over-range clip current (OUT- grounded, 2 V peak) rose to 329 uA at ss_cold_
 
 Margins with a grounded leg: three attempts
 -------------------------------------------
-pm_common_mode_grounded and pm_common_mode_clipped stay unmet.
+pm_common_mode_grounded and pm_common_mode_clipped stay unmet. Each attempt has its record in runs/attempts/, which the rows' out_of_reach keys name.
 
 1. PI zero lowered from 42 to 33 kHz: grounded at ff_hot_low rose from 42 to 51 deg on the schematic, but the clip figure rose to 297 to 320 uA.
 2. Gm2 authority (80 uA preamplifier tail, 30 kOhm output degeneration, 104 pF): still short of 55 deg at ff_hot_low and ss_cold_high.
@@ -115,4 +115,4 @@ With OUT- at VSS, I(OUT-) cannot go negative, so OUT+ at 3.9 V into 20 kOhm to A
 2. The same pair at four times the transconductance: 3.83 V at best on the schematic.
 3. Feedback ground returns, which keep the summing nodes inside the PMOS pair's range: 2.35 to 3.10 V on the extracted core.
 
-The row stays unmet. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began.
+The row stays unmet, with its records in runs/attempts/. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began.

@@ -19,32 +19,41 @@ Two loops share one pair of Miller integrators. The differential loop (Gm1 with 
 
 ## Results
 
-Figures from `signoff run signoff/renflo.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet), at the three locked corners. The model rows have no bench yet.
+Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ff_hot (5.5 V, 85 C), ss_cold_high (ss, 5.5 V, -40 C) and ff_hot_low (ff, 4.5 V, 85 C). In that run renflo_core is the netlist that Magic extracts from the drawn core (capacitance only), and renflo_bias and renflo_output are schematic with estimated wire loads; "extracted core" below means that mix. The mismatch rows are 30 samples at tt, given as least to greatest. The run's own table labels every row "schematic"; the netlist it simulates for renflo_core is the extracted one (build/signoff/renflo/netlists/renflo_core.spice). The model rows have no bench yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Where |
-|---|---|---|---|---|---|
-| function_typical, largest abs(Vod - 2 Vemf) | at most 40 mV | 2.23 mV | | | schematic |
-| function | at most 40 mV | 2.23 mV | 1.70 mV | 2.75 mV | schematic |
-| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 237 uA | 274 uA | 228 uA | schematic (extracted required) |
-| gain | 5.92 to 6.12 dB | 6.012 dB | 6.014 dB | 6.009 dB | schematic |
-| offset, worst of 30 samples | at most 15 mV | 9.14 mV | | | schematic |
-| zcm | at least 20 kOhm | 76.3 kOhm | 71.5 kOhm | 74.9 kOhm | schematic |
-| pm_differential | at least 55 deg | 66.1 deg | 65.3 deg | 63.8 deg | schematic |
-| pm_common_mode | at least 55 deg | 68.4 deg | 59.2 deg | 86.3 deg | schematic |
-| startup | at most 100 us | 18.9 us | 18.5 us | 12.7 us | schematic |
-| thd | at most -70 dB | -120.6 dB | -109.1 dB | -120.5 dB | schematic |
-| iq | at most 2.0 mA | 1.13 mA | | | schematic |
-| model_clip | at most 300 uA | not built | | | model |
-| model_agreement | at most 100 % | not built | | | model against extracted |
-| noise (stretch) | at most 60 nV/rtHz | 281 | 234 | 292 | schematic, .noise |
-| pm_common_mode_grounded (own row) | at least 55 deg | 64.4 deg | 70.0 deg | 55.3 deg | schematic |
-| pm_common_mode_clipped (own row) | at least 55 deg | 70.8 deg | 72.0 deg | 66.7 deg | schematic |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_typical, largest abs(Vod - 2 Vemf) | at most 40 mV | 2.64 mV | | | | | extracted core |
+| function | at most 40 mV | 2.64 mV | 1.84 mV | 3.28 mV | 1.52 mV | 3.28 mV | extracted core |
+| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 140 uA | 157 uA | 140 uA | 219 uA | 136 uA | extracted core |
+| clip_current_mismatch, 30 samples | at most 300 uA | 127 to 198 uA | | | | | extracted core |
+| clip_current_core (renflo_core.toml) | at most 300 uA | 140 uA | 157 uA | 140 uA | 219 uA | 136 uA | extracted core |
+| gain | 5.92 to 6.12 dB | 6.011 dB | 6.015 dB | 6.008 dB | 6.024 dB | 6.008 dB | extracted core |
+| offset, 30 samples | at most 15 mV | 0.07 to 14.1 mV | | | | | extracted core |
+| zcm | at least 20 kOhm | 43.4 kOhm | 42.6 kOhm | 42.7 kOhm | 42.5 kOhm | 42.7 kOhm | extracted core |
+| zcm_mismatch, 30 samples | at least 20 kOhm | 31.4 to 62.3 kOhm | | | | | extracted core |
+| pm_differential | at least 55 deg | 76.5 deg | 76.1 deg | 74.9 deg | 75.8 deg | 74.8 deg | extracted core |
+| pm_common_mode | at least 55 deg | 79.4 deg | 72.4 deg | 87.9 deg | 73.4 deg | 88.0 deg | extracted core |
+| startup | at most 100 us | 23.7 us | 19.0 us | 16.9 us | 16.8 us | 17.9 us | extracted core |
+| thd | at most -70 dB | -120.1 dB | -108.3 dB | -119.9 dB | -99.6 dB | -116.4 dB | extracted core |
+| iq | at most 2.0 mA | 1.17 mA | | | | | extracted core |
+| model_clip | at most 300 uA | not built | | | | | model |
+| model_agreement | at most 100 % | not built | | | | | model against extracted |
+| noise (stretch) | at most 60 nV/rtHz | 292 | 238 | 309 | 232 | 316 | extracted core, .noise |
+| pm_common_mode_grounded (own row, out of reach) | at least 55 deg | 57.4 deg | 61.4 deg | 49.0 deg | 34.5 deg | 42.6 deg | extracted core |
+| pm_common_mode_clipped (own row, out of reach) | at least 55 deg | 57.2 deg | 54.5 deg | 55.1 deg | 40.3 deg | 54.0 deg | extracted core |
+| offset_common_mode (own row), 30 samples | -0.5 to +0.5 V | -0.27 to +0.26 V | | | | | extracted core |
+| zcm_real_10hz (own row), 30 samples | at least 20 kOhm | 35.3 to 154 kOhm | | | | | extracted core |
+| clip_overrange_current (own row) | at most 300 uA | 237 uA | 247 uA | 221 uA | 270 uA | 211 uA | extracted core |
+| clip_overrange_swing (own row, out of reach) | at least 3.9 V | 2.71 V | 2.72 V | 2.67 V | 3.10 V | 2.35 V | extracted core |
 
-Every row not yet met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
+The drawn core is 725.8 x 602.9 um (0.438 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
+
+Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst) and stand in `signoff/pending` with their figures, beside the parts not built yet. CI prints that list.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml`, an unchanged copy of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
 
 ## Use
 
@@ -52,10 +61,11 @@ On a fresh machine:
 
 ```
 make function    # set-up, then the function bench at tt with its figures
-make test        # set-up, then the whole sign-off run and the pending list
+make layout      # the drawn core, build/gds/renflo_core.gds
+make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-`make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`), outside CI; its misses are listed in `signoff/pending`. `.ci/run` calls `make test`.
+`make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make layout-plot` redraws doc/renflo_core_layout.png. `.ci/run` calls `make test`.
 
 ## Layout of the tree
 
@@ -63,7 +73,10 @@ make test        # set-up, then the whole sign-off run and the pending list
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI |
+| layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| runs/ | configurations run by hand outside CI, their written tables, and runs/attempts/ with the records of the attempts on the out-of-reach rows |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
+| tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
+| tests/ | unit tests of the margin scan |
 | doc/ | design description, design review and design notes |
