@@ -105,7 +105,7 @@ pm_common_mode_grounded and pm_common_mode_clipped stay unmet. Each attempt has 
 2. Gm2 authority (80 uA preamplifier tail, 30 kOhm output degeneration, 104 pF): still short of 55 deg at ff_hot_low and ss_cold_high.
 3. Feedback ground returns for beta 1/5, with the bench judging every 0 dB crossing: 48 deg grounded at ff_hot_low on the schematic, 39.6 deg at ss_cold_high on the extracted core.
 
-The retuning for the locked margin on the extracted core then lowered both: 34.5 deg grounded and 40.3 deg clipped at ss_cold_high. The grounded loop is a double integrator below the PI zero, and its phase is still rising where it crosses (100 to 200 kHz), so every step that lowers the loop gain above the zero (which the standard load needs) costs this state margin. A zero low enough for both costs clip current (attempt 1). At 5.5 V the grounded state is much worse than at 4.5 V (34.5 against 61.4 deg at ss), which was not traced in this release.
+The retuning for the locked margin on the extracted core then lowered both: 34.5 deg grounded and 40.3 deg clipped at ss_cold_high. The grounded loop is a double integrator below the PI zero, and its phase is still rising where it crosses (100 to 200 kHz), so every step that lowers the loop gain above the zero (which the standard load needs) costs this state margin. A zero low enough for both costs clip current (attempt 1). At 5.5 V the grounded state is much worse than at 4.5 V (34.5 against 61.4 deg at ss). A plain ngspice copy of the loop_faulted deck, with the transfer from the common-mode probe current to each node, shows where: at ss_cold the grounded leg's gate nodes integrate (134 dB ohm at 1 kHz, still rising), while at ss_cold_high they flatten to about 107 dB ohm (near 220 kOhm) below 30 kHz, so the loop gain at 1 kHz is 23 dB lower and its phase there is 80 deg later. The operating points of the two corners track the supply and show no device out of its region; what loads those nodes at 5.5 V was not traced in this release.
 
 Over-range swing: three attempts
 --------------------------------
