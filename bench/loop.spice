@@ -7,19 +7,9 @@ Renflo loop bench: differential and common-mode loop gain
 * with 5.5 V and -40 C failed Newton, gmin and source stepping and fell back to
 * ngspice's transient op, whose state was not settled; each part alone converges.
 
-* supplies and references
-* Each driver has its own AGND, because the probe currents of one driver would
-* otherwise move the shared AGND and disturb the loops of the others.
+* supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
 vagnd agsrc 0 {vdd/2}
-.subckt agnd_reference SRC AGND
-ragnd SRC AGND 10
-cagnd AGND 0 1u
-.ends agnd_reference
-.subckt reference VDD IREF
-iref VDD IREF 10u
-rref VDD IREF 10meg
-.ends reference
 
 * standard load
 xag1 agsrc agnd1 agnd_reference

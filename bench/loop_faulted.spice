@@ -2,19 +2,9 @@ Renflo loop bench with a grounded leg: common-mode loop gain
 .include netlist/renflo.spice
 .include bench/loop_probed.spice
 
-* supplies and references
-* Each driver has its own AGND, because the probe currents of one driver would
-* otherwise move the shared AGND and disturb the loops of the others.
+* supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
 vagnd agsrc 0 {vdd/2}
-.subckt agnd_reference SRC AGND
-ragnd SRC AGND 10
-cagnd AGND 0 1u
-.ends agnd_reference
-.subckt reference VDD IREF
-iref VDD IREF 10u
-rref VDD IREF 10meg
-.ends reference
 
 * OUT- grounded, OUT+ loaded and 1 V above it
 xag4 agsrc agnd4 agnd_reference

@@ -1,6 +1,6 @@
-* renflo_probed: the driver with its loops opened at the probes, for the loop benches
+* Shared by the loop benches: the driver with its loops opened at the probes, and
+* the AGND and IREF references that each driver of a bench gets for itself
 
-* driver with its loops opened at the probes
 * The differential probe sits in series with Rf, where the stage drives 10 kOhm.
 * The common-mode probe sits between Gm2's outputs and the folding nodes, where a
 * high-impedance drain drives a low-impedance source. Neither probe opens the Miller
@@ -34,3 +34,15 @@ cw5 INP VSS 50f
 cw6 INN VSS 50f
 
 .ends renflo_probed
+
+* AGND at half the supply behind 10 ohm and 1 uF, one for each driver, because the
+* probe currents of one driver would otherwise move a shared AGND and disturb the
+* loops of the others
+.subckt agnd_reference SRC AGND
+ragnd SRC AGND 10
+cagnd AGND 0 1u
+.ends agnd_reference
+.subckt reference VDD IREF
+iref VDD IREF 10u
+rref VDD IREF 10meg
+.ends reference
