@@ -40,11 +40,17 @@ xdut3 VDD 0 agnd3 iref3 inp3 agnd3 outp3 outn3 renflo_probed
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 
 * A margin is printed only where its crossover was found: a failed meas keeps
 * the marker set just before it. The phase at crossover is taken into (-360, 0]
 * before the margin is formed, because cph can drift by a turn over the sweep.
+
+* The differential and the standard-load common-mode loop gain (dB, degrees) go
+* into the run's folder as loop_differential.txt and loop_common_mode.txt, with
+* one frequency column and a header line, for the datasheet plots.
 
 * differential loop, standard load
 alter @v.xdut1.vdmp[acmag] = 0.5
@@ -53,6 +59,7 @@ ac dec 40 1k 1g
 let tdm = -(v(xdut1.stagep) - v(xdut1.stagen)) / (v(xdut1.fbp) - v(xdut1.fbn))
 let tdm_db = db(tdm)
 let tdm_ph = 180/pi*cph(tdm)
+wrdata loop_differential.txt tdm_db tdm_ph
 let fc_dm = -1
 meas ac fc_dm when tdm_db=0 cross=last
 if fc_dm gt 0
@@ -80,6 +87,8 @@ let tcm3 = -(i(v.xdut3.vrp) + i(v.xdut3.vrn)) / (i(v.xdut3.vfp) + i(v.xdut3.vfn)
 
 let fc_cm1 = -1
 let tcm_db1 = db(tcm1)
+let tcm_ph1 = 180/pi*cph(tcm1)
+wrdata loop_common_mode.txt tcm_db1 tcm_ph1
 meas ac fc_cm1 when tcm_db1=0 cross=last
 if fc_cm1 gt 0
   let fc_cm_mhz = fc_cm1/1e6

@@ -1,0 +1,176 @@
+Renflo datasheet (draft)
+========================
+
+Renflo is a balanced, floating line-output driver for 5 V sensor chips on SKY130, built from the g5v0d10v5 devices. It takes a single-ended signal around AGND and drives OUTP and OUTN differentially with a gain of 2. Like a line transformer, it forces the two output currents to be equal and opposite, so the output floats with the receiver's ground. A receiver that grounds one leg sees no current spike when the other leg clips.
+
+Two loops share one pair of Miller integrators. The differential loop (Gm1 with Rin and Rf) sets Vod = 2 Vemf. The common-mode loop (Gm2) senses the summed drop across the two 50 ohm build-out resistors and integrates it to zero. The technique follows G. K. Hebert, "An Improved Balanced, Floating Output Driver IC", sections 3.1 and 3.2.
+
+Block diagram
+-------------
+
+::
+
+                    Rf (40k)                                 build-out
+             +-------/\/\/-------------------------+          50 ohm
+             |                                     |
+    EMF-100R-+-Rin-+--[ Gm1 folded cascode ]--GPP/GNP--[ class-AB leg P ]--STAGEP--/\/\--OUTP
+    INP            |    PMOS pair, Miller 2x2 pF         clamps, floating AB      |          |
+    INN ----Rin----+                          GPN/GNN--[ class-AB leg N ]--STAGEN--/\/\--OUTN
+                         ^ ICMP   ^ ICMN                                    |   |     |    |
+                         |        |                                         |   +--+--+----+
+                         +--------+--[ Gm2: PI node + PMOS output pair ]<---+ level shift, alpha 3/4
+                                      sense preamplifier <-- stage taps - pin taps (C3 on pin side)
+
+The bias cell (renflo_bias) derives every bias from the current into IREF. The matched core (renflo_core) holds Gm1, Gm2 and the feedback resistors, and is the only drawn cell in this release. Each output leg (renflo_output) is a class-AB stage with gate-drive clamps and its 50 ohm build-out resistor.
+
+Pins
+----
+
+The top cell is ``renflo``. The levels are those of the testbenches.
+
+=====  ============  ==============================================================================
+Pin    Direction     Function and level
+=====  ============  ==============================================================================
+VDD    supply        Positive supply, 4.5 to 5.5 V
+VSS    supply        Ground, 0 V
+AGND   input         Analog reference at half the supply (the testbenches drive it from VDD/2
+                     through 10 ohm, with 1 uF to VSS). The loads return to it.
+IREF   input         Bias current, 10 uA into the pin
+INP    input         Signal input, 1 V peak about AGND at full scale, from a 100 ohm source
+INN    input         Return of the source, tied to AGND in every testbench
+OUTP   output        Positive output, 1 V peak about AGND at full scale, through 50 ohm
+OUTN   output        Negative output, in antiphase with OUTP, through 50 ohm
+=====  ============  ==============================================================================
+
+At full scale the differential output is 2 V peak (4 Vpp). With no signal both outputs sit at AGND, within the common-mode window given below.
+
+Operating conditions
+--------------------
+
+==============================  ====================================================
+Condition                       Range
+==============================  ====================================================
+Supply VDD                      4.5 to 5.5 V
+Temperature                     -40 to 85 C
+Reference current into IREF     10 uA
+Standard load                   20 kOhm || 100 pF from each output to AGND
+Source                          100 ohm, figures referred to its EMF
+==============================  ====================================================
+
+Every row is judged at the specification's five corners. The two crossings join supply and temperature the other way round from ss_cold and ff_hot, because the schematic first missed a margin there.
+
+=============  =========  ==========  ============  ==================
+Corner         Process    VDD (V)     Temperature   Resistors and MIM
+=============  =========  ==========  ============  ==================
+tt             tt         5.0         27 C          typical
+ss_cold        ss         4.5         -40 C         high
+ff_hot         ff         5.5         85 C          low
+ss_cold_high   ss         5.5         -40 C         high
+ff_hot_low     ff         4.5         85 C          low
+=============  =========  ==========  ============  ==================
+
+Performance
+-----------
+
+The table below is generated from the figures of ``signoff run signoff/renflo.toml``. In that run renflo_core is the netlist that Magic extracts from the drawn core (capacitance only), while renflo_bias and renflo_output are schematic with estimated wire loads. We call that mix the extracted core. The run's own table labels every row "schematic", so the generator takes the netlist label from its command line instead.
+
+For each row the table gives the worst figure over the five corners, or over the 30 samples of the mismatch run at tt for a row with samples. The worst figure is the one nearest to its limit or furthest past it. A row with a lower and an upper limit shows the figure with the least margin. The last six rows, from pm_common_mode_grounded on, are the project's own, beyond the specification's.
+
+.. include:: datasheet_rows.rst
+
+=========================  ===========================================================================
+Row                        Measurement
+=========================  ===========================================================================
+function                   Largest abs(Vod - 2 Vemf) over the last cycle of a full-scale 1 kHz sine
+clip_current               Peak abs(I(OUTP) + I(OUTN)) with OUTN grounded and OUTP clipping at ground
+                           each cycle, full-scale 1 kHz input
+gain                       Differential gain at 1 kHz from the source EMF
+offset                     Differential output offset, untrimmed
+zcm                        Common-mode output impedance at 1 kHz, both legs driven together
+pm_differential            Phase margin of the differential loop, standard load
+pm_common_mode             Phase margin of the common-mode loop, standard load
+startup                    Time from the supply reaching 90% of its ramp until the outputs settle
+thd                        THD at 1 kHz, 4 Vpp differential, standard load
+iq                         Quiescent supply current, tt at 5.0 V
+noise                      Differential output noise at 1 kHz from .noise (stretch row, gates nothing)
+pm_common_mode_grounded    Common-mode margin with OUTN at VSS and OUTP 1 V above it
+pm_common_mode_clipped     Common-mode margin with OUTN at VSS and OUTP clipped at VSS by the input
+offset_common_mode         Output common mode from AGND with the input at AGND, standard load
+zcm_real_10hz              Real part of the common-mode output impedance at 10 Hz
+clip_overrange_current     As clip_current, with a 2 V peak input (6 dB over full scale)
+clip_overrange_swing       Peak of OUTP with OUTN grounded and a 2 V peak input
+=========================  ===========================================================================
+
+A row with the suffix _typical or _mismatch repeats a measurement at the typical corner only or over the mismatch run.
+
+Output common mode with lighter loads
+-------------------------------------
+
+The common-mode loop holds the output common mode near AGND, and the load to AGND gives it its DC anchor. With the standard load, the row offset_common_mode reads -0.27 to +0.26 V over the 30 samples (``signoff run signoff/renflo.toml``, extracted core). ``make light-load`` repeats the measurement with lighter loads per leg, on the schematic at tt with the same 30 samples:
+
+===================  ========================  ============
+Load per leg         Output common mode        Within 0.5 V
+===================  ========================  ============
+20 kOhm || 100 pF    -0.286 to +0.204 V        yes
+50 kOhm || 100 pF    -0.605 to +0.440 V        no
+200 kOhm || 100 pF   -1.56 to +1.04 V          no
+1 MOhm || 100 pF     -2.50 to +1.27 V          no
+===================  ========================  ============
+
+The output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg. With 1 MOhm a sample reaches a rail. A common-mode trim is planned after the specification.
+
+Layout
+------
+
+Only renflo_core is drawn. It is 725.8 x 602.9 um (0.438 mm2) and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/renflo_core.toml``). The input pairs, the folding sources and Gm2's pairs are common-centroid groups, the feedback and sense resistors are interleaved unit arrays with dummies, and the four Miller capacitors form one common-centroid row. The 104 pF PI capacitor takes most of the area. Every port is labelled on metal 3 in the top cell.
+
+.. figure:: renflo_core_layout.png
+   :width: 60%
+
+   renflo_core as drawn (``make layout-plot``).
+
+Curves
+------
+
+.. figure:: plots/loop_gain.png
+
+   Differential and standard-load common-mode loop gain at the five corners, from the loop testbench on the extracted core. The run that made the curves is named under the plot.
+
+.. figure:: plots/common_mode_mismatch.png
+
+   Output common mode from AGND with the input at AGND, for each of the 30 mismatch samples at tt. The left column is the standard load on the extracted core (``signoff run signoff/renflo.toml``), and the others are lighter loads on the schematic (``make light-load``). The shaded band is the 0.5 V window.
+
+.. figure:: plots/thd_level.png
+
+   THD at 1 kHz against the input level, from -40 to +3 dB of full scale, into the standard load. The run and the netlist are named under the plot.
+
+.. figure:: plots/clip_waveform.png
+
+   Common-mode current abs(I(OUTP) + I(OUTN)) with OUTN grounded and OUTP clipping, from 1 to 3 ms at tt, transistors against the model. The dashed line is the 300 uA limit.
+
+Model
+-----
+
+.. This section is reserved for the Verilog-A model, written together with it.
+
+This section will describe the Verilog-A model of the driver and its agreement with the transistors. The model is not built yet, so the rows model_clip and model_agreement read "not measured".
+
+Limits of use
+-------------
+
+The items below stand open in this release. Their figures are from ``signoff run signoff/renflo.toml`` on the extracted core unless a line says otherwise.
+
+Noise
+   The differential output noise at 1 kHz reads 232 to 316 nV/rtHz over the corners against the stretch goal of 60 nV/rtHz. Flicker noise of Gm1's folding sources dominates, and the feedback resistors alone exceed the goal. The stretch row gates nothing.
+
+Light loads
+   The output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). With 50 kOhm it reads -0.605 to +0.440 V, and with 1 MOhm a sample reaches a rail.
+
+Grounded leg at 5.5 V
+   With a receiver that grounds OUTN, the common-mode loop is less damped than with the standard load. Its margin reads 34.5 to 61.4 deg over the corners with OUTP 1 V above VSS, and 40.3 to 57.2 deg with OUTP clipped, against the project's own limit of 55 deg. The worst corner is ss_cold_high (5.5 V). The clip current in these states stays within its limit (136 to 219 uA). Three recorded attempts have not reached 55 deg, as the design notes describe.
+
+Over-range input with a grounded leg
+   With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.35 to 3.10 V against the own goal of 3.9 V. The common-mode current stays at 211 to 270 uA, within 300 uA. Three recorded attempts have not reached 3.9 V.
+
+Model
+   The Verilog-A model and its rows are not built yet.

@@ -1,0 +1,222 @@
+// Renflo behavioural model: Gm1 into two clamped Miller integrators, class-AB
+// output legs with swing limits, and Gm2 as a sense preamplifier, PI node and
+// output transconductor returning equal currents into Gm1's folding nodes.
+// Every parameter is measured by tools/model_extract.py from block simulations
+// of the netlists at the corner being judged; the defaults are tt placeholders.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// smooth max(x, 0) with a knee of width d
+`define pos(x, d) (0.5 * ((x) + sqrt((x) * (x) + (d) * (d))))
+
+module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
+    inout VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN;
+    electrical VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN;
+    electrical sump, sumn, gp, gn, stp, stn, snss, snso, pi, pz;
+
+    // feedback network
+    parameter real rin_p = 20.0e3 from (0:inf);
+    parameter real rin_n = 20.1e3 from (0:inf);
+    parameter real rf = 40.0e3 from (0:inf);
+    parameter real rg = 20.0e3 from (0:inf);
+    parameter real c_sum = 1.0e-12 from [0:inf);
+
+    // Gm1, folded cascode
+    parameter real i1max = 10.0e-6 from (0:inf);
+    parameter real vlin1 = 60.0e-3 from (0:inf);
+    parameter real vos1 = 0.0;
+    parameter real i_fold = 70.0e-6 from (0:inf);
+    parameter real i_branch = 40.0e-6 from (0:inf);
+
+    // Miller integrators and gate-drive clamps (gate node voltage is the NMOS gate)
+    parameter real c_mn = 2.0e-12 from (0:inf);
+    parameter real c_mp = 2.0e-12 from (0:inf);
+    parameter real c_gn = 1.0e-12 from (0:inf);
+    parameter real c_gp = 1.0e-12 from [0:inf);
+    parameter real v_ab = 2.9 from (0:inf);
+    parameter real v_top = 4.1 from (0:inf);
+    parameter real v_follow = 0.4;
+    parameter real k_follow = 1.0 from (0:inf);
+    parameter real i_clamp = 4.0e-6 from (0:inf);
+    parameter real v_clamp_hi = 2.5 from (0:inf);
+    parameter real v_clamp_lo = 0.8 from [0:inf);
+    parameter real v_s_hi = 0.08 from (0:inf);
+    parameter real v_s_lo = 0.08 from (0:inf);
+
+    // output legs
+    parameter real is_n = 300.0e-6 from (0:inf);
+    parameter real vt_n = 1.0;
+    parameter real vk_n = 0.06 from (0:inf);
+    parameter real a_n = 1.4 from [1:2];
+    parameter real is_p = 10.0e-3 from (0:inf);
+    parameter real vt_p = 0.9;
+    parameter real vk_p = 0.05 from (0:inf);
+    parameter real a_p = 1.0 from [1:2];
+    parameter real floor_p = 1.0e-6 from [0:inf);
+    parameter real vsat_n0 = 0.02 from (0:inf);
+    parameter real vsat_p0 = 0.02 from (0:inf);
+    parameter real ksat_n = 0.0 from [0:inf);
+    parameter real ksat_p = 0.0 from [0:inf);
+    parameter real c_st = 1.0e-12 from [0:inf);
+    parameter real r_bo = 50.0 from (0:inf);
+    parameter real c_pin = 0.2e-12 from [0:inf);
+
+    // sense networks
+    parameter real rs_top = 50.0e3 from (0:inf);
+    parameter real rs_bot = 75.0e3 from (0:inf);
+    parameter real cs_top = 1.8e-12 from [0:inf);
+    parameter real cs_node = 1.0e-12 from [0:inf);
+    parameter real ro_top = 50.0e3 from (0:inf);
+    parameter real ro_bot = 75.0e3 from (0:inf);
+    parameter real c3 = 2.0e-12 from [0:inf);
+
+    // Gm2 preamplifier and PI node
+    parameter real gm_pre = 0.5e-3 from (0:inf);
+    parameter real ipre_up = 40.0e-6 from (0:inf);
+    parameter real ipre_dn = 40.0e-6 from (0:inf);
+    parameter real vos2 = 0.0;
+    parameter real r_pre = 10.0e6 from (0:inf);
+    parameter real v_pi_ref = 3.3;
+    parameter real r_z = 21.0e3 from (0:inf);
+    parameter real c_i = 100.0e-12 from (0:inf);
+    parameter real c_pi = 0.5e-12 from [0:inf);
+    parameter real v_pi_lo = 0.3 from [0:inf);
+    parameter real v_pi_hi = 0.3 from [0:inf);
+
+    // Gm2 output transconductor, PMOS from VDD
+    parameter real r_deg2 = 25.0e3 from (0:inf);
+    parameter real v_t2 = 1.2 from (0:inf);
+    parameter real v_k2 = 0.1 from (0:inf);
+    parameter real icm_max = 60.0e-6 from (0:inf);
+
+    parameter real r_iref = 100.0e3 from (0:inf);
+
+    real vid, steer, pair_p, pair_n, drive2, raw2, i_cm;
+    real cascode_p, cascode_n, in_p, in_n;
+    real v_pre, i_pre;
+    real inp_sat, ipp_sat, inn_sat, ipn_sat;
+    real vsnp, vspp, vsnn, vspn;
+    real knee, fpp, fpn;
+
+    // PMOS gate against the NMOS gate: follows at v_ab inside the class-AB range,
+    // holds at v_top once the PMOS is off, and rises along k_follow v + v_follow near the clamp
+    analog function real follow;
+        input v, v_ab, v_top, v_follow, k_follow;
+        real v, v_ab, v_top, v_follow, k_follow, held;
+        begin
+            held = v_top - 0.02 * ln(1.0 + exp((v_top - v - v_ab) / 0.02));
+            follow = held + 0.02 * ln(1.0 + exp((k_follow * v + v_follow - held) / 0.02));
+        end
+    endfunction
+
+    analog function real softplus;
+        input z;
+        real z;
+        begin
+            if (z > 30.0)
+                softplus = z;
+            else
+                softplus = ln(1.0 + exp(z));
+        end
+    endfunction
+
+    analog begin
+        knee = 0.2e-6;
+
+        // feedback, crossed so that Vod = 2 Vemf
+        I(INP, sump) <+ V(INP, sump) / rin_p;
+        I(INN, sumn) <+ V(INN, sumn) / rin_n;
+        I(stn, sump) <+ V(stn, sump) / rf;
+        I(stp, sumn) <+ V(stp, sumn) / rf;
+        I(sump, AGND) <+ V(sump, AGND) / rg;
+        I(sumn, AGND) <+ V(sumn, AGND) / rg;
+        I(sump, VSS) <+ c_sum * ddt(V(sump, VSS));
+        I(sumn, VSS) <+ c_sum * ddt(V(sumn, VSS));
+
+        // Gm1 pair, PMOS: a higher SUMP gate steers tail current away from leg P
+        vid = V(sump, sumn) - vos1;
+        steer = i1max * tanh(vid / vlin1);
+        pair_p = i1max - steer;
+        pair_n = i1max + steer;
+
+        // Gm2 output transconductor, the same current into both folding nodes
+        drive2 = V(VDD, pi) - v_t2;
+        raw2 = v_k2 / r_deg2 * ln(1.0 + exp(drive2 / v_k2));
+        i_cm = raw2 - `pos(raw2 - icm_max, 0.02 * icm_max);
+
+        // folding nodes: the cascode carries what the pair and Gm2 leave, never less than zero
+        cascode_p = `pos(i_fold - pair_p - i_cm, knee);
+        cascode_n = `pos(i_fold - pair_n - i_cm, knee);
+        in_p = i_branch - cascode_p;
+        in_n = i_branch - cascode_n;
+
+        // integrators: gate node to stage through the Miller capacitors
+        I(VSS, gp) <+ in_p;
+        I(VSS, gn) <+ in_n;
+        // each gate node carries the NMOS-side Miller capacitor and gate load, and the
+        // PMOS-side ones as far as the PMOS gate follows it
+        fpp = follow(V(gp, VSS), v_ab, v_top, v_follow, k_follow);
+        fpn = follow(V(gn, VSS), v_ab, v_top, v_follow, k_follow);
+        I(gp, stp) <+ c_mn * ddt(V(gp, stp)) + c_mp * ddt(fpp - V(stp, VSS));
+        I(gn, stn) <+ c_mn * ddt(V(gn, stn)) + c_mp * ddt(fpn - V(stn, VSS));
+        I(gp, VSS) <+ c_gn * ddt(V(gp, VSS)) + c_gp * ddt(fpp);
+        I(gn, VSS) <+ c_gn * ddt(V(gn, VSS)) + c_gp * ddt(fpn);
+
+        // gate-drive clamps, diode stacks three threshold drops from either rail
+        I(gp, VSS) <+ i_clamp * (limexp((V(gp, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gp, VSS)) / v_s_lo));
+        I(gn, VSS) <+ i_clamp * (limexp((V(gn, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gn, VSS)) / v_s_lo));
+
+        // class-AB legs: each device's saturation current against the gate-drive node,
+        // from weak to strong inversion; the floating pair turns the PMOS off as it rises
+        inp_sat = is_n * pow(softplus((V(gp, VSS) - vt_n) / vk_n), a_n);
+        inn_sat = is_n * pow(softplus((V(gn, VSS) - vt_n) / vk_n), a_n);
+        ipp_sat = is_p * pow(softplus((vt_p - V(gp, VSS)) / vk_p), a_p) + floor_p;
+        ipn_sat = is_p * pow(softplus((vt_p - V(gn, VSS)) / vk_p), a_p) + floor_p;
+
+        // triode: the saturation voltage grows with the device current
+        vsnp = sqrt(vsat_n0 * vsat_n0 + ksat_n * inp_sat);
+        vspp = sqrt(vsat_p0 * vsat_p0 + ksat_p * ipp_sat);
+        vsnn = sqrt(vsat_n0 * vsat_n0 + ksat_n * inn_sat);
+        vspn = sqrt(vsat_p0 * vsat_p0 + ksat_p * ipn_sat);
+        I(stp, VSS) <+ inp_sat * tanh(V(stp, VSS) / vsnp);
+        I(VDD, stp) <+ ipp_sat * tanh(V(VDD, stp) / vspp);
+        I(stn, VSS) <+ inn_sat * tanh(V(stn, VSS) / vsnn);
+        I(VDD, stn) <+ ipn_sat * tanh(V(VDD, stn) / vspn);
+        I(stp, VSS) <+ c_st * ddt(V(stp, VSS));
+        I(stn, VSS) <+ c_st * ddt(V(stn, VSS));
+
+        // build-out
+        I(stp, OUTP) <+ V(stp, OUTP) / r_bo;
+        I(stn, OUTN) <+ V(stn, OUTN) / r_bo;
+        I(OUTP, VSS) <+ c_pin * ddt(V(OUTP, VSS));
+        I(OUTN, VSS) <+ c_pin * ddt(V(OUTN, VSS));
+
+        // stage-side level shift with its speed-up capacitors
+        I(stp, snss) <+ V(stp, snss) / rs_top + cs_top * ddt(V(stp, snss));
+        I(stn, snss) <+ V(stn, snss) / rs_top + cs_top * ddt(V(stn, snss));
+        I(snss, AGND) <+ V(snss, AGND) / rs_bot + cs_node * ddt(V(snss, AGND));
+
+        // pin-side level shift with C3
+        I(OUTP, snso) <+ V(OUTP, snso) / ro_top;
+        I(OUTN, snso) <+ V(OUTN, snso) / ro_top;
+        I(snso, AGND) <+ V(snso, AGND) / ro_bot + c3 * ddt(V(snso, AGND));
+
+        // sense preamplifier: a higher stage-side tap pulls the PI node down
+        v_pre = V(snss, snso) - vos2;
+        if (v_pre > 0)
+            i_pre = -ipre_dn * tanh(v_pre * gm_pre / ipre_dn);
+        else
+            i_pre = -ipre_up * tanh(v_pre * gm_pre / ipre_up);
+        I(VSS, pi) <+ i_pre;
+
+        // PI node: zero from r_z and c_i, output resistance, node capacitance, swing
+        I(pi, VSS) <+ (V(pi, VSS) - v_pi_ref) / r_pre;
+        I(pi, VDD) <+ c_pi * ddt(V(pi, VDD));
+        I(pi, pz) <+ V(pi, pz) / r_z;
+        I(pz, VDD) <+ c_i * ddt(V(pz, VDD));
+        I(pi, VSS) <+ (`pos(V(pi, VSS) - (V(VDD, VSS) - v_pi_hi), 1e-3) - `pos(v_pi_lo - V(pi, VSS), 1e-3)) / 10.0e3;
+
+        I(IREF, VSS) <+ V(IREF, VSS) / r_iref;
+    end
+endmodule

@@ -1,0 +1,493 @@
+"""Known answers for tools/model_fit.py and the pure parts of tools/model_bench.py."""
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench  # noqa: E402
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+
+class Close(unittest.TestCase):
+
+    def assert_close(self, actual, expected, relative):
+        self.assertLessEqual(abs(actual - expected), relative * abs(expected),
+                             f"{actual:g} is not within {100 * relative:g} % of {expected:g}")
+
+
+class Crossing(Close):
+
+    def test_interpolates_between_samples(self):
+        self.assertAlmostEqual(model_fit.crossing([0, 1, 2, 3], [0, 1, 3, 7], 2.0), 1.5)
+
+    def test_level_on_a_sample(self):
+        self.assertEqual(model_fit.crossing([0, 1, 2, 3], [-2, -1, 0, 1], 0.0), 2.0)
+        self.assertEqual(model_fit.crossing([0, 1, 2], [-2, -1, 0], 0.0), 2.0)
+
+    def test_first_edge_wins(self):
+        # slow rise then fast fall, so the two edges cross at different fractions
+        self.assertAlmostEqual(model_fit.crossing([0, 1, 2, 3, 4, 5], [0, 0, 4, 4, 4, 0], 1.0), 1.25)
+        self.assertAlmostEqual(model_fit.crossing([0, 1, 2, 3, 4, 5], [4, 4, 0, 0, 0, 4], 1.0), 1.75)
+
+    def test_falling_x(self):
+        self.assertAlmostEqual(model_fit.crossing([3, 2, 1, 0], [9, 4, 1, 0], 2.0), 4 / 3)
+
+    def test_bad_input(self):
+        cases = {
+            "one point": ([0.0], [1.0]),
+            "lengths differ": ([0, 1, 2], [0, 1]),
+            "never reaches": ([0, 1, 2], [0, 1, 1.5]),
+            "all NaN": ([0, 1, 2], [math.nan] * 3),
+        }
+        for name, (x, y) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.crossing(x, y, 2.0)
+
+
+class SlopeAt(Close):
+
+    x = np.linspace(0, 1, 11)
+
+    def test_chord_of_a_parabola(self):
+        # a parabola's chord slope is its derivative at the chord's middle
+        self.assertAlmostEqual(model_fit.slope_at(self.x, 3 * self.x ** 2, 0.55), 3.3)
+
+    def test_falling_line(self):
+        self.assertAlmostEqual(model_fit.slope_at(self.x, 1 - 2 * self.x, 0.31), -2.0)
+
+    def test_outside_the_range(self):
+        self.assertAlmostEqual(model_fit.slope_at(self.x, 3 * self.x ** 2, -5.0), 0.3)
+        self.assertAlmostEqual(model_fit.slope_at(self.x, 3 * self.x ** 2, 5.0), 5.7)
+
+    def test_one_point(self):
+        with self.assertRaises(FitError):
+            model_fit.slope_at([1.0], [2.0], 1.0)
+
+    def test_falling_x(self):
+        with self.assertRaises(FitError):
+            model_fit.slope_at([3.0, 2.0, 1.0, 0.0], [9.0, 4.0, 1.0, 0.0], 1.5)
+
+
+class TanhPair(Close):
+
+    vid = np.linspace(-0.3, 0.3, 601)
+
+    def pair(self, vos, i1max=10e-6, vlin=0.06):
+        return 2 * i1max * np.tanh((self.vid - vos) / vlin)
+
+    def test_positive_offset(self):
+        i1max, vlin, vos = model_fit.fit_tanh_pair(self.vid, self.pair(3e-3))
+        self.assert_close(i1max, 10e-6, 0.01)
+        self.assert_close(vlin, 0.06, 0.01)
+        self.assert_close(vos, 3e-3, 0.01)
+
+    def test_negative_offset(self):
+        i1max, vlin, vos = model_fit.fit_tanh_pair(self.vid, self.pair(-3e-3))
+        self.assert_close(i1max, 10e-6, 0.01)
+        self.assert_close(vlin, 0.06, 0.01)
+        self.assert_close(vos, -3e-3, 0.01)
+
+    def test_bad_input(self):
+        difference = self.pair(3e-3)
+        garbled = difference.copy()
+        garbled[300] = math.nan
+        cases = {
+            "falling vid": (self.vid[::-1], difference),
+            "repeated vid": (np.concatenate([self.vid[:10], self.vid[9:]]),
+                             np.concatenate([difference[:10], difference[9:]])),
+            "no sign change": (self.vid, difference + 1e-3),
+            "falling transfer": (self.vid, -difference),
+            "one point": (self.vid[:1], difference[:1]),
+            "NaN": (self.vid, garbled),
+        }
+        for name, (vid, values) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_tanh_pair(vid, values)
+
+
+class Softplus(Close):
+
+    def test_known_values(self):
+        values = model_fit.softplus([-50.0, 0.0, 1.0, 100.0, 1000.0])
+        self.assertAlmostEqual(values[0] / math.exp(-50.0), 1.0)
+        self.assertAlmostEqual(values[1], math.log(2))
+        self.assertAlmostEqual(values[2], math.log(1 + math.e))
+        self.assertEqual(values[3], 100.0)
+        self.assertEqual(values[4], 1000.0)
+
+    def test_mirror(self):
+        z = np.linspace(-40, 40, 81)
+        differences = model_fit.softplus(z) - model_fit.softplus(-z)
+        self.assertLess(np.max(np.abs(differences - z)), 1e-9)
+
+    def test_not_a_number(self):
+        with self.assertRaises(ValueError):
+            model_fit.softplus("high")
+
+
+class DeviceCurrent(Close):
+
+    law = (30e-6, 0.6, 0.1, 1.6, 0.0, 1)
+
+    def test_at_threshold(self):
+        self.assert_close(float(model_fit.device_current(0.6, self.law)), 30e-6 * math.log(2) ** 1.6, 1e-9)
+
+    def test_strong_and_weak_drive(self):
+        self.assert_close(float(model_fit.device_current(2.6, self.law)), 30e-6 * 20 ** 1.6, 1e-6)
+        self.assert_close(float(model_fit.device_current(0.0, self.law)), 30e-6 * math.exp(-6 * 1.6), 0.01)
+
+    def test_floor_adds(self):
+        law = self.law[:4] + (1e-6, 1)
+        self.assert_close(float(model_fit.device_current(0.6, law)), 30e-6 * math.log(2) ** 1.6 + 1e-6, 1e-9)
+
+    def test_negative_sign_mirrors(self):
+        mirrored = self.law[:5] + (-1,)
+        for step in (-0.3, 0.05, 0.4):
+            with self.subTest(step=step):
+                self.assert_close(float(model_fit.device_current(0.6 - step, mirrored)),
+                                  float(model_fit.device_current(0.6 + step, self.law)), 1e-12)
+
+    def test_short_law(self):
+        with self.assertRaises(ValueError):
+            model_fit.device_current(0.6, self.law[:5])
+
+
+class FitDevice(Close):
+
+    v = np.linspace(0.2, 1.6, 71)
+    # the grids fit_device searches for this v
+    thresholds = np.linspace(v.min() - 0.6, v.max() + 0.3, 181)
+    knees = np.geomspace(0.02, 0.6, 40)
+
+    def assert_reproduced(self, sign, threshold, knee, power, floor):
+        law = (30e-6, threshold, knee, power, floor, sign)
+        current = model_fit.device_current(self.v, law)
+        fitted, error = model_fit.fit_device(self.v, current, sign, floor)
+        self.assertEqual(fitted[4:], (floor, sign))
+        self.assertLess(error, 0.01)
+        share = model_fit.device_current(self.v, fitted) / current - 1
+        self.assertLess(np.max(np.abs(share)), 0.02)
+
+    def test_nmos(self):
+        self.assert_reproduced(1, self.thresholds[80], self.knees[22], 1.6, 0.0)
+
+    def test_pmos(self):
+        self.assert_reproduced(-1, self.thresholds[110], self.knees[18], 1.4, 0.0)
+
+    def test_nmos_with_floor(self):
+        self.assert_reproduced(1, self.thresholds[80], self.knees[22], 1.6, 2e-7)
+
+    def test_pmos_with_floor(self):
+        self.assert_reproduced(-1, self.thresholds[110], self.knees[18], 1.4, 5e-7)
+
+    def test_wrong_sign_shows_in_the_error(self):
+        current = model_fit.device_current(self.v, (30e-6, self.thresholds[80], self.knees[22], 1.6, 0.0, 1))
+        _, error = model_fit.fit_device(self.v, current, -1)
+        self.assertGreater(error, 1.0)
+
+    def test_bad_input(self):
+        current = model_fit.device_current(self.v, (30e-6, self.thresholds[80], self.knees[22], 1.6, 0.0, 1))
+        garbled = current.copy()
+        garbled[30] = math.nan
+        cases = {
+            "nine points": (self.v[:9], current[:9], 0.0),
+            "lengths differ": (self.v, current[:-1], 0.0),
+            "negative currents": (self.v, -current, 0.0),
+            "below the floor": (self.v, current, float(current[5])),
+            "NaN": (self.v, garbled, 0.0),
+        }
+        for name, (v, values, floor) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_device(v, values, 1, floor)
+
+
+class Saturation(Close):
+
+    def test_tanh_triode(self):
+        for v_triode in (0.01, 0.1, 0.3):
+            with self.subTest(v_triode=v_triode):
+                triode = 50e-6 * math.tanh(v_triode / 0.2)
+                self.assert_close(model_fit.fit_saturation(v_triode, triode, 50e-6), 0.2, 1e-9)
+
+    def test_bad_input(self):
+        cases = {
+            "currents swapped": (0.1, 50e-6, 50e-6 * math.tanh(0.5)),
+            "negative triode voltage": (-0.1, -50e-6 * math.tanh(0.5), 50e-6),
+            "negative triode current": (0.1, -50e-6 * math.tanh(0.5), 50e-6),
+            "no saturated current": (0.1, 50e-6 * math.tanh(0.5), 0.0),
+            "NaN": (0.1, math.nan, 50e-6),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_saturation(*arguments)
+
+
+class SaturationLaw(Close):
+
+    def test_two_points_either_order(self):
+        # vsat^2 = 0.1^2 + 1000 I
+        points = [(10e-6, math.sqrt(0.02)), (40e-6, math.sqrt(0.05))]
+        for order in (points, points[::-1]):
+            with self.subTest(order=order):
+                vsat0, k = model_fit.fit_saturation_law(order)
+                self.assert_close(vsat0, 0.1, 1e-9)
+                self.assert_close(k, 1000.0, 1e-9)
+
+    def test_floor_at_a_fifth(self):
+        # the line through these points would reach vsat0^2 < 0
+        points = [(10e-6, 0.1), (20e-6, 0.2)]
+        for order in (points, points[::-1]):
+            with self.subTest(order=order):
+                vsat0, k = model_fit.fit_saturation_law(order)
+                self.assert_close(vsat0, 0.02, 1e-9)
+                self.assert_close(k, (0.1 ** 2 - 0.02 ** 2) / 10e-6, 1e-9)
+
+    def test_falling_vsat_gives_no_slope(self):
+        vsat0, k = model_fit.fit_saturation_law([(10e-6, 0.2), (20e-6, 0.1)])
+        self.assertEqual(k, 0.0)
+        self.assert_close(vsat0, 0.2, 1e-9)
+
+    def test_bad_input(self):
+        cases = {
+            "one point": [(10e-6, 0.1)],
+            "three points": [(10e-6, 0.1), (20e-6, 0.12), (30e-6, 0.14)],
+            "equal currents": [(10e-6, 0.1), (10e-6, 0.12)],
+            "NaN current": [(math.nan, 0.1), (20e-6, 0.12)],
+        }
+        for name, points in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_saturation_law(points)
+
+    def test_nan_vsat(self):
+        for points in ([(10e-6, math.nan), (20e-6, 0.12)], [(10e-6, 0.1), (20e-6, math.nan)]):
+            with self.subTest(points=points), self.assertRaises(FitError):
+                model_fit.fit_saturation_law(points)
+
+
+class Clamp(Close):
+
+    voltage = np.linspace(0, 1, 1001)
+
+    def test_rising_with_voltage(self):
+        current = 1e-7 * np.exp((self.voltage - 0.6) / 0.05)
+        v_knee, v_slope = model_fit.fit_clamp(self.voltage, current, 1e-7, 1e-5)
+        self.assert_close(v_knee, 0.6, 1e-3)
+        self.assert_close(v_slope, 0.05, 0.01)
+
+    def test_rising_as_voltage_falls(self):
+        current = 1e-7 * np.exp((0.4 - self.voltage) / 0.05)
+        v_knee, v_slope = model_fit.fit_clamp(self.voltage, current, 1e-7, 1e-5)
+        self.assert_close(v_knee, 0.4, 1e-3)
+        self.assert_close(v_slope, -0.05, 0.01)
+
+    def test_bad_input(self):
+        current = 1e-7 * np.exp((self.voltage - 0.6) / 0.05)
+        cases = {
+            "levels swapped": (current, 1e-5, 1e-7),
+            "negative level": (current, -1e-7, 1e-5),
+            "never reaches the high level": (current, 1e-7, 1.0),
+            "NaN": (np.full_like(current, math.nan), 1e-7, 1e-5),
+        }
+        for name, (values, low, high) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_clamp(self.voltage, values, low, high)
+
+
+class SoftplusTransconductor(Close):
+
+    v_drive = np.linspace(0, 3.3, 331)
+
+    def current(self, knee=0.1, resistance=25e3, v_t=1.2, i_max=60e-6):
+        linear = knee / resistance * np.log1p(np.exp((self.v_drive - v_t) / knee))
+        return np.minimum(linear, i_max)
+
+    def test_known_law(self):
+        resistance, v_t, knee, top = model_fit.fit_softplus_transconductor(self.v_drive, self.current())
+        self.assert_close(resistance, 25e3, 0.02)
+        self.assert_close(v_t, 1.2, 0.02)
+        self.assert_close(knee, 0.1, 0.1)
+        self.assert_close(top, 60e-6, 1e-9)
+
+    def test_falling_drive_order(self):
+        forward = model_fit.fit_softplus_transconductor(self.v_drive, self.current())
+        backward = model_fit.fit_softplus_transconductor(self.v_drive[::-1], self.current()[::-1])
+        for first, second in zip(forward, backward):
+            self.assert_close(second, first, 1e-9)
+
+    def test_sharp_knee_held_at_20_mv(self):
+        _, _, knee, _ = model_fit.fit_softplus_transconductor(self.v_drive, self.current(knee=0.01))
+        self.assertEqual(knee, 0.02)
+
+    def test_never_rising(self):
+        cases = {
+            "flat": np.full_like(self.v_drive, 30e-6),
+            "falling": self.current()[::-1],
+            "zero": np.zeros_like(self.v_drive),
+            "NaN": np.full_like(self.v_drive, math.nan),
+        }
+        for name, current in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_softplus_transconductor(self.v_drive, current)
+
+    def test_coarse_sweep(self):
+        v_drive = np.array([0.0, 1.0, 2.0, 3.0])
+        current = np.minimum(np.maximum(v_drive - 1.2, 0) / 25e3, 60e-6)
+        with self.assertRaises(FitError):
+            model_fit.fit_softplus_transconductor(v_drive, current)
+
+
+class DividerCaps(Close):
+
+    frequencies = np.linspace(0.5e6, 2e6, 7)
+
+    def transfer(self, c_top, c_node, r_top=200e3, r_bottom=50e3):
+        omega = 2 * np.pi * self.frequencies
+        top = 2 * (1 / r_top + 1j * omega * c_top)
+        bottom = 1 / r_bottom + 1j * omega * c_node
+        return top / (top + bottom)
+
+    def test_two_tops_and_a_node(self):
+        c_top, c_node = model_fit.fit_divider_caps(self.frequencies, self.transfer(0.4e-12, 3e-12), 200e3, 50e3)
+        self.assert_close(c_top, 0.4e-12, 0.02)
+        self.assert_close(c_node, 3e-12, 0.02)
+
+    def test_caps_swapped(self):
+        c_top, c_node = model_fit.fit_divider_caps(self.frequencies, self.transfer(3e-12, 0.4e-12), 200e3, 50e3)
+        self.assert_close(c_top, 3e-12, 0.02)
+        self.assert_close(c_node, 0.4e-12, 0.02)
+
+    def test_one_top(self):
+        omega = 2 * np.pi * self.frequencies
+        top = 1 / 100e3 + 1j * omega * 0.8e-12
+        transfer = top / (top + 1 / 50e3 + 1j * omega * 3e-12)
+        c_top, c_node = model_fit.fit_divider_caps(self.frequencies, transfer, 100e3, 50e3, top_count=1)
+        self.assert_close(c_top, 0.8e-12, 0.02)
+        self.assert_close(c_node, 3e-12, 0.02)
+
+    def test_nan(self):
+        transfer = self.transfer(0.4e-12, 3e-12)
+        transfer[3] = complex(math.nan, math.nan)
+        with self.assertRaises(FitError):
+            model_fit.fit_divider_caps(self.frequencies, transfer, 200e3, 50e3)
+
+
+class PiAdmittance(Close):
+
+    frequencies = (1e3, 2e6)
+
+    def admittance(self, frequency, r_out=30e6, c_pi=0.3e-12, r_z=21e3, c_i=104e-12):
+        omega = 2 * math.pi * frequency
+        return 1 / r_out + 1j * omega * c_pi + 1 / (r_z + 1 / (1j * omega * c_i))
+
+    def test_known_node(self):
+        values = [self.admittance(frequency) for frequency in self.frequencies]
+        r_z, c_i, c_pi = model_fit.fit_pi_admittance(self.frequencies, values, 30e6)
+        self.assert_close(r_z, 21e3, 0.02)
+        self.assert_close(c_i, 104e-12, 0.02)
+        self.assert_close(c_pi, 0.3e-12, 0.02)
+
+    def test_bad_input(self):
+        values = [self.admittance(frequency) for frequency in self.frequencies]
+        cases = {
+            "one frequency": ((1e3,), values[:1]),
+            "frequencies falling": ((2e6, 1e3), values[::-1]),
+            "inductive at 1 kHz": (self.frequencies, [values[0].conjugate(), values[1]]),
+            "no conductance at 2 MHz": (self.frequencies, [values[0], complex(1 / 30e6, values[1].imag)]),
+            "NaN": (self.frequencies, [complex(math.nan, math.nan), values[1]]),
+        }
+        for name, (frequencies, admittance) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_pi_admittance(frequencies, admittance, 30e6)
+
+
+class ClipError(unittest.TestCase):
+
+    def test_floor_of_30_ua(self):
+        self.assertAlmostEqual(model_bench.clip_error_pct(170, 140), 100.0)
+        self.assertAlmostEqual(model_bench.clip_error_pct(110, 140), 100.0)
+        self.assertAlmostEqual(model_bench.clip_error_pct(115, 100), 50.0)
+
+    def test_share_of_20_percent(self):
+        self.assertAlmostEqual(model_bench.clip_error_pct(240, 300), 100.0)
+        self.assertAlmostEqual(model_bench.clip_error_pct(360, 300), 100.0)
+        self.assertAlmostEqual(model_bench.clip_error_pct(550, 500), 50.0)
+
+    def test_agreement(self):
+        self.assertEqual(model_bench.clip_error_pct(140, 140), 0.0)
+
+    def test_negative_peak(self):
+        for model_ua, transistor_ua in ((-1, 140), (140, -1), (math.nan, 140)):
+            with self.subTest(model_ua=model_ua, transistor_ua=transistor_ua), self.assertRaises(FitError):
+                model_bench.clip_error_pct(model_ua, transistor_ua)
+
+
+class ClipDeck(unittest.TestCase):
+
+    cell = "* cell under test\n.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN\n.ends renflo"
+
+    def test_cell_in_place_of_the_netlist(self):
+        deck = model_bench.clip_deck(self.cell)
+        self.assertIn(self.cell, deck)
+        self.assertNotIn(".include netlist/renflo.spice", deck)
+        self.assertLess(deck.index(".ends renflo"), deck.index("xdut "))
+
+    def test_supply_by_absolute_path(self):
+        deck = model_bench.clip_deck(self.cell)
+        self.assertIn(f".include {ROOT / 'bench' / 'supply.spice'}\n", deck)
+        self.assertNotIn(".include bench/supply.spice", deck)
+
+    def test_default_three_ms(self):
+        deck = model_bench.clip_deck(self.cell)
+        self.assertIn("tran 1u 3m 0 1u\n", deck)
+        self.assertIn("from=1m to=3m\n", deck)
+
+    def test_twenty_ms(self):
+        deck = model_bench.clip_deck(self.cell, 20)
+        self.assertIn("tran 1u 20m 0 1u\n", deck)
+        self.assertIn("from=1m to=20m\n", deck)
+        self.assertNotIn("tran 1u 3m", deck)
+        self.assertNotIn("to=3m", deck)
+
+    def test_waveform_after_common(self):
+        lines = model_bench.clip_deck(self.cell).splitlines()
+        index = lines.index("let common = abs(i(vsensep) + i(vsensen))")
+        self.assertEqual(lines[index + 1], "wrdata clip_wave.txt common")
+        self.assertEqual(lines.count("wrdata clip_wave.txt common"), 1)
+
+    def test_rest_unchanged(self):
+        bench = (ROOT / "bench" / "clip.spice").read_text().splitlines()
+        deck = model_bench.clip_deck(self.cell).splitlines()
+        self.assertEqual(len(deck), len(bench) + len(self.cell.splitlines()))
+        for line in ("vemf EMF AGND dc 0 sin(0 1 1k)", "vsensen OUTN VSS 0", "set num_threads=1"):
+            self.assertIn(line, deck)
+
+    def assert_refused(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = pathlib.Path(folder) / "clip.spice"
+            bench.write_text(text)
+            with mock.patch.object(model_bench, "CLIP_BENCH", bench), self.assertRaises(FitError):
+                model_bench.clip_deck(self.cell)
+
+    def test_missing_line(self):
+        text = (ROOT / "bench" / "clip.spice").read_text()
+        for line in (".include netlist/renflo.spice", ".include bench/supply.spice", "tran 1u 3m 0 1u",
+                     "from=1m to=3m", "let common = abs(i(vsensep) + i(vsensen))"):
+            with self.subTest(line):
+                self.assertEqual(text.count(line), 1)
+                self.assert_refused(text.replace(line, ""))
+
+    def test_doubled_line(self):
+        text = (ROOT / "bench" / "clip.spice").read_text()
+        self.assert_refused(text.replace("tran 1u 3m 0 1u", "tran 1u 3m 0 1u\ntran 1u 3m 0 1u"))
+
+
+if __name__ == "__main__":
+    unittest.main()

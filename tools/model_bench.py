@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Command benches of the Verilog-A model: model_clip and model_agreement.
+
+    model_bench.py clip        parameters, then the long clip record on the model
+    model_bench.py agreement   the clip bench on the model and on the transistors
+
+Both run under `signoff run`, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST
+and SIGNOFF_VDD for the corner, and both exit non-zero when a simulation fails.
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import model_extract
+from model_extract import ROOT, SimulationError, run_deck
+from model_fit import FitError, require
+
+OSDI = ROOT / "build" / "model" / "renflo.osdi"
+CLIP_BENCH = ROOT / "bench" / "clip.spice"
+
+# lines of the clip bench that the model runs change
+TOP_INCLUDE = ".include netlist/renflo.spice"
+SUPPLY_INCLUDE = ".include bench/supply.spice"
+TRAN = "tran 1u 3m 0 1u"
+WINDOW = "from=1m to=3m"
+COMMON = "let common = abs(i(vsensep) + i(vsensen))"
+
+
+def rewrite(bench, replacements):
+    """A bench's text with each given line replaced; every line must occur exactly once."""
+    text = bench.read_text()
+    for old, new in replacements:
+        require(text.count(old) == 1, f"{bench.name}: expected one '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
+def clip_deck(cell_text, stop_ms=3, held_at="VSS"):
+    """bench/clip.spice around the given renflo cell, over stop_ms, with its waveform written."""
+    return rewrite(CLIP_BENCH, [
+        (TOP_INCLUDE, cell_text),
+        (SUPPLY_INCLUDE, f".include {ROOT / 'bench' / 'supply.spice'}"),
+        (TRAN, f"tran 1u {stop_ms:g}m 0 1u"),
+        (WINDOW, f"from=1m to={stop_ms:g}m"),
+        (COMMON, COMMON + "\nwrdata clip_wave.txt common"),
+        ("vsensen OUTN VSS 0", f"vsensen OUTN {held_at} 0"),
+    ])
+
+
+def peak(values):
+    if "peak_cm_ua" not in values:
+        raise SimulationError("the clip bench printed no peak_cm_ua")
+    return values["peak_cm_ua"]
+
+
+def model_text(parameters, vdd):
+    require(OSDI.is_file(), f"{OSDI} is missing: run make model")
+    # Gear integration: trapezoidal steps ring on the model's stiff PI and gate nodes
+    return f".param vdd={vdd}\n.options method=gear\n" + model_extract.model_cell(parameters)
+
+
+def model_run(folder, parameters, stop_ms, vdd, held_at="VSS"):
+    deck = clip_deck(model_text(parameters, vdd), stop_ms, held_at)
+    values, _ = run_deck(folder, "clip_model", deck, osdi=OSDI)
+    return peak(values)
+
+
+def transistor_run(folder, header, netlist):
+    cell = f".include {header}\n.include {netlist}\n{model_extract.top_cell()}\n"
+    values, _ = run_deck(folder, "clip_transistors", clip_deck(cell))
+    return peak(values)
+
+
+def clip_error_pct(model_ua, transistor_ua):
+    """Model error as a share of the larger of 20 % of the transistor figure and 30 uA."""
+    require(model_ua >= 0 and transistor_ua >= 0, "clip error: negative peak")
+    allowance = max(0.2 * transistor_ua, 30.0)
+    return 100 * abs(model_ua - transistor_ua) / allowance
+
+
+def parameters_for(folder, header, netlist, vdd):
+    parameters, state = model_extract.extract(folder / "extract", header, netlist, vdd)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("clip", "agreement"))
+    parser.add_argument("--stop-ms", type=float, default=20, help="length of the clip record")
+    arguments = parser.parse_args(argv)
+    try:
+        folder, header, netlist, vdd = model_extract.environment()
+        parameters = parameters_for(folder, header, netlist, vdd)
+        if arguments.bench == "clip":
+            require(arguments.stop_ms >= 20, "the clip record must be 20 ms or longer")
+            model_ua = model_run(folder / "record", parameters, int(arguments.stop_ms), vdd)
+            print(f"peak_cm_ua = {model_ua:.4g}")
+        else:
+            model_ua = model_run(folder / "model", parameters, 3, vdd)
+            transistor_ua = transistor_run(folder / "transistors", header, netlist)
+            print(f"model_peak_ua = {model_ua:.4g}")
+            print(f"transistor_peak_ua = {transistor_ua:.4g}")
+            print(f"clip_error_pct = {clip_error_pct(model_ua, transistor_ua):.4g}")
+    except (SimulationError, FitError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

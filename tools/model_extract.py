@@ -1,0 +1,701 @@
+"""Parameters of model/renflo.va from block simulations of the netlists being judged.
+
+Each block deck includes the sign-off header (corner models, temperature, supply) and
+the cells' netlists, so the parameters belong to that corner and, for renflo_core, to
+its extracted layout.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+from model_fit import FitError, require
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the sign-off command's own ngspice settings, so that both sides of a comparison agree
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+VALUE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_deck(folder, name, text, osdi=None):
+    """Runs one deck in folder on one thread; returns its printed values and log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
+    (folder / ".spiceinit").write_text(init)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {run.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "no such vector" in lowered:
+            raise SimulationError(f"{name}: {line.strip()}")
+        if "transient op" in lowered or "transient operating point" in lowered:
+            raise SimulationError(f"{name}: operating point fell back to a transient")
+    return {key: float(value) for key, value in VALUE.findall(log)}, log
+
+
+def read_columns(path, count):
+    """Columns of a wrdata file: x, then one value per vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path.name}: {error}") from error
+    require(data.shape[1] == 2 * count and data.shape[0] >= 2, f"{path.name}: expected {count} vectors")
+    require(np.all(np.isfinite(data)), f"{path.name}: values that are not finite")
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(count)]
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise SimulationError("missing figures: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+# quasi-static sweeps: with the sign-off's ngspice settings a DC sweep of these
+# cells needs gmin stepping at every point, so each sweep is a slow transient ramp
+SETTLE = 20e-6
+RAMP = 300e-6
+STEP = 0.5e-6
+TRAN = f"tran {STEP:g} {SETTLE + RAMP:g} 0 {STEP:g}"
+
+
+def ramp(low, high):
+    return f"pwl(0 {low:.9g} {SETTLE:g} {low:.9g} {SETTLE + RAMP:g} {high:.9g})"
+
+
+def settled(columns):
+    """The ramp part of a transient sweep's columns."""
+    keep = columns[0] >= SETTLE
+    require(keep.sum() >= 10, "sweep: too few points after settling")
+    return [column[keep] for column in columns]
+
+
+def top_cell():
+    """The top cell's text without its .include lines, for the cells in the netlist."""
+    text = (ROOT / "netlist" / "renflo.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+class Netlist:
+    """renflo_core as the configuration simulates it, and a copy with its PI node as a port.
+
+    The PI node is the only inner net that a block deck drives, because it is an
+    integrator's node and a DC sweep with it free has no stable operating point.
+    """
+
+    def __init__(self, path):
+        self.path = Path(path)
+        text = re.sub(r"\n\+", " ", self.path.read_text())
+        blocks = dict(re.findall(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I))
+        require("renflo_core" in blocks, f"{path}: no renflo_core")
+        self.extracted = "xgm2_pi" in blocks["renflo_core"]
+        if self.extracted:
+            self.probe = ".subckt renflo_core_probe" + blocks["renflo_core"].replace("\n", " xgm2_pi\n", 1) + ".ends\n"
+        else:
+            require("renflo_cm_gm" in blocks, f"{path}: no renflo_cm_gm")
+            cm_gm = ".subckt renflo_cm_gm_probe" + blocks["renflo_cm_gm"].replace("\n", " PI\n", 1) + ".ends\n"
+            core = blocks["renflo_core"].replace("\n", " PIPROBE\n", 1)
+            core, count = re.subn(r"^(xgm2\s.*?)\s+renflo_cm_gm\s*$", r"\1 PIPROBE renflo_cm_gm_probe", core, flags=re.M)
+            require(count == 1, f"{path}: no xgm2 instance in renflo_core")
+            self.probe = cm_gm + ".subckt renflo_core_probe" + core + ".ends\n"
+
+    def net(self, instance, name):
+        if name in ("sump", "sumn"):
+            return f"{instance}.{name}"
+        return f"{instance}.xgm2_{name}" if self.extracted else f"{instance}.xgm2.{name}"
+
+
+def header(context):
+    return f"""* {{title}}
+.include {context['header']}
+.include {context['netlist']}
+vdd VDD 0 {{vdd}}
+vagnd AGND 0 {{vdd/2}}
+iref VDD IREF 10u
+rref VDD IREF 10meg
+xbias VDD 0 IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
+"""
+
+
+def rest(context):
+    """The whole driver at rest with the standard load."""
+    deck = header(context).replace("{title}", "renflo model extraction: operating point") + f"""
+xcore VDD 0 AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
+vcmp CMOP ICMP 0
+vcmn CMON ICMN 0
+xoutp VDD 0 GPP GNP ABP ABN STAGEP OUTP renflo_output
+xoutn VDD 0 GPN GNN ABP ABN STAGEN OUTN renflo_output
+rsource AGND INP 100
+vinn INN AGND 0
+rlp OUTP AGND 20k
+rln OUTN AGND 20k
+.control
+op
+let pi_node = v({context['pi']})
+let agnd_value = v(agnd)
+echo "agnd = $&agnd_value"
+let gpp_value = v(gpp)
+echo "gpp = $&gpp_value"
+let gnp_value = v(gnp)
+echo "gnp = $&gnp_value"
+let gpn_value = v(gpn)
+echo "gpn = $&gpn_value"
+let gnn_value = v(gnn)
+echo "gnn = $&gnn_value"
+let icmp_value = v(icmp)
+echo "icmp = $&icmp_value"
+let icmn_value = v(icmn)
+echo "icmn = $&icmn_value"
+let stagep_value = v(stagep)
+echo "stagep = $&stagep_value"
+let stagen_value = v(stagen)
+echo "stagen = $&stagen_value"
+echo "pi = $&pi_node"
+let icm_p_value = i(vcmp)
+echo "icm_p = $&icm_p_value"
+let icm_n_value = i(vcmn)
+echo "icm_n = $&icm_n_value"
+.endc
+.end
+"""
+    values, _ = run_deck(context["folder"], "rest", deck)
+    state = dict(zip(
+        ("agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
+        need(values, "agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
+    ))
+    vdd = context["vdd"]
+    require(abs(state["stagep"] - vdd / 2) < 0.3 and abs(state["stagen"] - vdd / 2) < 0.3,
+            "rest: the stages are not near AGND")
+    require(state["icm_p"] > 0 and state["icm_n"] > 0, "rest: Gm2 sources no current")
+    return state
+
+
+def core_deck(context, state, title, body, held_cm=True):
+    """renflo_core alone with its gate-drive nodes and PI node held at rest."""
+    held = f"""
+vgpp GPP 0 {state['gpp']}
+vgnp GNP 0 {state['gnp']}
+vgpn GPN 0 {state['gpn']}
+vgnn GNN 0 {state['gnn']}
+"""
+    cm = f"""
+vcmop CMOP 0 {state['icmp']}
+vcmon CMON 0 {state['icmn']}
+""" if held_cm else ""
+    pi = "" if "vpi PI" in body else f"vpi PI 0 {state['pi']}\n"
+    return header(context).replace("{title}", title) + f"""{context['netlist_info'].probe}
+xcore VDD 0 AGND INP INN STAGEP STAGEN FBP FBN MILLP MILLN OUTP OUTN
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC PI renflo_core_probe
+{held}{cm}{pi}{body}
+.end
+"""
+
+
+def feedback(context, state):
+    """Rin, Rf and the ground returns by two operating points, and the summing-node capacitance."""
+    body = f"""
+vinp INP AGND dc 0 ac 0
+vinn INN AGND dc 0
+vfbp FBP AGND dc 0
+vfbn FBN AGND dc 0
+vmp MILLP AGND 0
+vmn MILLN AGND 0
+vsp STAGEP AGND 0
+vsn STAGEN AGND 0
+vop OUTP AGND 0
+von OUTN AGND 0
+iicp VDD ICMP {state['icm_p']}
+iicn VDD ICMN {state['icm_n']}
+.control
+alter vinp dc = 1
+alter vinn dc = -1
+op
+let s1p = v(xcore.sump)
+let s1n = v(xcore.sumn)
+echo "s1p = $&s1p"
+echo "s1n = $&s1n"
+let a1_value = v(agnd)
+echo "a1 = $&a1_value"
+let i1p_value = i(vinp)
+echo "i1p = $&i1p_value"
+let i1n_value = i(vinn)
+echo "i1n = $&i1n_value"
+alter vinp dc = 0
+alter vinn dc = 0
+alter vfbn dc = 1
+alter vfbp dc = -1
+op
+let s2p = v(xcore.sump)
+let s2n = v(xcore.sumn)
+echo "s2p = $&s2p"
+echo "s2n = $&s2n"
+let i2p_value = i(vfbn)
+echo "i2p = $&i2p_value"
+let i2n_value = i(vfbp)
+echo "i2n = $&i2n_value"
+alter vfbn dc = 0
+alter vfbp dc = 0
+alter vinp ac = 1
+ac lin 1 1meg 1meg
+let h = v(xcore.sump)
+let hr_value = real(h)
+echo "hr = $&hr_value"
+let hi_value = imag(h)
+echo "hi = $&hi_value"
+.endc
+"""
+    deck = core_deck(context, state, "renflo model extraction: feedback network", body)
+    values, _ = run_deck(context["folder"], "feedback", deck)
+    s1p, s1n, a1, i1p, i1n, s2p, s2n, i2p, i2n, hr, hi = need(
+        values, "s1p", "s1n", "a1", "i1p", "i1n", "s2p", "s2n", "i2p", "i2n", "hr", "hi")
+    s1p, s1n, s2p, s2n = s1p - a1, s1n - a1, s2p - a1, s2n - a1
+    rin_p = (1 - s1p) / -i1p
+    rin_n = (-1 - s1n) / -i1n
+    rf_p = (1 - s2p) / -i2p
+    rf_n = (-1 - s2n) / -i2n
+    rf = (rf_p + rf_n) / 2
+    rg_p = s1p / (-i1p - s1p / rf_p)
+    rg_n = s1n / (-i1n - s1n / rf_n)
+    rg = (rg_p + rg_n) / 2
+    for name, value in (("rin_p", rin_p), ("rin_n", rin_n), ("rf", rf), ("rg", rg)):
+        require(1e3 < value < 1e6, f"feedback: {name} = {value:g}")
+    omega = 2 * math.pi * 1e6
+    admittance = (1 / rin_p) / complex(hr, hi) - (1 / rin_p + 1 / rf_p + 1 / rg_p)
+    c_sum = max(0.0, admittance.imag / omega)
+    return {"rin_p": rin_p, "rin_n": rin_n, "rf": rf, "rg": rg, "c_sum": c_sum}
+
+
+def sense(context, state):
+    """Both level shifts by operating points, and their capacitors from an AC run."""
+    snss, snso = context["snss"], context["snso"]
+    body = f"""
+vst STAGEP AGND dc 0 ac 0
+est STAGEN AGND STAGEP AGND 1
+vpin OUTP AGND dc 0 ac 0
+epin OUTN AGND OUTP AGND 1
+vfbp FBP AGND 0
+vfbn FBN AGND 0
+vmp MILLP AGND 0
+vmn MILLN AGND 0
+vinp INP AGND 0
+vinn INN AGND 0
+.control
+alter vst dc = 0.5
+op
+let a_value = v(agnd)
+echo "a = $&a_value"
+let ss = v({snss})
+echo "ss = $&ss"
+let ist_value = i(vst)
+echo "ist = $&ist_value"
+alter vst dc = 0
+alter vpin dc = 0.5
+op
+let so = v({snso})
+echo "so = $&so"
+let ipin_value = i(vpin)
+echo "ipin = $&ipin_value"
+alter vpin dc = 0
+alter vst ac = 1
+ac lin 4 0.5meg 2meg
+let hs = (v({snss}) - v(agnd)) / (v(stagep) - v(agnd))
+let hsr = real(hs)
+let hsi = imag(hs)
+wrdata stage_ac.txt hsr hsi
+alter vst ac = 0
+alter vpin ac = 1
+ac lin 4 0.5meg 2meg
+let ho = (v({snso}) - v(agnd)) / (v(outp) - v(agnd))
+let hor = real(ho)
+let hoi = imag(ho)
+wrdata pin_ac.txt hor hoi
+.endc
+"""
+    deck = core_deck(context, state, "renflo model extraction: sense networks", body)
+    values, _ = run_deck(context["folder"], "sense", deck)
+    agnd, ss, ist, so, ipin = need(values, "a", "ss", "ist", "so", "ipin")
+
+    # each top resistor carries its own source's current, the bottom one both
+    ss, so = ss - agnd, so - agnd
+    ist_half = -ist
+    ipin_half = -ipin
+    rs_top = (0.5 - ss) / ist_half
+    rs_bot = ss / (2 * ist_half)
+    ro_top = (0.5 - so) / ipin_half
+    ro_bot = so / (2 * ipin_half)
+    for name, value in (("rs_top", rs_top), ("rs_bot", rs_bot), ("ro_top", ro_top), ("ro_bot", ro_bot)):
+        require(1e3 < value < 1e6, f"sense: {name} = {value:g}")
+
+    frequency, real, imag = read_columns(context["folder"] / "stage_ac.txt", 2)
+    cs_top, cs_node = model_fit.fit_divider_caps(frequency, real + 1j * imag, rs_top, rs_bot)
+    frequency, real, imag = read_columns(context["folder"] / "pin_ac.txt", 2)
+    _, c3 = model_fit.fit_divider_caps(frequency, real + 1j * imag, ro_top, ro_bot)
+    return {"rs_top": rs_top, "rs_bot": rs_bot, "cs_top": cs_top, "cs_node": cs_node,
+            "ro_top": ro_top, "ro_bot": ro_bot, "c3": c3}
+
+
+def gm1(context, state):
+    """Gm1's transfer into the held gate-drive nodes, and the Miller capacitance."""
+    body = f"""
+vinp INP AGND {ramp(-1.5, 1.5)}
+vinn INN AGND dc 0
+vfbp FBP AGND 0
+vfbn FBN AGND 0
+vmp MILLP AGND dc 0 ac 0
+vmn MILLN AGND 0
+vsp STAGEP AGND 0
+vsn STAGEN AGND 0
+vop OUTP AGND 0
+von OUTN AGND 0
+iicp VDD ICMP {state['icm_p']}
+iicn VDD ICMN {state['icm_n']}
+.control
+{TRAN}
+let vid = v(xcore.sump) - v(xcore.sumn)
+let cascode_p = -i(vgnp)
+let cascode_n = -i(vgnn)
+let branch_p = i(vgpp)
+let branch_n = i(vgpn)
+wrdata gm1_dc.txt vid cascode_p cascode_n branch_p branch_n
+alter vmp ac = 1
+ac lin 1 1meg 1meg
+let imp = imag(i(vgpp))
+let imn = imag(i(vgnp))
+echo "miller_p = $&imp"
+echo "miller_n = $&imn"
+.endc
+"""
+    deck = core_deck(context, state, "renflo model extraction: Gm1", body)
+    values, _ = run_deck(context["folder"], "gm1", deck)
+    _, vid, cascode_p, cascode_n, branch_p, branch_n = settled(read_columns(context["folder"] / "gm1_dc.txt", 5))
+    order = np.argsort(vid)
+    vid, cascode_p, cascode_n = vid[order], cascode_p[order], cascode_n[order]
+    branch_p, branch_n = branch_p[order], branch_n[order]
+    i1max, vlin1, vos1 = model_fit.fit_tanh_pair(vid, cascode_p - cascode_n)
+
+    # at balance each cascode carries i_fold less half the tail and Gm2's current
+    middle = int(np.argmin(abs(vid - vos1)))
+    icm = (state["icm_p"] + state["icm_n"]) / 2
+    i_fold = (cascode_p[middle] + cascode_n[middle]) / 2 + i1max + icm
+    i_branch = float((branch_p[middle] + branch_n[middle]) / 2)
+    miller_p, miller_n = need(values, "miller_p", "miller_n")
+    c_mp = abs(miller_p) / (2 * math.pi * 1e6)
+    c_mn = abs(miller_n) / (2 * math.pi * 1e6)
+    require(1e-13 < c_mp < 1e-10 and 1e-13 < c_mn < 1e-10, f"Gm1: Miller capacitances {c_mp:g}, {c_mn:g}")
+    return {"i1max": i1max, "vlin1": vlin1, "vos1": vos1, "i_fold": i_fold,
+            "i_branch": i_branch, "c_mp": c_mp, "c_mn": c_mn}
+
+
+def gm2(context, state):
+    """Gm2 with its PI node held: preamplifier and output transconductor by DC sweeps, PI network by AC."""
+    snss, snso = context["snss"], context["snso"]
+    vdd, pi_rest = context["vdd"], state["pi"]
+
+    def deck(name, control, stage="dc 0", pi_source=f"dc {pi_rest}"):
+        body = f"""
+vst STAGEP AGND {stage}
+est STAGEN AGND STAGEP AGND 1
+vop OUTP AGND 0
+von OUTN AGND 0
+vfbp FBP AGND 0
+vfbn FBN AGND 0
+vmp MILLP AGND 0
+vmn MILLN AGND 0
+vinp INP AGND 0
+vinn INN AGND 0
+vpi PI 0 {pi_source}
+.control
+{control}
+.endc
+"""
+        run_deck(context["folder"], name, core_deck(context, state, f"renflo model extraction: {name}", body))
+
+    # preamplifier: its output current into the held PI node against its input
+    deck("gm2_preamp", f"""{TRAN}
+let vpre = v({snss}) - v({snso})
+let ipre = i(vpi)
+let stage = v(stagep) - v(agnd)
+wrdata gm2_preamp.txt stage vpre ipre""", stage=ramp(-0.1, 0.1))
+    _, stage, v_pre, i_pre = settled(read_columns(context["folder"] / "gm2_preamp.txt", 3))
+    stage_balance = model_fit.crossing(stage, i_pre, 0.0)
+    order = np.argsort(v_pre)
+    v_pre, i_pre = v_pre[order], i_pre[order]
+    vos2 = model_fit.crossing(v_pre, i_pre, 0.0)
+    gm_pre = -model_fit.slope_at(v_pre, i_pre, vos2)
+    require(gm_pre > 0, "Gm2: the preamplifier must pull PI down as the stage tap rises")
+    ipre_up, ipre_dn = float(i_pre.max()), float(-i_pre.min())
+
+    # output transconductor and the PI node's own conductance against V(PI)
+    deck("gm2_output", f"""{TRAN}
+let cm = i(vcmop)
+let ipi = i(vpi)
+wrdata gm2_output.txt v(pi) cm ipi""", stage=f"dc {stage_balance:.9f}", pi_source=ramp(0.1, vdd - 0.1))
+    _, v_pi, current, i_node = settled(read_columns(context["folder"] / "gm2_output.txt", 3))
+    r_deg2, v_t2, v_k2, icm_max = model_fit.fit_softplus_transconductor(vdd - v_pi, current)
+    r_pre = -1 / model_fit.slope_at(v_pi, i_node, pi_rest)
+    require(r_pre > 0, "Gm2: negative PI-node output resistance")
+
+    # PI swing: where the saturated preamplifier's current has fallen to half
+    swings = {}
+    for name, stage, limit in (("hi", -0.1, ipre_up), ("lo", 0.1, -ipre_dn)):
+        deck(f"gm2_swing_{name}", f"""{TRAN}
+let ipi = i(vpi)
+wrdata gm2_swing_{name}.txt v(pi) ipi""", stage=f"dc {stage_balance + stage:.9f}", pi_source=ramp(0.05, vdd - 0.05))
+        _, v_sweep, i_sweep = settled(read_columns(context["folder"] / f"gm2_swing_{name}.txt", 2))
+        if name == "hi":
+            upper = v_sweep > pi_rest
+            swings[name] = vdd - model_fit.crossing(v_sweep[upper], i_sweep[upper], limit / 2)
+        else:
+            lower = v_sweep < pi_rest
+            swings[name] = model_fit.crossing(v_sweep[lower][::-1], i_sweep[lower][::-1], limit / 2)
+
+    # PI network by its admittance at the held node
+    deck("gm2_ac", """ac dec 10 100 10meg
+let y = -i(vpi)
+let yr = real(y)
+let yi = imag(y)
+wrdata gm2_ac.txt yr yi""", stage=f"dc {stage_balance:.9f}", pi_source=f"dc {pi_rest} ac 1")
+    frequency, real, imag = read_columns(context["folder"] / "gm2_ac.txt", 2)
+    picks = [int(np.argmin(abs(frequency - target))) for target in (1e3, 2e6)]
+    r_z, c_i, c_pi = model_fit.fit_pi_admittance(frequency[picks], (real + 1j * imag)[picks], r_pre)
+    return {"gm_pre": gm_pre, "ipre_up": ipre_up, "ipre_dn": ipre_dn, "vos2": vos2,
+            "r_pre": r_pre, "v_pi_ref": pi_rest, "r_z": r_z, "c_i": c_i, "c_pi": c_pi, "v_pi_lo": swings["lo"],
+            "v_pi_hi": swings["hi"], "r_deg2": r_deg2, "v_t2": v_t2, "v_k2": v_k2, "icm_max": icm_max}
+
+
+def output_leg(context, state, i_branch):
+    """One class-AB leg: gate-drive sweeps with the stage held, then its capacitances."""
+    vdd = context["vdd"]
+    v_mid = vdd / 2
+    levels = (("mid", v_mid), ("low", 0.01), ("high", vdd - 0.01))
+    sweeps = "\n".join(f"""vddl{index} VDDL{index} 0 {{vdd}}
+xout{index} VDDL{index} 0 GP{index} GN{index} ABP ABN ST{index} ST{index} renflo_output
+ib{index} VDD GP{index} {i_branch}
+vgn{index} GN{index} 0 {ramp(0.2, vdd - 0.2)}
+vst{index} ST{index} 0 {level}""" for index, (_, level) in enumerate(levels))
+    saved = " ".join(f"v(gn{index}) i(vst{index}) i(vddl{index}) i(vgn{index}) v(gp{index})" for index in range(len(levels)))
+    deck = header(context).replace("{title}", "renflo model extraction: output leg") + f"""
+{sweeps}
+vddl VDDL 0 {{vdd}}
+xout VDDL 0 GP GN ABP ABN STAGE OUT renflo_output
+ib VDD GP {i_branch}
+vgn GN 0 dc {state['gnp']} ac 0
+vst STAGE 0 dc {v_mid} ac 0
+vout OUT 0 dc {v_mid - 0.1}
+.control
+{TRAN}
+wrdata leg_sweeps.txt {saved}
+op
+echo "ibo = $&i(vout)"
+alter vout dc = {v_mid}
+alter vst ac = 1
+ac lin 1 1meg 1meg
+let cst_value = -imag(i(vst) + i(vout)) / (2 * pi * 1meg)
+echo "cst = $&cst_value"
+alter vst ac = 0
+alter vgn ac = 1
+ac lin 1 1meg 1meg
+let cg_value = -imag(i(vgn)) / (2 * pi * 1meg)
+echo "cg = $&cg_value"
+.endc
+.end
+"""
+    values, _ = run_deck(context["folder"], "leg", deck)
+    ibo, cst, cg = need(values, "ibo", "cst", "cg")
+    r_bo = 0.1 / ibo
+    require(10 < r_bo < 200, f"leg: build-out {r_bo:g}")
+
+    columns = settled(read_columns(context["folder"] / "leg_sweeps.txt", 5 * len(levels)))
+    curves = {}
+    for index, (label, _) in enumerate(levels):
+        gate, stage, supply, gate_current, gate_p = columns[1 + 5 * index: 6 + 5 * index]
+        supply = -supply
+        clamp_p = np.maximum(0.0, gate_current - i_branch)
+        device_p = supply - clamp_p
+        device_n = device_p - stage
+        curves[label] = (gate, device_n, device_p, i_branch - gate_current, gate_p)
+
+    gate, device_n, device_p, leaving, gate_p = curves["mid"]
+    v_gq = model_fit.crossing(gate, device_n - device_p, 0.0)
+
+    # clamps: exponential through 10 % and 100 % of the branch current; at 4.5 V the
+    # PMOS-side clamp never takes the whole branch before the sweep's floor, so that
+    # side is fitted to the largest current it reaches
+    upper = gate > v_gq
+    v_clamp_hi, v_s_hi = model_fit.fit_clamp(gate[upper], leaving[upper], 0.1 * i_branch, i_branch)
+    lower = gate < v_gq
+    gate_low, injected = gate[lower][::-1], -leaving[lower][::-1]
+    top_low = min(i_branch, 0.9 * float(injected.max()))
+    require(top_low > 0.02 * i_branch, "leg: the PMOS-side clamp carries almost nothing")
+    v_knee_lo, v_s_lo = model_fit.fit_clamp(gate_low, injected, 0.1 * top_low, top_low)
+    v_clamp_lo = v_knee_lo + v_s_lo * math.log(i_branch / top_low)
+    require(v_s_hi > 0 and v_s_lo < 0, "leg: clamp currents rise the wrong way")
+    v_high = model_fit.crossing(gate[upper], leaving[upper], i_branch)
+    v_low = model_fit.crossing(gate_low, injected, top_low)
+
+    # device laws: the NMOS from the PMOS-side clamp to past its own clamp, the PMOS
+    # from just below rest, where its gate clamp starts to take over, to where it is off
+    span_n = (gate > v_clamp_lo) & (gate < v_high + 0.3) & (device_n > 1e-7)
+    law_n, error_n = model_fit.fit_device(gate[span_n], device_n[span_n], 1)
+    span_p = (gate > v_gq - 0.1) & (gate < v_gq + 0.5)
+    floor_p = 0.9 * float(device_p[span_p].min())
+    require(floor_p > 0, "leg: the PMOS current falls to zero")
+    law_p, error_p = model_fit.fit_device(gate[span_p], device_p[span_p], -1, floor_p)
+    require(error_n < 0.3 and error_p < 0.6, f"leg: device laws miss by {error_n:.2f} and {error_p:.2f} in ln I")
+
+    # triode at 10 mV from either rail, at rest and at the clamp, against the fitted laws
+    n_points, p_points = [], []
+    for at in (v_gq, v_high):
+        saturated = float(model_fit.device_current(at, law_n))
+        triode = float(np.interp(at, curves["low"][0], curves["low"][1]))
+        n_points.append((saturated, model_fit.fit_saturation(0.01, triode, saturated)))
+    for at in (v_gq, v_low):
+        saturated = float(model_fit.device_current(at, law_p))
+        triode = float(np.interp(at, curves["high"][0], curves["high"][2]))
+        p_points.append((saturated, model_fit.fit_saturation(0.01, triode, saturated)))
+    vsat_n0, ksat_n = model_fit.fit_saturation_law(n_points)
+    vsat_p0, ksat_p = model_fit.fit_saturation_law(p_points)
+
+    # the PMOS gate follows the NMOS gate across the class-AB range, stands at a
+    # plateau once the PMOS is off, and follows again near the NMOS-side clamp
+    v_ab = float(np.interp(v_gq, gate, gate_p)) - v_gq
+    v_top = float(np.interp(v_gq + 0.5, gate, gate_p))
+    above = gate > v_gq + 0.5
+    try:
+        rise_low = model_fit.crossing(gate[above], gate_p[above], v_top + 0.1)
+        rise_high = model_fit.crossing(gate[above], gate_p[above], v_top + 0.3)
+        k_follow = 0.2 / (rise_high - rise_low)
+        v_follow = v_top + 0.1 - k_follow * rise_low
+        plateau_end = rise_low
+    except FitError:
+        # the PMOS gate stays on its plateau over the whole sweep (5.5 V, hot)
+        k_follow, v_follow, plateau_end = 1e-3, v_top - 1.0, vdd
+    require(0 < k_follow < 2, f"leg: PMOS gate slope {k_follow:.2f} above the plateau")
+    plateau_start = v_top - v_ab
+    require(min(plateau_end, v_clamp_hi) > plateau_start + 0.1, "leg: no plateau of the PMOS gate")
+    plateau = (plateau_start + min(plateau_end, v_clamp_hi)) / 2
+    deck = header(context).replace("{title}", "renflo model extraction: output leg gate") + f"""
+vddl VDDL 0 {{vdd}}
+xout VDDL 0 GP GN ABP ABN STAGE STAGE renflo_output
+ib VDD GP {i_branch}
+vgn GN 0 dc {plateau:.6f} ac 1
+vst STAGE 0 dc {v_mid}
+.control
+ac lin 1 1meg 1meg
+let cgn_value = -imag(i(vgn)) / (2 * pi * 1meg)
+echo "cgn = $&cgn_value"
+.endc
+.end
+"""
+    values, _ = run_deck(context["folder"], "leg_gate", deck)
+    (c_gn,) = need(values, "cgn")
+    slope = model_fit.slope_at(gate, gate_p, v_gq)
+    require(slope > 0.2, f"leg: the PMOS gate barely follows at rest (slope {slope:.2f})")
+    c_gp = max(0.0, (cg - c_gn) / min(slope, 1.0))
+    return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": max(1e-14, c_gn), "c_gp": c_gp,
+            "is_n": law_n[0], "vt_n": law_n[1], "vk_n": law_n[2], "a_n": law_n[3],
+            "is_p": law_p[0], "vt_p": law_p[1], "vk_p": law_p[2], "a_p": law_p[3], "floor_p": floor_p,
+            "i_clamp": 0.1 * i_branch, "v_clamp_hi": v_clamp_hi, "v_s_hi": v_s_hi,
+            "v_clamp_lo": v_clamp_lo, "v_s_lo": -v_s_lo,
+            "vsat_n0": vsat_n0, "ksat_n": ksat_n, "vsat_p0": vsat_p0, "ksat_p": ksat_p,
+            "r_bo": r_bo, "c_st": max(0.0, cst)}
+
+
+def wire_loads():
+    """Pin and stage wire loads of the top cell, which is not extracted."""
+    loads = {}
+    for line in (ROOT / "netlist" / "renflo.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith("cw"):
+            loads[fields[1]] = spice_number(fields[3])
+    require("OUTP" in loads and "STAGEP" in loads, "top cell: no wire loads on OUTP and STAGEP")
+    return loads["OUTP"], loads["STAGEP"]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
+    require(match is not None, f"not a number: {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def extract(folder, header_path, netlist_path, vdd):
+    """Every parameter of the model at one corner."""
+    netlist = Netlist(netlist_path)
+    context = {
+        "folder": Path(folder), "header": header_path, "netlist": netlist_path, "vdd": vdd,
+        "netlist_info": netlist, "pi": netlist.net("xcore", "pi"),
+        "snss": netlist.net("xcore", "snss"), "snso": netlist.net("xcore", "snso"),
+    }
+    state = rest(context)
+    state["vdd"] = vdd
+    parameters = {}
+    parameters.update(feedback(context, state))
+    parameters.update(sense(context, state))
+    parameters.update(gm1(context, state))
+    parameters.update(gm2(context, state))
+    parameters.update(output_leg(context, state, parameters["i_branch"]))
+    c_pin, c_stage_wire = wire_loads()
+    parameters["c_pin"] = c_pin
+    parameters["c_st"] += c_stage_wire
+    parameters["i_fold"] = balanced_fold(parameters, state)
+    return parameters, state
+
+
+def balanced_fold(parameters, state):
+    """The folding current that puts the model's rest where the transistors' is.
+
+    Each gate node must carry no current at rest, so with the pair balanced, Gm2 at the
+    rest voltage of PI and the clamps at the rest voltage of the gate node, the folding
+    current is what the branch, half the tail and Gm2 leave over. The Gm1 block alone
+    gives it within about a microampere, which moves PI by tens of millivolts.
+    """
+    p = parameters
+    drive = (state["vdd"] - state["pi"] - p["v_t2"]) / p["v_k2"]
+    raw = p["v_k2"] / p["r_deg2"] * (drive if drive > 30 else math.log1p(math.exp(drive)))
+    i_cm = min(raw, p["icm_max"])
+    gate = (state["gnp"] + state["gnn"]) / 2
+    leaving = p["i_clamp"] * (math.exp((gate - p["v_clamp_hi"]) / p["v_s_hi"])
+                              - math.exp((p["v_clamp_lo"] - gate) / p["v_s_lo"]))
+    return p["i_branch"] + p["i1max"] + i_cm - leaving
+
+
+def model_cell(parameters, osdi_module="renflo"):
+    """A renflo subcircuit around the compiled model, for the same benches as the transistors."""
+    fields = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    return f""".model renflo_va {osdi_module} {fields}
+.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN
+nmodel VDD VSS AGND IREF INP INN OUTP OUTN renflo_va
+.ends renflo
+"""
+
+
+def environment():
+    """The sign-off command's settings for this run."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as error:
+        raise SimulationError(f"not run by signoff: {error} is not set") from error

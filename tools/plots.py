@@ -1,0 +1,322 @@
+"""Datasheet plots of the sign-off runs and the model, into doc/plots/."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+import matplotlib.pyplot as plt
+import numpy as np
+
+from datasheet_table import DatasheetError, read_values
+
+matplotlib.use("Agg")
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_high", "ff_hot_low"]
+LOOP_FOLDER = "build/signoff/renflo/spec/loop"
+VALUES = "build/signoff/renflo/spec/values.csv"
+LIGHT_VALUES = "build/signoff/renflo-light-load/spec/values.csv"
+THD_LEVEL = "runs/model/thd_level.csv"
+CLIP_TRANSISTOR = "build/model/clip_wave_tt_transistor.txt"
+CLIP_MODEL = "build/model/clip_wave_tt_model.txt"
+PLOTS = "doc/plots"
+
+WINDOW_V = 0.5
+CLIP_LIMIT_UA = 300
+THD_LIMIT_DB = -70
+
+
+class PlotError(Exception):
+    pass
+
+
+def number(path, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{path}:{line}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{path}:{line}: {text!r} is not finite")
+    return value
+
+
+def lines_of(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    return path, path.read_text().splitlines()
+
+
+# loop gain
+
+def read_loop_gain(path, columns):
+    """frequency, magnitude in dB and phase in degrees from a wrdata file of the loop bench."""
+    path, text = lines_of(path)
+    header = text[0].split() if text else []
+    if header != ["frequency"] + columns:
+        raise PlotError(f"{path}:1: header {header!r}, expected {['frequency'] + columns!r}")
+
+    rows = []
+    for line, content in enumerate(text[1:], start=2):
+        fields = content.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise PlotError(f"{path}:{line}: expected 3 columns, found {len(fields)}")
+        rows.append([number(path, line, field) for field in fields])
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two frequencies")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: frequencies do not rise")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def plot_loop_gain(folder, corners, run, netlist, output):
+    loops = [
+        ("Differential", "loop_differential.txt", ["tdm_db", "tdm_ph"]),
+        ("Common mode", "loop_common_mode.txt", ["tcm_db1", "tcm_ph1"]),
+    ]
+    curves = {}
+    for corner in corners:
+        for title, name, columns in loops:
+            curves[corner, title] = read_loop_gain(Path(folder) / corner / name, columns)
+
+    figure, axes = plt.subplots(2, 2, figsize=(6, 4), dpi=100, sharex=True)
+    for column, (title, _name, _columns) in enumerate(loops):
+        magnitude, phase = axes[0, column], axes[1, column]
+        for corner in corners:
+            frequency, gain_db, phase_deg = curves[corner, title]
+            magnitude.semilogx(frequency, gain_db, linewidth=0.9, label=corner)
+            phase.semilogx(frequency, phase_deg, linewidth=0.9)
+        magnitude.axhline(0, color="black", linewidth=0.5)
+        phase.axhline(-180, color="black", linewidth=0.5)
+        magnitude.set_title(title, fontsize=8)
+        phase.set_xlabel("Frequency (Hz)", fontsize=7)
+    axes[0, 0].set_ylabel("Gain (dB)", fontsize=7)
+    axes[1, 0].set_ylabel("Phase (deg)", fontsize=7)
+    axes[0, 1].legend(fontsize=6, loc="upper right")
+    finish(figure, axes.flat, "Loop gain, 20 kOhm || 100 pF per leg", f"{run}, {netlist}", output)
+
+
+# output common mode over mismatch
+
+def common_mode_samples(values, rows):
+    """Sample values of each named row, in file order."""
+    found = {row: [] for row in rows}
+    for row, _where, value, unit in values:
+        if row in found:
+            if unit != "V":
+                raise PlotError(f"row {row} is in {unit!r}, expected 'V'")
+            found[row].append(value)
+    for row, samples in found.items():
+        if not samples:
+            raise PlotError(f"row {row} has no values")
+    return found
+
+
+def light_load_rows(values):
+    rows = []
+    for row, _where, _value, _unit in values:
+        if row not in rows:
+            if not row.startswith("common_mode_"):
+                raise PlotError(f"light-load row {row} is not a common_mode_LOAD row")
+            rows.append(row)
+    if not rows:
+        raise PlotError("the light-load values hold no rows")
+    return rows
+
+
+def plot_common_mode(values_path, light_path, run, light_run, netlist, light_netlist, output):
+    standard = common_mode_samples(read_values(values_path), ["offset_common_mode"])
+    light_values = read_values(light_path)
+    light = common_mode_samples(light_values, light_load_rows(light_values))
+
+    groups = [(f"20k\n{netlist}", standard["offset_common_mode"])]
+    for row, samples in light.items():
+        load = row.removeprefix("common_mode_").replace("meg", "M")
+        groups.append((f"{load}\n{light_netlist}", samples))
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.axhspan(-WINDOW_V, WINDOW_V, color="0.9", zorder=0)
+    for edge in (-WINDOW_V, WINDOW_V):
+        axis.axhline(edge, color="black", linewidth=0.6, linestyle="--")
+    for position, (_label, samples) in enumerate(groups):
+        spread = np.linspace(-0.15, 0.15, len(samples))
+        axis.plot(position + spread, samples, ".", markersize=4, color="C0")
+    axis.set_xticks(range(len(groups)), [label for label, _samples in groups], fontsize=7)
+    axis.set_xlabel("Load per leg to AGND (Ohm), each with 100 pF", fontsize=7)
+    axis.set_ylabel("Output common mode from AGND (V)", fontsize=7)
+    caption = f"{run}; {light_run}"
+    finish(figure, [axis], "Output common mode, 30 mismatch samples at tt", caption, output)
+
+
+# THD against level
+
+def read_thd_level(path):
+    """{corner: (level_db, thd_db)} sorted by level."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["level_db", "thd_db", "corner"]:
+            raise PlotError(f"{path}:1: header {header!r}, expected level_db,thd_db,corner")
+        for fields in reader:
+            line = reader.line_num
+            if not fields:
+                continue
+            if len(fields) != 3 or not fields[2]:
+                raise PlotError(f"{path}:{line}: can't parse {','.join(fields)!r}")
+            level, thd = number(path, line, fields[0]), number(path, line, fields[1])
+            found.setdefault(fields[2], []).append((level, thd))
+    if not found:
+        raise PlotError(f"{path}: no rows")
+
+    curves = {}
+    for corner, points in found.items():
+        points.sort()
+        curves[corner] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
+    return curves
+
+
+def plot_thd_level(path, run, netlist, output):
+    curves = read_thd_level(path)
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, (level, thd) in curves.items():
+        axis.plot(level, thd, marker=".", markersize=4, linewidth=0.9, label=corner)
+    axis.axhline(THD_LIMIT_DB, color="black", linewidth=0.6, linestyle="--")
+    axis.text(axis.get_xlim()[0], THD_LIMIT_DB, " limit at full scale", fontsize=6, va="bottom")
+    axis.set_xlabel("Level (dB from full scale, 1 V peak at the input)", fontsize=7)
+    axis.set_ylabel("THD at 1 kHz (dB)", fontsize=7)
+    axis.legend(fontsize=6)
+    finish(figure, [axis], "THD against level, balanced load", f"{run}, {netlist}", output)
+
+
+# clip waveform
+
+def read_clip_wave(path):
+    """time in s and common-mode current in A; an optional header names the two columns."""
+    path, text = lines_of(path)
+    rows = []
+    for line, content in enumerate(text, start=1):
+        fields = content.split()
+        if not fields:
+            continue
+        if line == 1 and fields == ["time_s", "i_common_a"]:
+            continue
+        if len(fields) != 2:
+            raise PlotError(f"{path}:{line}: expected 2 columns, found {len(fields)}")
+        rows.append([number(path, line, field) for field in fields])
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two points")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: time does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def clip_window(time, current, start, stop):
+    """Time in ms and |current| in uA over start to stop (s); the record must span the window."""
+    if time[0] > start or time[-1] < stop:
+        raise PlotError(f"the record spans {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    return time[inside] * 1e3, np.abs(current[inside]) * 1e6
+
+
+def plot_clip_wave(transistor_path, model_path, start, stop, run, netlist, output):
+    traces = [
+        (f"transistors, {netlist}", read_clip_wave(transistor_path)),
+        ("model", read_clip_wave(model_path)),
+    ]
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for label, (time, current) in traces:
+        time_ms, current_ua = clip_window(time, current, start, stop)
+        axis.plot(time_ms, current_ua, linewidth=0.8, label=label)
+    axis.axhline(CLIP_LIMIT_UA, color="black", linewidth=0.6, linestyle="--")
+    axis.text(start * 1e3, CLIP_LIMIT_UA, " limit", fontsize=6, va="bottom")
+    axis.set_xlabel("Time (ms)", fontsize=7)
+    axis.set_ylabel("|I(OUT+) + I(OUT-)| (uA)", fontsize=7)
+    axis.legend(fontsize=6)
+    finish(figure, [axis], "Common-mode current, OUT- grounded, clipping, tt", run, output)
+
+
+def finish(figure, axes, title, caption, output):
+    for axis in axes:
+        axis.tick_params(labelsize=6)
+        axis.grid(True, linewidth=0.3, color="0.8")
+    figure.suptitle(title, fontsize=9)
+    figure.text(0.5, 0.01, caption, ha="center", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=100, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    print(f"{output}: {output.stat().st_size} bytes")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots")
+    plots = parser.add_subparsers(dest="plot", required=True)
+
+    loop = plots.add_parser("loop-gain", help="differential and common-mode loop gain at the corners")
+    loop.add_argument("--folder", default=LOOP_FOLDER, help=f"the loop bench's run folders (default {LOOP_FOLDER})")
+    loop.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+    loop.add_argument("--netlist", default="extracted core")
+    loop.add_argument("--output", default=f"{PLOTS}/loop_gain.png")
+
+    common = plots.add_parser("common-mode", help="output common mode over the mismatch run")
+    common.add_argument("--values", default=VALUES, help=f"values.csv with offset_common_mode (default {VALUES})")
+    common.add_argument("--light-values", default=LIGHT_VALUES, help=f"values.csv of make light-load (default {LIGHT_VALUES})")
+    common.add_argument("--light-run", required=True, help="the light-load run, for the caption")
+    common.add_argument("--netlist", default="extracted core")
+    common.add_argument("--light-netlist", default="schematic")
+    common.add_argument("--output", default=f"{PLOTS}/common_mode_mismatch.png")
+
+    thd = plots.add_parser("thd-level", help="THD against level")
+    thd.add_argument("--input", default=THD_LEVEL, help=f"level_db,thd_db,corner CSV (default {THD_LEVEL})")
+    thd.add_argument("--netlist", default="model")
+    thd.add_argument("--output", default=f"{PLOTS}/thd_level.png")
+
+    clip = plots.add_parser("clip-waveform", help="common-mode current while clipping, transistors against the model")
+    clip.add_argument("--transistor", default=CLIP_TRANSISTOR, help=f"default {CLIP_TRANSISTOR}")
+    clip.add_argument("--model", default=CLIP_MODEL, help=f"default {CLIP_MODEL}")
+    clip.add_argument("--start", type=float, default=1e-3, help="window start in s")
+    clip.add_argument("--stop", type=float, default=3e-3, help="window end in s")
+    clip.add_argument("--netlist", default="extracted core")
+    clip.add_argument("--output", default=f"{PLOTS}/clip_waveform.png")
+
+    for each in (loop, common, thd, clip):
+        each.add_argument("--run", required=True, help="the run that made the input, for the caption")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.plot == "loop-gain":
+            corners = [corner for corner in args.corners.split(",") if corner]
+            plot_loop_gain(args.folder, corners, args.run, args.netlist, args.output)
+        elif args.plot == "common-mode":
+            plot_common_mode(
+                args.values, args.light_values, args.run, args.light_run,
+                args.netlist, args.light_netlist, args.output,
+            )
+        elif args.plot == "thd-level":
+            plot_thd_level(args.input, args.run, args.netlist, args.output)
+        else:
+            plot_clip_wave(args.transistor, args.model, args.start, args.stop, args.run, args.netlist, args.output)
+    except (PlotError, DatasheetError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
