@@ -1,5 +1,5 @@
-Renflo datasheet (draft)
-========================
+Renflo datasheet
+================
 
 Renflo is a balanced, floating line-output driver for 5 V sensor chips on SKY130, built from the g5v0d10v5 devices. It takes a single-ended signal around AGND and drives OUTP and OUTN differentially with a gain of 2. Like a line transformer, it forces the two output currents to be equal and opposite, so the output floats with the receiver's ground. A receiver that grounds one leg sees no current spike when the other leg clips.
 
@@ -151,9 +151,30 @@ Curves
 Model
 -----
 
-.. This section is reserved for the Verilog-A model, written together with it.
+``model/renflo.va`` is a behavioural model of the driver with the ports of ``renflo``, compiled by OpenVAF (``make model``) and loaded in ngspice through its OSDI interface. It carries the same blocks as the transistors:
 
-This section will describe the Verilog-A model of the driver and its agreement with the transistors. The model is not built yet, so the rows model_clip and model_agreement read "not measured".
+* the feedback network (Rin, Rf and the ground returns) and the summing-node capacitance,
+* Gm1 as a tanh-limited pair with its I1max into two folding nodes, whose cascodes can run out of current,
+* per leg a gate-drive node with the NMOS-side Miller capacitor and gate load, and the PMOS-side ones carried as far as the PMOS gate follows it,
+* exponential gate-drive clamps, and output devices with EKV laws and a triode region, so a clipped leg and a grounded leg both reach their real states,
+* the build-out, the two level shifts with the speed-up capacitors and C3,
+* Gm2 as a sense preamplifier with its own current limits into the PI node (output resistance, Rz, Ci and the node capacitance), and an output transconductor that saturates.
+
+A grounded leg is no integrator in the model either, because its stage node is held by the build-out, and the clip-entry pulse comes from the PI node's slew, not from a fitted peak.
+
+Every parameter is measured by ``tools/model_extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
+
+The model_agreement bench of ``signoff run signoff/renflo.toml`` runs the clip testbench on the model and on the transistors at each corner:
+
+=============  =============  ===================  ============================
+Corner         Model (uA)     Transistors (uA)     Error, share of allowance
+=============  =============  ===================  ============================
+MODEL_TABLE
+=============  =============  ===================  ============================
+
+The allowance is the larger of 20 % of the transistor figure and 30 uA. The model misses it at ss_cold and ss_cold_high. There the pulse at the clip exit is a few microseconds wide, and the model's clipped leg lets go of its clamp about a microsecond late at ss_cold_high and its grounded leg's gate drifts further at ss_cold (design notes). With the transistors' own vid and PI, the model's folding-node equations give the gate-drive currents that the transistors carry to within 0.5 uA.
+
+The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 139 to 219 uA over the corners, and with OUTN at AGND at 18 to 24 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-117 to -156 dB at full scale) than the transistors' thd row. Use the model for clipping, common-mode and start-up behaviour, and the transistor rows for distortion.
 
 Limits of use
 -------------
@@ -172,5 +193,5 @@ Grounded leg at 5.5 V
 Over-range input with a grounded leg
    With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.35 to 3.10 V against the own goal of 3.9 V. The common-mode current stays at 211 to 270 uA, within 300 uA. Three recorded attempts have not reached 3.9 V.
 
-Model
-   The Verilog-A model and its rows are not built yet.
+Model agreement
+   The model's clip figure misses the specification's agreement limit at ss_cold and ss_cold_high (table above). It is met at tt, ff_hot and ff_hot_low. Three recorded attempts stand in runs/attempts/.

@@ -116,3 +116,15 @@ With OUT- at VSS, I(OUT-) cannot go negative, so OUT+ at 3.9 V into 20 kOhm to A
 3. Feedback ground returns, which keep the summing nodes inside the PMOS pair's range: 2.35 to 3.10 V on the extracted core.
 
 The row stays unmet, with its records in runs/attempts/. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began.
+
+Model: block sweeps that never converged
+----------------------------------------
+With the sign-off's ngspice settings (``ngbehavior=hsa``) a DC sweep of renflo_core needed gmin stepping at every point, so the Gm1 sweep alone took six minutes. Without those settings it took three seconds, but the model's parameters must come from the same simulator setup as the transistors they are compared with. Every sweep is now a slow transient ramp (300 us after 20 us of settling), which converges at once and stays quasi-static: the capacitive currents are tens of nanoamperes against microamperes measured. The PI node is the one inner net that the block decks hold, because an integrator's node has no stable DC point in a sweep. The extractor adds it as a port of a copy of renflo_core and leaves the devices as they are.
+
+Model: the clip-exit pulse came out three times too large
+---------------------------------------------------------
+The first model read 455 uA at tt against 140 uA on the transistors. Trapezoidal steps rang on the PI node after each clip exit, so the model decks use Gear integration. The rest of the error came from the clipped leg's exit from its clamp. A linear clamp holds the gate at its knee until the drive reverses, and one gate node carrying both Miller capacitors makes it let go twice as slowly as the transistors, whose PMOS gate stops following once the PMOS is off. The clamps are now exponentials through the 10 % and 100 % points of the branch current, each output device has an EKV law fitted to the leg sweep, and the PMOS-side Miller capacitor and gate load act only where the PMOS gate follows. This gives 145 uA at tt, 156 uA at ff_hot and 139 uA at ff_hot_low. The row stays open at ss_cold and ss_cold_high (three attempts in runs/attempts/).
+
+Model: rest point tens of millivolts off
+----------------------------------------
+The folding current measured in the Gm1 block came out within about a microampere of the one that balances the driver, and 1 uA moves PI by about 30 mV through the output transconductor. That was enough to delay the clip exit by a microsecond at ss_cold_high. The extractor now sets the folding current so that every gate node carries no current at the transistors' own rest point (the whole driver's operating point with the standard load). The other parameters still come from the block simulations.

@@ -33,7 +33,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(folder, name, text, osdi=None):
+def run_deck(folder, name, text, osdi=None, transient_op=False):
     """Runs one deck in folder on one thread; returns its printed values and log."""
     folder.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
@@ -49,7 +49,7 @@ def run_deck(folder, name, text, osdi=None):
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "no such vector" in lowered:
             raise SimulationError(f"{name}: {line.strip()}")
-        if "transient op" in lowered or "transient operating point" in lowered:
+        if not transient_op and ("transient op" in lowered or "transient operating point" in lowered):
             raise SimulationError(f"{name}: operating point fell back to a transient")
     return {key: float(value) for key, value in VALUE.findall(log)}, log
 
@@ -152,42 +152,42 @@ vinn INN AGND 0
 rlp OUTP AGND 20k
 rln OUTN AGND 20k
 .control
-op
-let pi_node = v({context['pi']})
-let agnd_value = v(agnd)
+* The rest is the end of a 200 us transient: a driver whose common mode has no
+* authority (the Gm2 tail fault) has no operating point that Newton finds, and
+* the transient settles it from wherever the operating point left it.
+tran 0.2u 200u 0 0.2u
+meas tran pi_node find v({context['pi']}) at=199u
+meas tran agnd_value find v(agnd) at=199u
 echo "agnd = $&agnd_value"
-let gpp_value = v(gpp)
+meas tran gpp_value find v(gpp) at=199u
 echo "gpp = $&gpp_value"
-let gnp_value = v(gnp)
+meas tran gnp_value find v(gnp) at=199u
 echo "gnp = $&gnp_value"
-let gpn_value = v(gpn)
+meas tran gpn_value find v(gpn) at=199u
 echo "gpn = $&gpn_value"
-let gnn_value = v(gnn)
+meas tran gnn_value find v(gnn) at=199u
 echo "gnn = $&gnn_value"
-let icmp_value = v(icmp)
+meas tran icmp_value find v(icmp) at=199u
 echo "icmp = $&icmp_value"
-let icmn_value = v(icmn)
+meas tran icmn_value find v(icmn) at=199u
 echo "icmn = $&icmn_value"
-let stagep_value = v(stagep)
+meas tran stagep_value find v(stagep) at=199u
 echo "stagep = $&stagep_value"
-let stagen_value = v(stagen)
+meas tran stagen_value find v(stagen) at=199u
 echo "stagen = $&stagen_value"
 echo "pi = $&pi_node"
-let icm_p_value = i(vcmp)
+meas tran icm_p_value find i(vcmp) at=199u
 echo "icm_p = $&icm_p_value"
-let icm_n_value = i(vcmn)
+meas tran icm_n_value find i(vcmn) at=199u
 echo "icm_n = $&icm_n_value"
 .endc
 .end
 """
-    values, _ = run_deck(context["folder"], "rest", deck)
+    values, _ = run_deck(context["folder"], "rest", deck, transient_op=True)
     state = dict(zip(
         ("agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
         need(values, "agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
     ))
-    vdd = context["vdd"]
-    require(abs(state["stagep"] - vdd / 2) < 0.3 and abs(state["stagen"] - vdd / 2) < 0.3,
-            "rest: the stages are not near AGND")
     require(state["icm_p"] > 0 and state["icm_n"] > 0, "rest: Gm2 sources no current")
     return state
 
@@ -411,7 +411,11 @@ echo "miller_n = $&imn"
 def gm2(context, state):
     """Gm2 with its PI node held: preamplifier and output transconductor by DC sweeps, PI network by AC."""
     snss, snso = context["snss"], context["snso"]
-    vdd, pi_rest = context["vdd"], state["pi"]
+    vdd = context["vdd"]
+
+    # A driver latched at a rail (the Gm2 tail fault) rests with PI at a rail, where the
+    # preamplifier's output devices are in triode; its blocks are measured 1 V inside.
+    pi_rest = min(max(state["pi"], 1.0), vdd - 1.0)
 
     def deck(name, control, stage="dc 0", pi_source=f"dc {pi_rest}"):
         body = f"""
