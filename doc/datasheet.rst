@@ -164,12 +164,16 @@ A grounded leg is no integrator in the model either, because its stage node is h
 
 Every parameter is measured by ``tools/model_extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
 
-The model_agreement bench of ``signoff run signoff/renflo.toml`` runs the clip testbench on the model and on the transistors at each corner:
+The model_agreement bench of ``signoff run signoff/renflo.toml --release`` (2026-12-25) runs the clip testbench over 1 to 3 ms on the model and on the extracted core at each corner:
 
 =============  =============  ===================  ============================
 Corner         Model (uA)     Transistors (uA)     Error, share of allowance
 =============  =============  ===================  ============================
-MODEL_TABLE
+tt             144.7          140.2                14.9 %
+ss_cold        218.1          157.3                193 %
+ff_hot         155.7          139.9                52.6 %
+ss_cold_high   175.2          219.1                100.3 %
+ff_hot_low     138.6          136.3                7.5 %
 =============  =============  ===================  ============================
 
 The allowance is the larger of 20 % of the transistor figure and 30 uA. The model misses it at ss_cold and ss_cold_high. There the pulse at the clip exit is a few microseconds wide, and the model's clipped leg lets go of its clamp about a microsecond late at ss_cold_high and its grounded leg's gate drifts further at ss_cold (design notes). With the transistors' own vid and PI, the model's folding-node equations give the gate-drive currents that the transistors carry to within 0.5 uA.

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With a plain Gm2, a clipped Gm1 is cancelled only by a standing sense voltage, which is 4 to 9 mA of common-mode current
      - high
      - integrating Gm2 (sense preamplifier, PI node, output pair), Gm1 tail 20 uA, alpha 3/4
-     - clip bench at every corner, 136 to 219 uA; the model's clip record and the Gm2-tail fault are not built yet
+     - clip bench at every corner, 136 to 219 uA; the model's 20 ms clip record (model_clip, 139 to 219 uA); planted fault gm2_tail, under which model_clip reads tens of milliamperes
    * - R3
      - The output common mode has no firm DC level: a Gm2 offset of 1 mV moves it by about 0.5 V with the standard load, and a sample can reach a rail
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The clipped leg's integrator winds up and its recovery makes the clip peak
      - high
      - gate-drive clamps, three Vt from each rail, in every output leg
-     - clip bench at every corner
+     - clip bench at every corner; the Verilog-A model carries the clamps as exponentials measured on the output leg (model_clip, model_agreement)
    * - R9
      - A loop probe at STAGEP and STAGEN also opens the Miller loop, so the measured margin is that of the Miller loop and can pass falsely
      - high

@@ -19,7 +19,7 @@ Two loops share one pair of Miller integrators. The differential loop (Gm1 with 
 
 ## Results
 
-Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ff_hot (5.5 V, 85 C), ss_cold_high (ss, 5.5 V, -40 C) and ff_hot_low (ff, 4.5 V, 85 C). In that run renflo_core is the netlist that Magic extracts from the drawn core (capacitance only), and renflo_bias and renflo_output are schematic with estimated wire loads; "extracted core" below means that mix. The mismatch rows are 30 samples at tt, given as least to greatest. The run's own table labels every row "schematic"; the netlist it simulates for renflo_core is the extracted one (build/signoff/renflo/netlists/renflo_core.spice). The model rows have no bench yet.
+Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ff_hot (5.5 V, 85 C), ss_cold_high (ss, 5.5 V, -40 C) and ff_hot_low (ff, 4.5 V, 85 C). In that run renflo_core is the netlist that Magic extracts from the drawn core (capacitance only), and renflo_bias and renflo_output are schematic with estimated wire loads; "extracted core" below means that mix. The mismatch rows are 30 samples at tt, given as least to greatest. The run's own table labels every row "schematic"; the netlist it simulates for renflo_core is the extracted one (build/signoff/renflo/netlists/renflo_core.spice). The model rows come from the Verilog-A model (model/renflo.va), whose parameters the model benches measure on the same netlists at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | startup | at most 100 us | 23.7 us | 19.0 us | 16.9 us | 16.8 us | 17.9 us | extracted core |
 | thd | at most -70 dB | -120.1 dB | -108.3 dB | -119.9 dB | -99.6 dB | -116.4 dB | extracted core |
 | iq | at most 2.0 mA | 1.17 mA | | | | | extracted core |
-| model_clip | at most 300 uA | not built | | | | | model |
-| model_agreement | at most 100 % | not built | | | | | model against extracted |
+| model_clip, 20 ms record | at most 300 uA | 144.7 uA | 218.7 uA | 155.7 uA | 175.2 uA | 138.6 uA | model, parameters from the extracted core |
+| model_agreement (open) | at most 100 % | 14.9 % | 193 % | 52.6 % | 100.3 % | 7.5 % | model against extracted core |
 | noise (stretch) | at most 60 nV/rtHz | 292 | 238 | 309 | 232 | 316 | extracted core, .noise |
 | pm_common_mode_grounded (own row, out of reach) | at least 55 deg | 57.4 deg | 61.4 deg | 49.0 deg | 34.5 deg | 42.6 deg | extracted core |
 | pm_common_mode_clipped (own row, out of reach) | at least 55 deg | 57.2 deg | 54.5 deg | 55.1 deg | 40.3 deg | 54.0 deg | extracted core |
@@ -49,7 +49,9 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 The drawn core is 725.8 x 602.9 um (0.438 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
-Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst) and stand in `signoff/pending` with their figures, beside the parts not built yet. CI prints that list.
+The model's clip figure against the transistors', at 3 ms on the clip bench, is 144.7 / 218.1 / 155.7 / 175.2 / 138.6 uA on the model against 140.2 / 157.3 / 139.9 / 219.1 / 136.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench). It misses the agreement limit at ss_cold and ss_cold_high after three recorded attempts (runs/attempts/model_*.md). `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (138.6 to 218.7 uA) and at AGND (18.0 to 23.6 uA), and THD against level from -40 to +3 dB of full scale on the model. The datasheet is doc/datasheet.rst.
+
+Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst), and model_agreement stays open at two corners. They stand in `signoff/pending` with their figures. CI prints that list.
 
 ## Sign-off
 
@@ -65,18 +67,20 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-`make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make layout-plot` redraws doc/renflo_core_layout.png. `.ci/run` calls `make test`.
+`make model` compiles the Verilog-A model with OpenVAF (build/model/renflo.osdi), which the model benches load into ngspice; `make test` builds it. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (runs/model_records.toml) and writes runs/model_records.md and runs/model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`; the plots need matplotlib, which `make setup` installs with pip where it is missing. `.ci/run` calls `make test`.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
+| model/ | the Verilog-A model of the driver, renflo.va |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI, their written tables, and runs/attempts/ with the records of the attempts on the out-of-reach rows |
+| runs/ | configurations run by hand outside CI (crossings, light loads, model records), their written tables, and runs/attempts/ with the records of the attempts on the open rows |
+| tools/ | set-up check, the model's parameter extraction and benches (model_extract.py, model_fit.py, model_bench.py, model_records.py), the datasheet's table generator and plots |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
 | tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
-| tests/ | unit tests of the margin scan |
-| doc/ | design description, design review and design notes |
+| tests/ | unit tests of the margin scan, the model's fits, the datasheet table and the plots |
+| doc/ | datasheet (with its generated table and doc/plots/), design description, design review and design notes |
