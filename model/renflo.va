@@ -43,6 +43,11 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real v_clamp_lo = 0.8 from [0:inf);
     parameter real v_s_hi = 0.08 from (0:inf);
     parameter real v_s_lo = 0.08 from (0:inf);
+    parameter real i_leak = 0.0 from [0:inf);
+    parameter real v_leak = 2.0;
+    parameter real w_leak = 0.1 from (0:inf);
+    parameter real v_rise = 0.0;
+    parameter real w_rise = 0.1 from (0:inf);
 
     // output legs
     parameter real is_n = 300.0e-6 from (0:inf);
@@ -166,6 +171,11 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         // gate-drive clamps, diode stacks three threshold drops from either rail
         I(gp, VSS) <+ i_clamp * (limexp((V(gp, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gp, VSS)) / v_s_lo));
         I(gn, VSS) <+ i_clamp * (limexp((V(gn, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gn, VSS)) / v_s_lo));
+
+        // the output leg's own current into a gate node around and above rest, measured
+        // at cold corners, which fades once the NMOS gate is well above the class-AB range
+        I(gp, VSS) <+ -i_leak * 0.5 * (tanh((V(gp, VSS) - v_rise) / w_rise) - tanh((V(gp, VSS) - v_leak) / w_leak));
+        I(gn, VSS) <+ -i_leak * 0.5 * (tanh((V(gn, VSS) - v_rise) / w_rise) - tanh((V(gn, VSS) - v_leak) / w_leak));
 
         // class-AB legs: each device's saturation current against the gate-drive node,
         // from weak to strong inversion; the floating pair turns the PMOS off as it rises

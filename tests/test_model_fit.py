@@ -408,6 +408,52 @@ class PiAdmittance(Close):
                 model_fit.fit_pi_admittance(frequencies, admittance, 30e6)
 
 
+class Leak(Close):
+
+    @staticmethod
+    def bump(voltage, height, v_rise, w_rise, v_fall, w_fall):
+        return -height * 0.5 * (np.tanh((voltage - v_rise) / w_rise) - np.tanh((voltage - v_fall) / w_fall))
+
+    def test_known_bump(self):
+        voltage = np.linspace(0.8, 3.0, 441)
+        leaving = self.bump(voltage, 2.5e-6, 1.05, 0.08, 1.9, 0.5)
+        height, v_rise, w_rise, v_fall, w_fall = model_fit.fit_leak(voltage, leaving, 0.9, 2.8)
+        self.assert_close(height, -leaving.min(), 0.01)
+        self.assertGreater(height, 2e-6)
+        self.assert_close(v_rise, 1.05, 0.03)
+        self.assert_close(v_fall, 1.9, 0.05)
+        self.assert_close(w_rise, 0.08, 0.3)
+        self.assert_close(w_fall, 0.5, 0.3)
+
+    def test_edges_not_swapped(self):
+        voltage = np.linspace(0.8, 3.0, 441)
+        leaving = self.bump(voltage, 1e-6, 1.0, 0.05, 2.2, 0.1)
+        _, v_rise, _, v_fall, _ = model_fit.fit_leak(voltage, leaving, 0.85, 2.8)
+        self.assertLess(v_rise, v_fall)
+        self.assert_close(v_rise, 1.0, 0.03)
+        self.assert_close(v_fall, 2.2, 0.03)
+
+    def test_no_low_edge_in_the_sweep(self):
+        voltage = np.linspace(1.0, 3.0, 401)
+        leaving = -1e-6 * 0.5 * (1 - np.tanh((voltage - 1.6) / 0.2))
+        height, v_rise, _, v_fall, _ = model_fit.fit_leak(voltage, leaving, 1.05, 2.8)
+        self.assertEqual(v_rise, 1.05 - 0.3)
+        self.assert_close(v_fall, 1.6, 0.03)
+        self.assert_close(height, 1e-6, 0.05)
+
+    def test_no_leak(self):
+        voltage = np.linspace(0.8, 3.0, 221)
+        leaving = 1e-9 * np.exp((voltage - 2.5) / 0.1)
+        self.assertEqual(model_fit.fit_leak(voltage, leaving, 0.9, 2.8)[0], 0.0)
+
+    def test_bad_input(self):
+        voltage = np.linspace(0.8, 3.0, 221)
+        with self.assertRaises(FitError):
+            model_fit.fit_leak(voltage[::-1], self.bump(voltage, 1e-6, 1, 0.1, 2, 0.2), 0.9, 2.8)
+        with self.assertRaises(FitError):
+            model_fit.fit_leak(voltage[:5], voltage[:5] * 0, 0.9, 2.8)
+
+
 class ClipError(unittest.TestCase):
 
     def test_floor_of_30_ua(self):

@@ -556,6 +556,7 @@ echo "cg = $&cg_value"
     v_knee_lo, v_s_lo = model_fit.fit_clamp(gate_low, injected, 0.1 * top_low, top_low)
     v_clamp_lo = v_knee_lo + v_s_lo * math.log(i_branch / top_low)
     require(v_s_hi > 0 and v_s_lo < 0, "leg: clamp currents rise the wrong way")
+    i_leak, v_rise, w_rise, v_leak, w_leak = model_fit.fit_leak(gate, leaving, v_gq - 0.1, v_clamp_hi)
     v_high = model_fit.crossing(gate[upper], leaving[upper], i_branch)
     v_low = model_fit.crossing(gate_low, injected, top_low)
 
@@ -622,6 +623,7 @@ echo "cgn = $&cgn_value"
             "is_n": law_n[0], "vt_n": law_n[1], "vk_n": law_n[2], "a_n": law_n[3],
             "is_p": law_p[0], "vt_p": law_p[1], "vk_p": law_p[2], "a_p": law_p[3], "floor_p": floor_p,
             "i_clamp": 0.1 * i_branch, "v_clamp_hi": v_clamp_hi, "v_s_hi": v_s_hi,
+            "i_leak": i_leak, "v_rise": v_rise, "w_rise": w_rise, "v_leak": v_leak, "w_leak": w_leak,
             "v_clamp_lo": v_clamp_lo, "v_s_lo": -v_s_lo,
             "vsat_n0": vsat_n0, "ksat_n": ksat_n, "vsat_p0": vsat_p0, "ksat_p": ksat_p,
             "r_bo": r_bo, "c_st": max(0.0, cst)}
@@ -683,6 +685,8 @@ def balanced_fold(parameters, state):
     gate = (state["gnp"] + state["gnn"]) / 2
     leaving = p["i_clamp"] * (math.exp((gate - p["v_clamp_hi"]) / p["v_s_hi"])
                               - math.exp((p["v_clamp_lo"] - gate) / p["v_s_lo"]))
+    leaving -= p["i_leak"] * 0.5 * (math.tanh((gate - p["v_rise"]) / p["w_rise"])
+                                    - math.tanh((gate - p["v_leak"]) / p["w_leak"]))
     return p["i_branch"] + p["i1max"] + i_cm - leaving
 
 

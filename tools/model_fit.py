@@ -131,6 +131,44 @@ def fit_clamp(voltage, current, low_level, high_level):
     return v_low, (v_high - v_low) / math.log(high_level / low_level)
 
 
+def fit_leak(voltage, leaving, v_start, v_clamp):
+    """A current into the node between v_start and the clamp, as a bump of two tanh edges.
+
+    leaving is the current out of the node, rising voltage. The bump's height is the
+    deepest negative value in (v_start, v_clamp); each edge's half point is where it
+    stands at 50 % of that, and its width follows from its slope there. An edge that the sweep does not show
+    on the low side is put 0.3 V below v_start. No negative value gives no leak.
+    Returns (height, v_rise, w_rise, v_fall, w_fall).
+    """
+    voltage = np.asarray(voltage, float)
+    leaving = np.asarray(leaving, float)
+    require(len(voltage) >= 10 and np.all(np.diff(voltage) > 0), "leak: need a rising sweep")
+    inside = (voltage > v_start) & (voltage < v_clamp)
+    require(inside.sum() >= 5, "leak: too few points below the clamp")
+    index = np.flatnonzero(inside)
+    deepest = int(index[np.argmin(leaving[inside])])
+    depth = -float(leaving[deepest])
+    if depth <= 0:
+        return 0.0, v_start - 0.3, 0.1, float(v_clamp), 0.1
+
+    # each edge's width from its slope at the half point: a tanh step of height h and
+    # width w has slope h / (2 w) there
+    def edge(part):
+        half = crossing(voltage[part], leaving[part], -0.5 * depth)
+        near = (voltage[part] > half - 0.03) & (voltage[part] < half + 0.03)
+        require(near.sum() >= 3, "leak: too few points at an edge")
+        slope = abs(np.polyfit(voltage[part][near], leaving[part][near], 1)[0])
+        require(slope > 0, "leak: flat edge")
+        return half, max(depth / (2 * slope), 0.01)
+
+    v_fall, w_fall = edge(slice(deepest, int(index[-1]) + 1))
+    try:
+        v_rise, w_rise = edge(slice(int(index[0]), deepest + 1))
+    except FitError:
+        v_rise, w_rise = v_start - 0.3, 0.1
+    return depth, v_rise, w_rise, v_fall, w_fall
+
+
 def fit_softplus_transconductor(v_drive, current):
     """Output transconductor I = min(vk / r ln(1 + exp((v_drive - vt) / vk)), i_max).
 
