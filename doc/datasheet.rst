@@ -156,7 +156,7 @@ Model
 * the feedback network (Rin, Rf and the ground returns) and the summing-node capacitance,
 * Gm1 as a tanh-limited pair with its I1max into two folding nodes, whose cascodes can run out of current,
 * per leg a gate-drive node with the NMOS-side Miller capacitor and gate load, and the PMOS-side ones carried as far as the PMOS gate follows it,
-* exponential gate-drive clamps, and output devices with EKV laws and a triode region, so a clipped leg and a grounded leg both reach their real states,
+* exponential gate-drive clamps and the leg's own gate-node current, and output devices with EKV laws and a triode region, so a clipped leg and a grounded leg both reach their real states,
 * the build-out, the two level shifts with the speed-up capacitors and C3,
 * Gm2 as a sense preamplifier with its own current limits into the PI node (output resistance, Rz, Ci and the node capacitance), and an output transconductor that saturates.
 
@@ -170,15 +170,15 @@ The model_agreement bench of ``signoff run signoff/renflo.toml --release`` (2026
 Corner         Model (uA)     Transistors (uA)     Error, share of allowance
 =============  =============  ===================  ============================
 tt             144.7          140.2                14.9 %
-ss_cold        218.1          157.3                193 %
+ss_cold        168.2          157.3                34.9 %
 ff_hot         155.7          139.9                52.6 %
-ss_cold_high   175.2          219.1                100.3 %
+ss_cold_high   179.2          219.1                91.0 %
 ff_hot_low     138.6          136.3                7.5 %
 =============  =============  ===================  ============================
 
-The allowance is the larger of 20 % of the transistor figure and 30 uA. The model misses it at ss_cold and ss_cold_high. There the pulse at the clip exit is a few microseconds wide, and the model's clipped leg lets go of its clamp about a microsecond late at ss_cold_high and its grounded leg's gate drifts further at ss_cold (design notes). With the transistors' own vid and PI, the model's folding-node equations give the gate-drive currents that the transistors carry to within 0.5 uA.
+The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The margin is thinnest at ss_cold_high, where the model's clipped leg lets go of its clamp about half a microsecond after the transistors' and its pulse at the clip exit comes out lower.
 
-The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 139 to 219 uA over the corners, and with OUTN at AGND at 18 to 24 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-117 to -156 dB at full scale) than the transistors' thd row. Use the model for clipping, common-mode and start-up behaviour, and the transistor rows for distortion.
+The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 138.6 to 179.2 uA over the corners, and with OUTN at AGND at 18.0 to 23.6 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-117.1 to -126.3 dB at full scale) than the transistors' thd row (-99.6 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
 
 Limits of use
 -------------
@@ -197,5 +197,5 @@ Grounded leg at 5.5 V
 Over-range input with a grounded leg
    With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.35 to 3.10 V against the own goal of 3.9 V. The common-mode current stays at 211 to 270 uA, within 300 uA. Three recorded attempts have not reached 3.9 V.
 
-Model agreement
-   The model's clip figure misses the specification's agreement limit at ss_cold and ss_cold_high (table above). It is met at tt, ff_hot and ff_hot_low. Three recorded attempts stand in runs/attempts/.
+Model
+   The model is fitted and checked on the clip behaviour. It meets the agreement limit at every corner, closest at ss_cold_high. Its THD is far below the transistors' and must not be used for distortion.

@@ -37,8 +37,8 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | startup | at most 100 us | 23.7 us | 19.0 us | 16.9 us | 16.8 us | 17.9 us | extracted core |
 | thd | at most -70 dB | -120.1 dB | -108.3 dB | -119.9 dB | -99.6 dB | -116.4 dB | extracted core |
 | iq | at most 2.0 mA | 1.17 mA | | | | | extracted core |
-| model_clip, 20 ms record | at most 300 uA | 144.7 uA | 218.7 uA | 155.7 uA | 175.2 uA | 138.6 uA | model, parameters from the extracted core |
-| model_agreement (open) | at most 100 % | 14.9 % | 193 % | 52.6 % | 100.3 % | 7.5 % | model against extracted core |
+| model_clip, 20 ms record | at most 300 uA | 144.7 uA | 168.2 uA | 155.7 uA | 179.2 uA | 138.6 uA | model, parameters from the extracted core |
+| model_agreement | at most 100 % | 14.9 % | 34.9 % | 52.6 % | 91.0 % | 7.5 % | model against extracted core |
 | noise (stretch) | at most 60 nV/rtHz | 292 | 238 | 309 | 232 | 316 | extracted core, .noise |
 | pm_common_mode_grounded (own row, out of reach) | at least 55 deg | 57.4 deg | 61.4 deg | 49.0 deg | 34.5 deg | 42.6 deg | extracted core |
 | pm_common_mode_clipped (own row, out of reach) | at least 55 deg | 57.2 deg | 54.5 deg | 55.1 deg | 40.3 deg | 54.0 deg | extracted core |
@@ -49,13 +49,17 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 The drawn core is 725.8 x 602.9 um (0.438 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
-The model's clip figure against the transistors', at 3 ms on the clip bench, is 144.7 / 218.1 / 155.7 / 175.2 / 138.6 uA on the model against 140.2 / 157.3 / 139.9 / 219.1 / 136.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench). It misses the agreement limit at ss_cold and ss_cold_high after three recorded attempts (runs/attempts/model_*.md). `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (138.6 to 218.7 uA) and at AGND (18.0 to 23.6 uA), and THD against level from -40 to +3 dB of full scale on the model. The datasheet is doc/datasheet.rst.
+The model's clip figure against the transistors', at 3 ms on the clip bench, is 144.7 / 168.2 / 155.7 / 179.2 / 138.6 uA on the model against 140.2 / 157.3 / 139.9 / 219.1 / 136.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 34 to 82 mA. `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (138.6 to 179.2 uA) and at AGND (18.0 to 23.6 uA), and THD against level from -40 to +3 dB of full scale on the model (-117.1 to -126.3 dB at full scale, far below the transistors', since the model carries the large-signal limits only). The datasheet is doc/datasheet.rst.
 
-Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst), and model_agreement stays open at two corners. They stand in `signoff/pending` with their figures. CI prints that list.
+Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst) and stand in `signoff/pending` with their figures. CI prints that list.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
+The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+`signoff run --release` on each configuration (2026-12-25): renflo_core ends in SIGNOFF PASS. renflo ends in SIGNOFF OPEN, with these rows standing open, each out of reach after three recorded attempts: pm_common_mode_grounded (34.5 deg at ss_cold_high), pm_common_mode_clipped (40.3 deg at ss_cold_high) and clip_overrange_swing (2.35 V at ff_hot_low). signoff/pending also lists the noise stretch row, the light-load common-mode range and the sign-off table's netlist label.
+
+While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
 
 ## Use
 
