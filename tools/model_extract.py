@@ -72,6 +72,18 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+def shown(**figures):
+    """Control lines that print each figure as "name = value" after an op or AC run."""
+    return "\n".join(f'let {name}_value = {expression}\necho "{name} = $&{name}_value"'
+                     for name, expression in figures.items())
+
+
+def shown_at(time, **figures):
+    """Control lines that print each figure's value at a time of the last transient."""
+    return "\n".join(f'meas tran {name}_value find {expression} at={time}\necho "{name} = $&{name}_value"'
+                     for name, expression in figures.items())
+
+
 # quasi-static sweeps: with the sign-off's ngspice settings a DC sweep of these
 # cells needs gmin stepping at every point, so each sweep is a slow transient ramp
 SETTLE = 20e-6
@@ -138,8 +150,17 @@ xbias VDD 0 IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 """
 
 
+# the whole driver's rest state that the block decks hold their ports at
+REST = {
+    "agnd": "v(agnd)", "gpp": "v(gpp)", "gnp": "v(gnp)", "gpn": "v(gpn)", "gnn": "v(gnn)",
+    "icmp": "v(icmp)", "icmn": "v(icmn)", "stagep": "v(stagep)", "stagen": "v(stagen)",
+    "pi": "v({pi})", "icm_p": "i(vcmp)", "icm_n": "i(vcmn)",
+}
+
+
 def rest(context):
     """The whole driver at rest with the standard load."""
+    figures = {name: expression.format(pi=context["pi"]) for name, expression in REST.items()}
     deck = header(context).replace("{title}", "renflo model extraction: operating point") + f"""
 xcore VDD 0 AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
 + GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
@@ -156,38 +177,12 @@ rln OUTN AGND 20k
 * authority (the Gm2 tail fault) has no operating point that Newton finds, and
 * the transient settles it from wherever the operating point left it.
 tran 0.2u 200u 0 0.2u
-meas tran pi_node find v({context['pi']}) at=199u
-meas tran agnd_value find v(agnd) at=199u
-echo "agnd = $&agnd_value"
-meas tran gpp_value find v(gpp) at=199u
-echo "gpp = $&gpp_value"
-meas tran gnp_value find v(gnp) at=199u
-echo "gnp = $&gnp_value"
-meas tran gpn_value find v(gpn) at=199u
-echo "gpn = $&gpn_value"
-meas tran gnn_value find v(gnn) at=199u
-echo "gnn = $&gnn_value"
-meas tran icmp_value find v(icmp) at=199u
-echo "icmp = $&icmp_value"
-meas tran icmn_value find v(icmn) at=199u
-echo "icmn = $&icmn_value"
-meas tran stagep_value find v(stagep) at=199u
-echo "stagep = $&stagep_value"
-meas tran stagen_value find v(stagen) at=199u
-echo "stagen = $&stagen_value"
-echo "pi = $&pi_node"
-meas tran icm_p_value find i(vcmp) at=199u
-echo "icm_p = $&icm_p_value"
-meas tran icm_n_value find i(vcmn) at=199u
-echo "icm_n = $&icm_n_value"
+{shown_at("199u", **figures)}
 .endc
 .end
 """
     values, _ = run_deck(context["folder"], "rest", deck, transient_op=True)
-    state = dict(zip(
-        ("agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
-        need(values, "agnd", "gpp", "gnp", "gpn", "gnn", "icmp", "icmn", "stagep", "stagen", "pi", "icm_p", "icm_n"),
-    ))
+    state = dict(zip(REST, need(values, *REST)))
     require(state["icm_p"] > 0 and state["icm_n"] > 0, "rest: Gm2 sources no current")
     return state
 
@@ -232,38 +227,18 @@ iicn VDD ICMN {state['icm_n']}
 alter vinp dc = 1
 alter vinn dc = -1
 op
-let s1p = v(xcore.sump)
-let s1n = v(xcore.sumn)
-echo "s1p = $&s1p"
-echo "s1n = $&s1n"
-let a1_value = v(agnd)
-echo "a1 = $&a1_value"
-let i1p_value = i(vinp)
-echo "i1p = $&i1p_value"
-let i1n_value = i(vinn)
-echo "i1n = $&i1n_value"
+{shown(s1p="v(xcore.sump)", s1n="v(xcore.sumn)", a1="v(agnd)", i1p="i(vinp)", i1n="i(vinn)")}
 alter vinp dc = 0
 alter vinn dc = 0
 alter vfbn dc = 1
 alter vfbp dc = -1
 op
-let s2p = v(xcore.sump)
-let s2n = v(xcore.sumn)
-echo "s2p = $&s2p"
-echo "s2n = $&s2n"
-let i2p_value = i(vfbn)
-echo "i2p = $&i2p_value"
-let i2n_value = i(vfbp)
-echo "i2n = $&i2n_value"
+{shown(s2p="v(xcore.sump)", s2n="v(xcore.sumn)", i2p="i(vfbn)", i2n="i(vfbp)")}
 alter vfbn dc = 0
 alter vfbp dc = 0
 alter vinp ac = 1
 ac lin 1 1meg 1meg
-let h = v(xcore.sump)
-let hr_value = real(h)
-echo "hr = $&hr_value"
-let hi_value = imag(h)
-echo "hi = $&hi_value"
+{shown(hr="real(v(xcore.sump))", hi="imag(v(xcore.sump))")}
 .endc
 """
     deck = core_deck(context, state, "renflo model extraction: feedback network", body)
@@ -304,19 +279,11 @@ vinn INN AGND 0
 .control
 alter vst dc = 0.5
 op
-let a_value = v(agnd)
-echo "a = $&a_value"
-let ss = v({snss})
-echo "ss = $&ss"
-let ist_value = i(vst)
-echo "ist = $&ist_value"
+{shown(a="v(agnd)", ss=f"v({snss})", ist="i(vst)")}
 alter vst dc = 0
 alter vpin dc = 0.5
 op
-let so = v({snso})
-echo "so = $&so"
-let ipin_value = i(vpin)
-echo "ipin = $&ipin_value"
+{shown(so=f"v({snso})", ipin="i(vpin)")}
 alter vpin dc = 0
 alter vst ac = 1
 ac lin 4 0.5meg 2meg
@@ -381,10 +348,7 @@ let branch_n = i(vgpn)
 wrdata gm1_dc.txt vid cascode_p cascode_n branch_p branch_n
 alter vmp ac = 1
 ac lin 1 1meg 1meg
-let imp = imag(i(vgpp))
-let imn = imag(i(vgnp))
-echo "miller_p = $&imp"
-echo "miller_n = $&imn"
+{shown(miller_p="imag(i(vgpp))", miller_n="imag(i(vgnp))")}
 .endc
 """
     deck = core_deck(context, state, "renflo model extraction: Gm1", body)
@@ -512,17 +476,15 @@ vout OUT 0 dc {v_mid - 0.1}
 {TRAN}
 wrdata leg_sweeps.txt {saved}
 op
-echo "ibo = $&i(vout)"
+{shown(ibo="i(vout)")}
 alter vout dc = {v_mid}
 alter vst ac = 1
 ac lin 1 1meg 1meg
-let cst_value = -imag(i(vst) + i(vout)) / (2 * pi * 1meg)
-echo "cst = $&cst_value"
+{shown(cst="-imag(i(vst) + i(vout)) / (2 * pi * 1meg)")}
 alter vst ac = 0
 alter vgn ac = 1
 ac lin 1 1meg 1meg
-let cg_value = -imag(i(vgn)) / (2 * pi * 1meg)
-echo "cg = $&cg_value"
+{shown(cg="-imag(i(vgn)) / (2 * pi * 1meg)")}
 .endc
 .end
 """
@@ -609,8 +571,7 @@ vgn GN 0 dc {plateau:.6f} ac 1
 vst STAGE 0 dc {v_mid}
 .control
 ac lin 1 1meg 1meg
-let cgn_value = -imag(i(vgn)) / (2 * pi * 1meg)
-echo "cgn = $&cgn_value"
+{shown(cgn="-imag(i(vgn)) / (2 * pi * 1meg)")}
 .endc
 .end
 """
