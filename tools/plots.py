@@ -49,6 +49,25 @@ def lines_of(path):
     return path, path.read_text().splitlines()
 
 
+def columns_of(path, numbered, width, what):
+    """Rows of width numbers from (line number, text) pairs, the first column rising."""
+    rows = []
+    for line, content in numbered:
+        fields = content.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise PlotError(f"{path}:{line}: expected {width} columns, found {len(fields)}")
+        rows.append([number(path, line, field) for field in fields])
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two {what}")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: {what} do not rise")
+    return data
+
+
 # loop gain
 
 def read_loop_gain(path, columns):
@@ -58,20 +77,7 @@ def read_loop_gain(path, columns):
     if header != ["frequency"] + columns:
         raise PlotError(f"{path}:1: header {header!r}, expected {['frequency'] + columns!r}")
 
-    rows = []
-    for line, content in enumerate(text[1:], start=2):
-        fields = content.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise PlotError(f"{path}:{line}: expected 3 columns, found {len(fields)}")
-        rows.append([number(path, line, field) for field in fields])
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two frequencies")
-
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise PlotError(f"{path}: frequencies do not rise")
+    data = columns_of(path, enumerate(text[1:], start=2), 3, "frequencies")
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -205,22 +211,10 @@ def plot_thd_level(path, run, netlist, output):
 def read_clip_wave(path):
     """time in s and common-mode current in A; an optional header names the two columns."""
     path, text = lines_of(path)
-    rows = []
-    for line, content in enumerate(text, start=1):
-        fields = content.split()
-        if not fields:
-            continue
-        if line == 1 and fields == ["time_s", "i_common_a"]:
-            continue
-        if len(fields) != 2:
-            raise PlotError(f"{path}:{line}: expected 2 columns, found {len(fields)}")
-        rows.append([number(path, line, field) for field in fields])
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two points")
-
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise PlotError(f"{path}: time does not rise")
+    numbered = enumerate(text, start=1)
+    if text and text[0].split() == ["time_s", "i_common_a"]:
+        numbered = enumerate(text[1:], start=2)
+    data = columns_of(path, numbered, 2, "times")
     return data[:, 0], data[:, 1]
 
 
