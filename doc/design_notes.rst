@@ -119,11 +119,11 @@ The row stays unmet, with its records in runs/attempts/. The next step is a Gm1 
 
 Model: block sweeps that never converged
 ----------------------------------------
-With the sign-off's ngspice settings (``ngbehavior=hsa``) a DC sweep of renflo_core needed gmin stepping at every point, so the Gm1 sweep alone took six minutes. Without those settings it took three seconds, but the model's parameters must come from the same simulator setup as the transistors they are compared with. Every sweep is now a slow transient ramp (300 us after 20 us of settling), which converges at once and stays quasi-static: the capacitive currents are tens of nanoamperes against microamperes measured. The PI node is the one inner net that the block decks hold, because an integrator's node has no stable DC point in a sweep. The extractor adds it as a port of a copy of renflo_core and leaves the devices as they are.
+With the sign-off's ngspice settings (``ngbehavior=hsa``) a DC sweep of renflo_core needed gmin stepping at every point, so the Gm1 sweep alone took six minutes at tt on the extracted core. Without those settings it took three seconds, but the model's parameters must come from the same simulator setup as the transistors they are compared with. Every sweep is now a slow transient ramp (300 us after 20 us of settling), which converges at once and stays quasi-static: the capacitive currents are tens of nanoamperes against microamperes measured. The PI node is the one inner net that the block decks hold, because an integrator's node has no stable DC point in a sweep. The extractor adds it as a port of a copy of renflo_core and leaves the devices as they are.
 
 Model: the clip-exit pulse came out three times too large
 ---------------------------------------------------------
-The first model read 455 uA at tt against 140 uA on the transistors. Trapezoidal steps rang on the PI node after each clip exit, so the model decks use Gear integration. The rest of the error came from the clipped leg's exit from its clamp. A linear clamp holds the gate at its knee until the drive reverses, and one gate node carrying both Miller capacitors makes it let go twice as slowly as the transistors, whose PMOS gate stops following once the PMOS is off. The clamps are now exponentials through the 10 % and 100 % points of the branch current, each output device has an EKV law fitted to the leg sweep, and the PMOS-side Miller capacitor and gate load act only where the PMOS gate follows. This gave 145 uA at tt, 156 uA at ff_hot and 139 uA at ff_hot_low, but the row still missed at ss_cold and ss_cold_high (runs/attempts/model_*.md).
+The first model read 455 uA at tt against 140 uA on the transistors (tools/model_bench.py agreement, model against the extracted core). Trapezoidal steps rang on the PI node after each clip exit, so the model decks use Gear integration. The rest of the error came from the clipped leg's exit from its clamp. A linear clamp holds the gate at its knee until the drive reverses, and one gate node carrying both Miller capacitors makes it let go twice as slowly as the transistors, whose PMOS gate stops following once the PMOS is off. The clamps are now exponentials through the 10 % and 100 % points of the branch current, each output device has an EKV law fitted to the leg sweep, and the PMOS-side Miller capacitor and gate load act only where the PMOS gate follows. This gave 145 uA at tt, 156 uA at ff_hot and 139 uA at ff_hot_low, but the row still missed at ss_cold and ss_cold_high (runs/attempts/model_*.md).
 
 Model: rest point tens of millivolts off
 ----------------------------------------
@@ -131,4 +131,4 @@ The folding current measured in the Gm1 block came out within about a microamper
 
 Model: a gate-node current that only the cold corners show
 -----------------------------------------------------------
-At ss_cold the model still read 218 uA against 157 uA. Ammeters placed between the core and the output legs in a copy of the transistor clip deck gave the gate-drive currents of both legs, and with the transistors' own vid and PI the model's folding-node equations came out 0.3 to 0.8 uA high. The leg sweep shows why: at the cold corners the output leg itself puts a current into its gate node around and just above rest (0.5 uA at ss_cold, 2.5 uA at ss_cold_high), which fades once the NMOS gate is well above the class-AB range. The balancing folding current had absorbed it at rest, so a grounded leg's gate, which sits above that range before a clip exit, drifted up too fast. The model now carries that current as a bump fitted to the sweep, and model_agreement reads 7.5 to 91 % of its allowance over the corners. The worst is ss_cold_high, where the clipped leg still lets go of its clamp about half a microsecond late.
+At ss_cold the model still read 218 uA against 157 uA (model_agreement bench of ``signoff run signoff/renflo.toml``, extracted core). Ammeters placed between the core and the output legs in a copy of the transistor clip deck gave the gate-drive currents of both legs, and with the transistors' own vid and PI the model's folding-node equations came out 0.3 to 0.8 uA high. The leg sweep shows why: at the cold corners the output leg itself puts a current into its gate node around and just above rest (0.5 uA at ss_cold, 2.5 uA at ss_cold_high), which fades once the NMOS gate is well above the class-AB range. The balancing folding current had absorbed it at rest, so a grounded leg's gate, which sits above that range before a clip exit, drifted up too fast. The model now carries that current as a bump fitted to the sweep, and model_agreement reads 7.5 to 91 % of its allowance over the corners in ``signoff run signoff/renflo.toml --release``. The worst is ss_cold_high, where the clipped leg still lets go of its clamp about half a microsecond late.
