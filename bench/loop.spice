@@ -7,6 +7,10 @@ Renflo loop bench: differential and common-mode loop gain
 * with 5.5 V and -40 C failed Newton, gmin and source stepping and fell back to
 * ngspice's transient op, whose state was not settled; each part alone converges.
 
+* The standard load's capacitance is a parameter, so the same deck judges a cable
+* (1 nF per leg is about 10 m).
+.param cload=100p
+
 * supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
 vagnd agsrc 0 {vdd/2}
@@ -18,9 +22,9 @@ vemf1 emf1 agnd1 0
 rs1 emf1 inp1 100
 xdut1 VDD 0 agnd1 iref1 inp1 agnd1 outp1 outn1 renflo_probed
 rlp1 outp1 agnd1 20k
-clp1 outp1 agnd1 100p
+clp1 outp1 agnd1 {cload}
 rln1 outn1 agnd1 20k
-cln1 outn1 agnd1 100p
+cln1 outn1 agnd1 {cload}
 
 * outputs held at AGND
 xag2 agsrc agnd2 agnd_reference

@@ -2,17 +2,20 @@ Renflo loop bench with a grounded leg: common-mode loop gain
 .include netlist/renflo.spice
 .include bench/loop_probed.spice
 
+* The live leg's load is a parameter, because these margins follow its current.
+.param rlive=20k
+
 * supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
 vagnd agsrc 0 {vdd/2}
 
-* OUT- grounded, OUT+ loaded and 1 V above it
+* OUT- grounded, OUT+ loaded and 1 V above it (at 20 kOhm)
 xag4 agsrc agnd4 agnd_reference
 xref4 VDD iref4 reference
 vemf4 emf4 agnd4 0.5
 rs4 emf4 inp4 100
 xdut4 VDD 0 agnd4 iref4 inp4 agnd4 outp4 outn4 renflo_probed
-rlp4 outp4 agnd4 20k
+rlp4 outp4 agnd4 {rlive}
 clp4 outp4 agnd4 100p
 vgn4 outn4 0 0
 
@@ -22,7 +25,7 @@ xref5 VDD iref5 reference
 vemf5 emf5 agnd5 -1
 rs5 emf5 inp5 100
 xdut5 VDD 0 agnd5 iref5 inp5 agnd5 outp5 outn5 renflo_probed
-rlp5 outp5 agnd5 20k
+rlp5 outp5 agnd5 {rlive}
 clp5 outp5 agnd5 100p
 vgn5 outn5 0 0
 

@@ -1,0 +1,35 @@
+Renflo clip_vdd: full-scale 1 kHz sine with OUTP shorted to VDD
+.include netlist/renflo.spice
+
+* supply, AGND and IREF references
+.include bench/supply.spice
+
+* source
+vemf EMF AGND dc 0 sin(0 1 1k)
+rsource EMF INP 100
+vinn INN AGND 0
+
+xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+
+* OUTP shorted to VDD, OUTN loaded as usual, both through ammeters
+vsensep OUTP VDD 0
+vsensen OUTN loadn 0
+rloadn loadn AGND 20k
+cloadn loadn AGND 100p
+
+.control
+set num_threads=1
+tran 1u 3m 0 1u
+
+let common = abs(i(vsensep) + i(vsensen))
+
+* A failed meas keeps the marker set here, and then nothing is printed.
+let common_peak = -1
+meas tran common_peak max common from=1m to=3m
+
+if common_peak ge 0
+  let peak_cm_ua = common_peak*1e6
+  echo "peak_cm_ua = $&peak_cm_ua"
+end
+.endc
+.end
