@@ -53,24 +53,31 @@ xmso fd SNSO pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.
 
 * current switch into the NMOS pair
 * Above the PMOS pair's input range the tail node rises and this device takes the
-* tail current over, so the NMOS pair carries the sense from AGND + 0.3 V up to a
-* pin held at VDD. Its gate sits 0.2 V above AGND so that it stays off in the
-* standard state. It is as wide as one pair device, so the hand-over is about 0.1 V wide.
+* tail current over, so the NMOS pair carries the sense from about AGND + 0.3 V up
+* to a pin held at VDD. Its gate sits 0.2 V above AGND, so it stays off in the
+* standard state and the hand-over does not depend on the threshold. The old
+* overflow device here dumped the tail into the diode side, which pulled a leg held
+* at VDD the wrong way.
 xmsw nsw swg pt pt sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=90 as=90 pd=301.2 ps=301.2
 xmswb swg PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xrsw swg AGND VSS sky130_fd_pr__res_high_po w=1 l=155
-xmnsd nsw nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
-xmnt nt nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
+xmnsd nsw nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
+xmnt nt nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
 
 * NMOS sense pair, for sense nodes near VDD
 * Each drain feeds a PMOS mirror into the opposite folding node, so a rising
 * stage-side node pulls PI down as it does through the PMOS pair.
 xmns ns SNSS nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=360 as=360 pd=1201.2 ps=1201.2
 xmno no SNSO nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=360 as=360 pd=1201.2 ps=1201.2
-xmpds ns ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
-xmpms fd ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
-xmpdo no no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
-xmpmo fo no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
+
+* mirrors into the folding nodes, 3/4
+* At 1:1 the mirrors' output conductance at 5.5 V and -40 C fed the folding nodes
+* more than their 60 uA and starved both cascodes, which left the loop 30 dB short
+* with a leg held at VDD. At 3/4 the cascodes keep 30 uA.
+xmpds ns ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
+xmpms fd ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
+xmpdo no no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
+xmpmo fo no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
 
 * folding sources, 60 uA
 * Their mismatch reaches the input through gm_fold / gm_pair, which is near one here,
