@@ -147,19 +147,19 @@ def mos_group(row, kind, pattern, members, body, finger, pieces=None):
     """Pieces in the order of pattern; each letter is one piece of its member's device.
 
     members maps a letter to (instance, "drain gate source"). A device that appears
-    k times is split into k parallel pieces (or into pieces, when the other pieces
-    are in another row), so "ABBA" is a common-centroid pair. A met1 bar under the
-    rings takes the body to a strap at the group's left end.
+    k times is split into k parallel pieces, so "ABBA" is a common-centroid pair.
+    pieces gives a letter's total instead when its other pieces are in another row.
+    A met1 bar under the rings takes the body to a strap at the group's left end.
     """
     cell, channel = row.cell, row.channel
-    counts = Counter(pattern)
+    split = {**Counter(pattern), **(pieces or {})}
     base = grid(row.start + 1.4)
     rings = []
     extents = db.DBox()
     for letter in pattern:
         name, nets = members[letter]
         drain, gate, source = nets.split()
-        w = SIZES[name]["w"] / (pieces or counts[letter])
+        w = SIZES[name]["w"] / split[letter]
         l = SIZES[name]["l"]
         nf = fingers(w, l, finger)
         left = grid(row.x - footprint(kind, w, l, nf).left)
@@ -386,6 +386,13 @@ def build():
         DUMMY,
     ], longest=100)
 
+    # switch gate bias
+    resistor_array(gm2_r, [
+        DUMMY,
+        ("xrsw", "swg AGND"),
+        DUMMY,
+    ], longest=100)
+
     # Gm2 loads, cascode bias, PI zero and output degeneration
     resistor_array(gm2_r, [
         DUMMY,
@@ -405,31 +412,50 @@ def build():
     mos_group(gm2_n, "n", "ABBA", {
         "A": ("xmfo", "fo NBIAS VSS"),
         "B": ("xmfd", "fd NBIAS VSS"),
-    }, "VSS", finger=25, pieces=4)
+    }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     mos_group(gm2_n, "n", "AB", {
         "A": ("xmco", "PI NCASC fo"),
         "B": ("xmcd", "dm NCASC fd"),
     }, "VSS", finger=10)
+
+    # NMOS sense pair, 2 x 4 like the folding sources
+    mos_group(gm2_n, "n", "ABBA", {
+        "A": ("xmns", "ns SNSS nt"),
+        "B": ("xmno", "no SNSO nt"),
+    }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     gm2_n = row()
     mos_group(gm2_n, "n", "BAAB", {
         "A": ("xmfo", "fo NBIAS VSS"),
         "B": ("xmfd", "fd NBIAS VSS"),
-    }, "VSS", finger=25, pieces=4)
+    }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     mos_group(gm2_n, "n", "A", {
         "A": ("xmcgn", "lcg NBIAS VSS"),
     }, "VSS", finger=10)
 
+    # NMOS sense pair, second row, then the switch diode and the NMOS tail
+    mos_group(gm2_n, "n", "BAAB", {
+        "A": ("xmns", "ns SNSS nt"),
+        "B": ("xmno", "no SNSO nt"),
+    }, "VSS", finger=25, pieces={"A": 4, "B": 4})
+    mos_group(gm2_n, "n", "ABBA", {
+        "A": ("xmnsd", "nsw nsw VSS"),
+        "B": ("xmnt", "nt nsw VSS"),
+    }, "VSS", finger=20)
+
     # Gm2 PMOS: sense pair as a 2 x 4 common centroid in its own well on pt, then the
     # VDD devices
+    # The current switch shares the pt well. Its four pieces close both ends of each
+    # pair row and give the pair pieces matching neighbours.
     gm2_p = row()
-    mos_group(gm2_p, "p", "ABBA", {
+    mos_group(gm2_p, "p", "CABBAC", {
         "A": ("xmss", "fo SNSS pt"),
         "B": ("xmso", "fd SNSO pt"),
-    }, "pt", finger=25, pieces=4)
+        "C": ("xmsw", "nsw swg pt"),
+    }, "pt", finger=25, pieces={"A": 4, "B": 4, "C": 4})
     mos_group(gm2_p, "p", "ABC", {
         "A": ("xmpt", "ptc PBIAS VDD"),
         "B": ("xmptc", "pt PCASC ptc"),
-        "C": ("xmovf", "fd PBIAS pt"),
+        "C": ("xmswb", "swg PBIAS VDD"),
     }, "VDD", finger=20)
     mos_group(gm2_p, "p", "ABC", {
         "A": ("xmldc", "dm lcg ldc"),
@@ -437,14 +463,25 @@ def build():
         "C": ("xmcgp", "lcg lcg lcgs"),
     }, "VDD", finger=10)
     gm2_p = row()
-    mos_group(gm2_p, "p", "BAAB", {
+    mos_group(gm2_p, "p", "CBAABC", {
         "A": ("xmss", "fo SNSS pt"),
         "B": ("xmso", "fd SNSO pt"),
-    }, "pt", finger=25, pieces=4)
+        "C": ("xmsw", "nsw swg pt"),
+    }, "pt", finger=25, pieces={"A": 4, "B": 4, "C": 4})
     mos_group(gm2_p, "p", "ABBA", {
         "A": ("xmld", "ldc dm lds"),
         "B": ("xmlo", "loc dm los"),
     }, "VDD", finger=14)
+
+    # NMOS pair mirrors, each diode beside its own mirror
+    mos_group(gm2_p, "p", "ABCDDCBA", {
+        "A": ("xmpds", "ns ns VDD"),
+        "B": ("xmpms", "fd ns VDD"),
+        "C": ("xmpmo", "fo no VDD"),
+        "D": ("xmpdo", "no no VDD"),
+    }, "VDD", finger=20)
+
+    # output transconductor
     mos_group(gm2_p, "p", "ABBA", {
         "A": ("xmop", "CMOP PI cops"),
         "B": ("xmon", "CMON PI cons"),
