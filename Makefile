@@ -3,39 +3,60 @@
 CONFIG := signoff/renflo.toml
 BENCH ?= function
 CORNER ?= tt
-PYTHON_EXE ?= python3
 
-.PHONY: setup function bench layout layout-plot model test crossings light-load model-records datasheet clean
+# The tools and tests run on the system's Python, whose packages come from Debian
+# (tools/setup.sh). The layout scripts need the klayout module, which the EDA
+# Python in /opt/eda has.
+PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+ifeq ($(strip $(PYTHON_EXE)),)
+PYTHON_EXE := $(firstword $(wildcard /opt/eda/bin/python3) python3)
+endif
+export PYTHON
+
+GDS := build/gds/renflo_core.gds
+OSDI := build/model/renflo.osdi
+LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/renflo_cm_gm.spice \
+  netlist/renflo_feedback.spice
+
+# the model benches load the compiled model as well as the drawn core
+BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
+
+.PHONY: setup function bench layout layout-plot model test crossings light-load \
+  model-records datasheet clean
 
 setup:
 	bash tools/setup.sh
 
 # main job: the function bench at the typical corner
-function: setup
+function: setup $(GDS)
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=clip CORNER=ss_cold
-bench: setup
+bench: setup $(BENCH_NEEDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the drawn core, build/gds/renflo_core.gds, from the klayout.db script
-layout:
+# the drawn core, from the klayout.db script and the netlists it sizes from
+layout: $(GDS)
+
+$(GDS): $(wildcard layout/*.py) $(LAYOUT_NETLISTS)
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  { echo "layout: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 	$(PYTHON_EXE) layout/renflo_core.py
 
 # the committed picture of the drawn core (doc/renflo_core_layout.png)
-layout-plot: layout
+layout-plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
 
 # the Verilog-A model, compiled for ngspice's OSDI interface
-model: build/model/renflo.osdi
+model: $(OSDI)
 
-build/model/renflo.osdi: model/renflo.va
+$(OSDI): model/renflo.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
 # the sign-off run, every bench at every corner, then the open items
-test: setup layout model
-	python3 -m unittest discover -v -s tests -p "test_*.py"
+test: setup $(GDS) $(OSDI)
+	$(PYTHON) -m unittest discover -v -s tests -p "test_*.py"
 	signoff run signoff/renflo_core.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
@@ -56,24 +77,24 @@ light-load: setup
 
 # long records on the model at the five corners, outside CI: THD against level and
 # the 20 ms clip records with OUT- at VSS and at AGND
-model-records: setup layout model
+model-records: setup $(GDS) $(OSDI)
 	-signoff run runs/model_records.toml
-	python3 tools/model_records.py --tables build/signoff/renflo-model-records/spec/values.csv \
+	$(PYTHON) tools/model_records.py --tables build/signoff/renflo-model-records/spec/values.csv \
 	  runs/model/thd_level.csv runs/model_records.md
 
 # the datasheet's table and curves from the last sign-off run, make light-load and
 # make model-records
 RUN_DATE = $$(date -u -r build/signoff/renflo/spec/values.csv +%F)
-datasheet:
-	python3 tools/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
+datasheet: setup
+	$(PYTHON) tools/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
 	mkdir -p build/model
 	cp build/signoff/renflo/spec/model_agreement/tt/transistors/clip_wave.txt build/model/clip_wave_tt_transistor.txt
 	cp build/signoff/renflo/spec/model_agreement/tt/model/clip_wave.txt build/model/clip_wave_tt_model.txt
-	python3 tools/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
-	python3 tools/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
+	$(PYTHON) tools/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) tools/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
 	  --light-run "make light-load, $$(date -u -r build/signoff/renflo-light-load/spec/values.csv +%F)"
-	python3 tools/plots.py thd-level --run "make model-records, $$(date -u -r runs/model/thd_level.csv +%F)"
-	python3 tools/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) tools/plots.py thd-level --run "make model-records, $$(date -u -r runs/model/thd_level.csv +%F)"
+	$(PYTHON) tools/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
 
 clean:
 	rm -rf build
