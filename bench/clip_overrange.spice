@@ -1,11 +1,15 @@
-Renflo clip_overrange: 2 V peak at 1 kHz, 6 dB over full scale, with OUTN grounded at VSS
+Renflo clip_overrange: over-range 1 kHz sine (2 V peak, 6 dB over full scale) with OUTN grounded at VSS
 .include netlist/renflo.spice
 
 * supply, AGND and IREF references
 .include bench/supply.spice
 
+* The peak is a parameter, so the same deck records larger over-ranges
+* (2.5 V peak is 8 dB over full scale).
+.param amplitude=2
+
 * source
-vemf EMF AGND dc 0 sin(0 2 1k)
+vemf EMF AGND dc 0 sin(0 {amplitude} 1k)
 rsource EMF INP 100
 vinn INN AGND 0
 
