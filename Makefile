@@ -21,7 +21,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 # the model benches load the compiled model as well as the drawn core
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
-.PHONY: setup function bench layout layout-plot model test crossings light-load \
+.PHONY: setup function bench layout layout-plot model test crossings light-load records \
   model-records datasheet clean
 
 setup:
@@ -74,6 +74,13 @@ light-load: setup
 	-signoff run runs/light_load.toml
 	{ echo "Written by make light-load from signoff run runs/light_load.toml (schematic, tt, 30 mismatch samples)."; \
 	  echo; cat build/signoff/renflo-light-load/spec/table.md; } > runs/light_load.md
+
+# figures recorded at the five corners on the drawn core, outside CI: the clip at
+# +8 dB, a short between the legs, the loops with 10 nF per leg and supply rejection
+records: setup $(GDS)
+	-signoff run runs/records.toml
+	{ echo "Written by make records from signoff run runs/records.toml (extracted core, the five corners)."; \
+	  echo; cat build/signoff/renflo-records/spec/table.md; } > runs/records.md
 
 # long records on the model at the five corners, outside CI: THD against level and
 # the 20 ms clip records with OUT- at VSS and at AGND
