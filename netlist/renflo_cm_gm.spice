@@ -67,8 +67,8 @@ xmnt nt nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 p
 * NMOS sense pair, for sense nodes near VDD
 * Each drain feeds a PMOS mirror into the opposite folding node, so a rising
 * stage-side node pulls PI down as it does through the PMOS pair.
-xmns ns SNSS nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=360 as=360 pd=1201.2 ps=1201.2
-xmno no SNSO nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=360 as=360 pd=1201.2 ps=1201.2
+xmns ns SNSS nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 ad=180 as=180 pd=601.2 ps=601.2
+xmno no SNSO nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 ad=180 as=180 pd=601.2 ps=601.2
 
 * mirrors into the folding nodes, 3/4
 * At 1:1 the mirrors' output conductance at 5.5 V and -40 C fed the folding nodes
