@@ -9,7 +9,7 @@ The first Gm2 sank its two currents from the folding nodes through degenerated N
 
 Outputs latched at VDD: sense pair cut off
 ------------------------------------------
-With both outputs near VDD the sense nodes rise to about 4.3 V, the PMOS sense pair turns off and nothing pulls the loop back. A PMOS from the preamplifier tail node, gated by PBIAS, now steers the tail into the diode side when the tail node rises. At rest it sits 0.7 V below threshold.
+With both outputs near VDD the sense nodes rise to about 4.3 V, the PMOS sense pair turns off and nothing pulls the loop back. A PMOS from the preamplifier tail node, gated by PBIAS, then steered the tail into the diode side when the tail node rose. At rest it sat 0.7 V below threshold. It was replaced later by an NMOS sense pair (see "A leg held at a rail" below).
 
 Grounded leg sourcing current it could not control
 --------------------------------------------------
@@ -132,3 +132,29 @@ The folding current measured in the Gm1 block came out within about a microamper
 Model: a gate-node current that only the cold corners show
 -----------------------------------------------------------
 At ss_cold the model still read 218 uA against 157 uA (model_agreement bench of ``signoff run signoff/renflo.toml``, extracted core). Ammeters placed between the core and the output legs in a copy of the transistor clip deck gave the gate-drive currents of both legs, and with the transistors' own vid and PI the model's folding-node equations came out 0.3 to 0.8 uA high. The leg sweep shows why: at the cold corners the output leg itself puts a current into its gate node around and just above rest (0.5 uA at ss_cold, 2.5 uA at ss_cold_high), which fades once the NMOS gate is well above the class-AB range. The balancing folding current had absorbed it at rest, so a grounded leg's gate, which sits above that range before a clip exit, drifted up too fast. The model now carries that current as a bump fitted to the sweep, and model_agreement reads 7.5 to 91 % of its allowance over the corners in ``signoff run signoff/renflo.toml --release``. The worst is ss_cold_high, where the clipped leg still lets go of its clamp about half a microsecond late.
+
+A leg held at a rail: the overflow device pulled the wrong way
+--------------------------------------------------------------
+With OUT- held at AGND and a 1.6 V peak input, OUT+ clips at both rails. At ss_cold the common-mode current stood near -780 uA for the whole top clip (peak 962 uA on the schematic, 1052 uA on the extracted core), and with OUT+ shorted to VDD it read 32 to 38 mA. A plain ngspice copy of the clip deck with device currents saved showed the cause at ss_cold. The sense nodes sat at 3.07 V with VDD at 4.5 V, above the PMOS sense pair's range, so the pair's tail node rose to 4.36 V and the tail starved to 53 of 80 uA. The overflow device then put 4.8 uA into the diode side, which balanced the pair at a sense error of -15 mV, and the loop held that error as a standing common-mode current. Giving the output transconductor more reach would not have helped, because the 20 uA rest current was still 15 uA in that state.
+
+The overflow device is gone. A current switch gated 0.2 V above AGND now hands the tail to an NMOS pair, whose drains feed PMOS mirrors into the opposite folding nodes. On the schematic the clip_agnd bench fell to 105 uA (tt) and 148 uA (ss_cold) and clip_vdd to 123 and 164 uA on the first try.
+
+NMOS pair's mirrors starved the folding cascodes at 5.5 V
+---------------------------------------------------------
+With the first NMOS pair (60/2, mirrors 1:1 at L = 2 um) clip_vdd still read 1033 to 1125 uA at ss_cold_high, with the common mode ringing in the clipped half. A scratch loop deck with OUT+ held at VDD showed the common-mode loop gain 30 dB below its value at ss_cold, and a chain of node transfers put the loss between the sense nodes and PI. The operating point showed why: the NMOS tail mirror and the PMOS mirrors, each with several volts more across the output device than across the diode, delivered 48 uA into each folding node beside 84 uA in the tail, and the folding cascodes kept 15 nA. The mirrors are now 3/4 at L = 4 um and the tail mirror is at L = 8 um, so the cascodes keep about 30 uA. clip_vdd then read 226 uA at ss_cold_high on the schematic and 202 uA on the extracted core. The pair itself went to 600/2 for transconductance and then to 300/1, half the gate area on the sense nodes for the same W/L, which took the clip figure at ss_cold_high from 228.5 to 222.8 uA on the extracted core.
+
+Current switch leakage and the common-mode impedance
+----------------------------------------------------
+With the switch's gate 0.2 V above AGND, the first sign-off run on the extracted core failed zcm_mismatch (10.4 kOhm on one sample) and zcm_real_10hz (-311 to +507 kOhm), and offset_common_mode read up to 0.59 V. In the standard state the switch still took about 0.1 uA from the tail, and that current moves exponentially with the sense nodes' common mode, so the mismatch between the two pairs' paths turned an output common-mode move into a sense offset. With the gate 0.4 V above AGND a schematic mismatch run read 30.9 to 59.3 kOhm at 1 kHz and 34 to 113 kOhm at 10 Hz, and the clip_agnd and clip_vdd figures moved by a few microamperes.
+
+Gate-drive sense against the clip figure
+----------------------------------------
+A new approach to the grounded and clipped margins coupled each leg's gate-drive node into the pin-side sense node through a small MIM capacitor, so that a leg held at a rail still shows the loop its integrator's output. The margins rose far above 55 deg at every load and corner (0.8 pF from the NMOS gates: clipped 63.9 to 142.8 deg). But a clipping leg winds its gate about 2.2 V up to the clamp within 8 us, and the capacitor passes that ramp into the sense as a common-mode error. The loop answers it with a real common-mode current of about Cg dV/dt times the sense node's resistance over alpha x 25 ohm, which is several hundred microamperes. The clip figure rose to 304 to 515 uA with 0.8 pF, to 244 uA at ss_cold with 0.2 pF, and taking the PMOS gates instead moved the problem to the top rail (clip_vdd 617 uA). A gate clamp two Vt from the rail instead of three halved the wind-up but still left 315 uA at ss_cold with 0.8 pF. The three attempts are in runs/attempts/loop_gate_sense_*.md. A gate-drive sense can only work with the wind-up kept out of it.
+
+Scratch probe decks without the sign-off start-up file
+------------------------------------------------------
+A copy of a sign-off deck run from another folder lost the tool's ``set ngbehavior=hsa`` and read 69.6 deg where the sign-off run gave 35.2 deg, and 130 uA where it gave 1125 uA. Every scratch copy now runs with SPICE_USERINIT_DIR set to the run's own spice folder.
+
+Margin scan and phase-lead crossings
+------------------------------------
+The margin scan folds every crossover phase into (-360, 0], which is right for a crossing that lags. With the gate-drive sense, and in a scratch loop deck with OUT+ held at VDD, the loop gain dips and comes back above 0 dB with 8 to 35 deg of phase lead, far from -180 deg, and the scan reads those crossings as -146 to -176 deg. The rows that use the scan do not see such crossings in this release, except pm_common_mode_grounded in the attempt runs at 100 kOhm and 1 MOhm. A fold that keeps the branch of the first point would read them right but would misread a loop with more than 270 deg of lag at 1 kHz, which the grounded state at ss_cold_high comes close to, so the scan is unchanged.

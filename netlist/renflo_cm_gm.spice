@@ -53,14 +53,15 @@ xmso fd SNSO pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.
 
 * current switch into the NMOS pair
 * Above the PMOS pair's input range the tail node rises and this device takes the
-* tail current over, so the NMOS pair carries the sense from about AGND + 0.3 V up
-* to a pin held at VDD. Its gate sits 0.2 V above AGND, so it stays off in the
-* standard state and the hand-over does not depend on the threshold. The old
-* overflow device here dumped the tail into the diode side, which pulled a leg held
-* at VDD the wrong way.
+* tail current over, so the NMOS pair carries the sense from about AGND + 0.5 V up
+* to a pin held at VDD. Its gate sits 0.4 V above AGND, so the hand-over follows
+* AGND and not a threshold. At 0.2 V the switch still took about 0.1 uA at rest,
+* which varies with the sense nodes' common mode, and the common-mode impedance of
+* some mismatch samples fell to 8 kOhm. The old overflow device here dumped the tail
+* into the diode side, which pulled a leg held at VDD the wrong way.
 xmsw nsw swg pt pt sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=90 as=90 pd=301.2 ps=301.2
 xmswb swg PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
-xrsw swg AGND VSS sky130_fd_pr__res_high_po w=1 l=155
+xrsw swg AGND VSS sky130_fd_pr__res_high_po w=1 l=310
 xmnsd nsw nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
 xmnt nt nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 ps=161.2
 
