@@ -38,7 +38,8 @@ alter @i.xdut4.icmp[acmag] = 1
 alter @i.xdut4.icmn[acmag] = 1
 alter @i.xdut5.icmp[acmag] = 1
 alter @i.xdut5.icmn[acmag] = 1
-ac dec 40 1k 1g
+* From 10 Hz, because with a light live load the grounded loop can cross below 1 kHz.
+ac dec 40 10 1g
 
 let tcm4 = -(i(v.xdut4.vrp) + i(v.xdut4.vrn)) / (i(v.xdut4.vfp) + i(v.xdut4.vfn))
 let tcm5 = -(i(v.xdut5.vrp) + i(v.xdut5.vrn)) / (i(v.xdut5.vfp) + i(v.xdut5.vfn))

@@ -155,6 +155,10 @@ Scratch probe decks without the sign-off start-up file
 ------------------------------------------------------
 A copy of a sign-off deck run from another folder lost the tool's ``set ngbehavior=hsa`` and read 69.6 deg where the sign-off run gave 35.2 deg, and 130 uA where it gave 1125 uA. Every scratch copy now runs with SPICE_USERINIT_DIR set to the run's own spice folder.
 
+Grounded loop crossing below the sweep
+--------------------------------------
+With 1 MOhm on the live leg at tt the grounded loop gain is only 24 dB at 10 Hz and crosses 0 dB near 600 Hz, below the loop_faulted bench's old 1 kHz start, so the bench printed no grounded margin and the row was not measured there. The sweep now starts at 10 Hz. That crossing has 104 deg of margin.
+
 Margin scan and phase-lead crossings
 ------------------------------------
 The margin scan folds every crossover phase into (-360, 0], which is right for a crossing that lags. With the gate-drive sense, and in a scratch loop deck with OUT+ held at VDD, the loop gain dips and comes back above 0 dB with 8 to 35 deg of phase lead, far from -180 deg, and the scan reads those crossings as -146 to -176 deg. The rows that use the scan do not see such crossings in this release, except pm_common_mode_grounded in the attempt runs at 100 kOhm and 1 MOhm. A fold that keeps the branch of the first point would read them right but would misread a loop with more than 270 deg of lag at 1 kHz, which the grounded state at ss_cold_high comes close to, so the scan is unchanged.
