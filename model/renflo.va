@@ -168,7 +168,7 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(gp, VSS) <+ c_gn * ddt(V(gp, VSS)) + c_gp * ddt(fpp);
         I(gn, VSS) <+ c_gn * ddt(V(gn, VSS)) + c_gp * ddt(fpn);
 
-        // gate-drive clamps, diode stacks three threshold drops from either rail
+        // gate-drive clamps, diode stacks two threshold drops from either rail
         I(gp, VSS) <+ i_clamp * (limexp((V(gp, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gp, VSS)) / v_s_lo));
         I(gn, VSS) <+ i_clamp * (limexp((V(gn, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gn, VSS)) / v_s_lo));
 

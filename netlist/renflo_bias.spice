@@ -25,10 +25,11 @@ xmp4 ABN PCASC abns VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.
 xmn4 ABN ABN abnm VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmn5 abnm abnm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
-* ABP: replica of the output PMOS (1/30) over a replica of the floating PMOS (1/2)
+* ABP: replica of the output PMOS (1/30) over a replica of the floating PMOS (1/2),
+* in its own well on its source like the floating PMOS
 xmn6 abps NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 xmn7 ABP NCASC abps VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
-xmp5 ABP ABP abpm VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmp5 ABP ABP abpm abpm sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmp6 abpm abpm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
 * wire loads, 0.1 fF per um of estimated route: 20 to 30 fF inside a block,

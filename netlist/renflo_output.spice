@@ -10,19 +10,22 @@ xmn STAGE GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=144 as=144 pd=481
 * floating class-AB control, 20 uA each, twice the replicas in renflo_bias
 * Vov near 0.8 V, so that taking all of the branch current turns the other output
 * device almost off. A grounded leg then sources little more than the receiver asks for.
-xmabp GN ABP GP VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* The PMOS sits in its own well on GP. With its body at VDD and about 3 V from GP to
+* GN at 5.5 V and -40 C, impact ionization took 7% of its drain current into the well.
+* That loss follows the pair's current, so a grounded leg's gate node became a
+* negative conductance near -250 kOhm, an open-loop pole near 160 kHz in the
+* common-mode loop. In a well on its source the current stays in the pair.
+xmabp GN ABP GP GP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmabn GP ABN GN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* gate-drive clamps, three Vt from the rail
+* gate-drive clamps, two Vt from the rail
 * They hold a clipped leg's integrator near saturation, so it recovers at once. The
-* level leaves the NMOS of a grounded leg strong enough (under 30 ohm) to take the
-* Rf current, so that only the receiver's current goes out through the build-out.
+* NMOS of a clipped leg still reaches about 60 ohm at ff_hot, and the wind-up is about
+* half that of three Vt, so a clipped leg lets go sooner at clip exit.
 xmcn1 GN GN cn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-xmcn2 cn1 cn1 cn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-xmcn3 cn2 cn2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+xmcn2 cn1 cn1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
 xmcp1 GP GP cp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
-xmcp2 cp1 cp1 cp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
-xmcp3 cp2 cp2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
+xmcp2 cp1 cp1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
 
 * build-out, 50 ohm
 xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
