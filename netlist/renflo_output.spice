@@ -24,6 +24,18 @@ xmcp1 GP GP cp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 
 xmcp2 cp1 cp1 cp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
 xmcp3 cp2 cp2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=15 as=15 pd=51.2 ps=51.2
 
+* lead branches into the gates
+* With a cable on the pin (1 nF per leg) the stage's output resistance under its own
+* Miller loop, about 150 ohm, puts a pole near the crossover of both loops. Below its
+* zero each branch adds Miller capacitance, and above it only the resistor is left,
+* so the loops give up about 10 dB of gain at 1 kHz and get their phase back from
+* 70 kHz up. The GP branch is the large one because its zero also lifts the margin
+* of the common-mode loop with a grounded leg, which crosses near 100 kHz.
+xcgp STAGE leadp sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
+xrgp leadp GP VSS sky130_fd_pr__res_high_po w=1 l=860
+xcgn STAGE leadn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xrgn leadn GN VSS sky130_fd_pr__res_high_po w=1 l=121.8
+
 * build-out, 50 ohm
 xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
 
@@ -32,5 +44,7 @@ xrbo STAGE OUT sky130_fd_pr__res_generic_po w=10 l=10.3
 cw1 GP VSS 20f
 cw2 GN VSS 20f
 cw3 STAGE VSS 50f
+cw4 leadp VSS 20f
+cw5 leadn VSS 20f
 
 .ends renflo_output
