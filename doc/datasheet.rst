@@ -156,7 +156,7 @@ Model
 * the feedback network (Rin, Rf and the ground returns) and the summing-node capacitance,
 * Gm1 as a tanh-limited pair with its I1max into two folding nodes, whose cascodes can run out of current,
 * per leg a gate-drive node with the NMOS-side Miller capacitor and gate load, and the PMOS-side ones carried as far as the PMOS gate follows it,
-* exponential gate-drive clamps and the leg's own gate-node current, and output devices with EKV laws and a triode region, so a clipped leg and a grounded leg both reach their real states,
+* gate-drive clamps and the floating PMOS's well current into the gate node, and output devices with EKV laws, a drain-voltage shift and their own triode conductance, so a clipped leg and a grounded leg both reach their real states,
 * the build-out, the two level shifts with the speed-up capacitors and C3,
 * Gm2 as a sense preamplifier with its own current limits into the PI node (output resistance, Rz, Ci and the node capacitance), and an output transconductor that saturates.
 

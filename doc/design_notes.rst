@@ -132,3 +132,23 @@ The folding current measured in the Gm1 block came out within about a microamper
 Model: a gate-node current that only the cold corners show
 -----------------------------------------------------------
 At ss_cold the model still read 218 uA against 157 uA (model_agreement bench of ``signoff run signoff/renflo.toml``, extracted core). Ammeters placed between the core and the output legs in a copy of the transistor clip deck gave the gate-drive currents of both legs, and with the transistors' own vid and PI the model's folding-node equations came out 0.3 to 0.8 uA high. The leg sweep shows why: at the cold corners the output leg itself puts a current into its gate node around and just above rest (0.5 uA at ss_cold, 2.5 uA at ss_cold_high), which fades once the NMOS gate is well above the class-AB range. The balancing folding current had absorbed it at rest, so a grounded leg's gate, which sits above that range before a clip exit, drifted up too fast. The model now carries that current as a bump fitted to the sweep, and model_agreement reads 7.5 to 91 % of its allowance over the corners in ``signoff run signoff/renflo.toml --release``. The worst is ss_cold_high, where the clipped leg still lets go of its clamp about half a microsecond late.
+
+Model: a clamp tail that hid the gate node's conductance
+--------------------------------------------------------
+With the NMOS sense pair in Gm2, model_agreement read 100.5 % at ss_cold_high (178.0 uA on the model against 222.8 uA, ``signoff sim`` on the extracted core). The transistors' figure there is a pulse at the clip exit, which the model hardly made (139 against 229 uA at 0.1 us steps, and 80 against 135 uA at tt). The AC admittance of a leg's gate node at 1 kHz, with the stage 10 mV above VSS, showed the cause. The floating PMOS's well current (impact ionization, 2.4 uA at ss_cold_high) gives the gate node -4 to -9 uS around rest, and the model's PMOS-side clamp, an exponential through 10 % and 100 % of the branch current, added +2.6 to +5.5 uS at rest at every corner but ss_cold. The real stack acts on the PMOS gate, which collapses only once the NMOS gate is 0.15 to 0.25 V below rest, so against the NMOS gate it starts at a sharp knee. Both clamps are now EKV laws fitted to their own ends of the leg sweep, and the well current is fitted by least squares to what the clamps leave (runs/attempts/model_clamp_laws.md).
+
+Model: Gm2 output law fitted away from where the driver works
+-------------------------------------------------------------
+Without the clamp tail the exit pulse came out too high at tt (174 against 141 uA), because in the clipped half the grounded leg's gate rose 40 mV more than the transistors'. The output transconductor's law took its slope from 45 to 80 % of its largest current, but the driver works PI from 0.8 V below rest to just above it, at 10 to 35 % of that current, where the law's slope was 10 to 25 % low. The law is now the least-squares fit over that band and holds the slope within 2 % (runs/attempts/model_triode_laws.md).
+
+Model: clipped leg let go of its clamp late at the cold corners
+---------------------------------------------------------------
+At ss_cold_high the model's clipped leg still left its clamp about 0.5 us after the transistors'. With the transistors' own vid and PI, the model's core put 0.5 to 0.9 uA more into the clipped leg's gate node than ammeters between the core and the leg read. Gm1's offset was the midpoint between its saturated levels, and at the cold corners those differ by 2 % (+25.1 and -24.6 uA), which put the offset 1 mV off the pair's balance. The offset is now the zero crossing of the cascode difference, and the two exits line up within 0.1 us.
+
+Model: the grounded leg's devices with the supply across them
+-------------------------------------------------------------
+In the leg sweep with the stage 10 mV above VSS the PMOS carries 9 to 30 % more than at mid-supply, and the grounded leg's PMOS works that way. The model's laws came from the mid-supply sweep only, and its triode, a saturation voltage fitted at two gate voltages, read the grounded NMOS 5 to 10 % high between 1.15 and 1.45 V at the cold corners. Each device law now shifts its gate by the drain voltage, by a coefficient from the two sweeps (2.4 to 6.9 mV/V), and each device's channel conductance 10 mV from its rail has its own law (runs/attempts/model_drain_shift.md, runs/attempts/model_triode_laws.md). model_agreement now reads 21.9 / 50.1 / 21.8 / 48.7 / 42.0 % over the corners. The model's exit pulse is still up to 30 % higher and narrower than the transistors' at tt and the ss corners, and the 1 us steps of the clip testbench sample it lower, so the margin at ss_cold and ss_cold_high rests partly on that.
+
+Model: the Gm2 fault stopped the extraction
+-------------------------------------------
+The first band fit of the output transconductor refused any law that missed by more than 5 % of the current's rise over the band. Under the planted gm2_tail fault Gm2's output is a switched tail (0 to 21 uA within 0.6 V of PI), the law missed by 0.9 uA at ss_cold_high, and the model_clip bench stopped with an error instead of a figure. The limit is now 20 % of the rise, and under the fault the model's clip record reads 33.6, 32.3 and 27.6 mA at tt, ss_cold_high and ff_hot_low.

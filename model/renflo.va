@@ -38,11 +38,14 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real v_top = 4.1 from (0:inf);
     parameter real v_follow = 0.4;
     parameter real k_follow = 1.0 from (0:inf);
-    parameter real i_clamp = 4.0e-6 from (0:inf);
-    parameter real v_clamp_hi = 2.5 from (0:inf);
-    parameter real v_clamp_lo = 0.8 from [0:inf);
-    parameter real v_s_hi = 0.08 from (0:inf);
-    parameter real v_s_lo = 0.08 from (0:inf);
+    parameter real is_cn = 20.0e-6 from (0:inf);
+    parameter real vt_cn = 3.0;
+    parameter real vk_cn = 0.2 from (0:inf);
+    parameter real a_cn = 1.4 from [1:2];
+    parameter real is_cp = 2.0e-6 from (0:inf);
+    parameter real vt_cp = 0.7;
+    parameter real vk_cp = 0.02 from (0:inf);
+    parameter real a_cp = 1.0 from [1:2];
     parameter real i_leak = 0.0 from [0:inf);
     parameter real v_leak = 2.0;
     parameter real w_leak = 0.1 from (0:inf);
@@ -59,10 +62,18 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real vk_p = 0.05 from (0:inf);
     parameter real a_p = 1.0 from [1:2];
     parameter real floor_p = 1.0e-6 from [0:inf);
-    parameter real vsat_n0 = 0.02 from (0:inf);
-    parameter real vsat_p0 = 0.02 from (0:inf);
-    parameter real ksat_n = 0.0 from [0:inf);
-    parameter real ksat_p = 0.0 from [0:inf);
+    parameter real dibl_n = 0.0;
+    parameter real dibl_p = 0.0;
+    parameter real v_ds_ref = 2.5;
+    parameter real gs_n = 1.0e-3 from (0:inf);
+    parameter real gt_n = 0.8;
+    parameter real gk_n = 0.05 from (0:inf);
+    parameter real ga_n = 1.0 from [1:2];
+    parameter real gs_p = 1.0e-3 from (0:inf);
+    parameter real gt_p = 1.0;
+    parameter real gk_p = 0.1 from (0:inf);
+    parameter real ga_p = 1.0 from [1:2];
+    parameter real gfloor_p = 1.0e-6 from [0:inf);
     parameter real c_st = 1.0e-12 from [0:inf);
     parameter real r_bo = 50.0 from (0:inf);
     parameter real c_pin = 0.2e-12 from [0:inf);
@@ -169,26 +180,32 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(gn, VSS) <+ c_gn * ddt(V(gn, VSS)) + c_gp * ddt(fpn);
 
         // gate-drive clamps, diode stacks three threshold drops from either rail
-        I(gp, VSS) <+ i_clamp * (limexp((V(gp, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gp, VSS)) / v_s_lo));
-        I(gn, VSS) <+ i_clamp * (limexp((V(gn, VSS) - v_clamp_hi) / v_s_hi) - limexp((v_clamp_lo - V(gn, VSS)) / v_s_lo));
+        // The PMOS-side stack acts on the PMOS gate, which collapses towards the NMOS
+        // gate once the floating pair loses hold, so against this node it starts
+        // abruptly and carries nothing in the class-AB range.
+        I(gp, VSS) <+ is_cn * pow(softplus((V(gp, VSS) - vt_cn) / vk_cn), a_cn) - is_cp * pow(softplus((vt_cp - V(gp, VSS)) / vk_cp), a_cp);
+        I(gn, VSS) <+ is_cn * pow(softplus((V(gn, VSS) - vt_cn) / vk_cn), a_cn) - is_cp * pow(softplus((vt_cp - V(gn, VSS)) / vk_cp), a_cp);
 
-        // the output leg's own current into a gate node around and above rest, measured
-        // at cold corners, which fades once the NMOS gate is well above the class-AB range
+        // well current of the floating PMOS into a gate node around and above rest, at
+        // the cold corners; it fades once the NMOS gate is well above the class-AB range
         I(gp, VSS) <+ -i_leak * 0.5 * (tanh((V(gp, VSS) - v_rise) / w_rise) - tanh((V(gp, VSS) - v_leak) / w_leak));
         I(gn, VSS) <+ -i_leak * 0.5 * (tanh((V(gn, VSS) - v_rise) / w_rise) - tanh((V(gn, VSS) - v_leak) / w_leak));
 
         // class-AB legs: each device's saturation current against the gate-drive node,
-        // from weak to strong inversion; the floating pair turns the PMOS off as it rises
-        inp_sat = is_n * pow(softplus((V(gp, VSS) - vt_n) / vk_n), a_n);
-        inn_sat = is_n * pow(softplus((V(gn, VSS) - vt_n) / vk_n), a_n);
-        ipp_sat = is_p * pow(softplus((vt_p - V(gp, VSS)) / vk_p), a_p) + floor_p;
-        ipn_sat = is_p * pow(softplus((vt_p - V(gn, VSS)) / vk_p), a_p) + floor_p;
+        // from weak to strong inversion; the floating pair turns the PMOS off as it rises.
+        // The drain voltage shifts the gate as drain-induced barrier lowering does, so
+        // a grounded leg's PMOS with the whole supply across it carries its real current.
+        inp_sat = is_n * pow(softplus((V(gp, VSS) + dibl_n * (V(stp, VSS) - v_ds_ref) - vt_n) / vk_n), a_n);
+        inn_sat = is_n * pow(softplus((V(gn, VSS) + dibl_n * (V(stn, VSS) - v_ds_ref) - vt_n) / vk_n), a_n);
+        ipp_sat = is_p * pow(softplus((vt_p - V(gp, VSS) + dibl_p * (V(VDD, stp) - v_ds_ref)) / vk_p), a_p) + floor_p;
+        ipn_sat = is_p * pow(softplus((vt_p - V(gn, VSS) + dibl_p * (V(VDD, stn) - v_ds_ref)) / vk_p), a_p) + floor_p;
 
-        // triode: the saturation voltage grows with the device current
-        vsnp = sqrt(vsat_n0 * vsat_n0 + ksat_n * inp_sat);
-        vspp = sqrt(vsat_p0 * vsat_p0 + ksat_p * ipp_sat);
-        vsnn = sqrt(vsat_n0 * vsat_n0 + ksat_n * inn_sat);
-        vspn = sqrt(vsat_p0 * vsat_p0 + ksat_p * ipn_sat);
+        // triode: each device's channel conductance has its own law against the gate
+        // node; a picosiemens keeps the NMOS ratio finite where both laws underflow
+        vsnp = inp_sat / (gs_n * pow(softplus((V(gp, VSS) - gt_n) / gk_n), ga_n) + 1.0e-12);
+        vsnn = inn_sat / (gs_n * pow(softplus((V(gn, VSS) - gt_n) / gk_n), ga_n) + 1.0e-12);
+        vspp = ipp_sat / (gs_p * pow(softplus((gt_p - V(gp, VSS)) / gk_p), ga_p) + gfloor_p);
+        vspn = ipn_sat / (gs_p * pow(softplus((gt_p - V(gn, VSS)) / gk_p), ga_p) + gfloor_p);
         I(stp, VSS) <+ inp_sat * tanh(V(stp, VSS) / vsnp);
         I(VDD, stp) <+ ipp_sat * tanh(V(VDD, stp) / vspp);
         I(stn, VSS) <+ inn_sat * tanh(V(stn, VSS) / vsnn);

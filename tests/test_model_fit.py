@@ -95,6 +95,16 @@ class TanhPair(Close):
         self.assert_close(vlin, 0.06, 0.01)
         self.assert_close(vos, -3e-3, 0.01)
 
+    def test_unequal_saturation(self):
+        # levels of +20.5 and -19.5 uA with the balance still at vos; the midpoint of
+        # the levels would sit 1.5 mV off it
+        x = (self.vid - 3e-3) / 0.06
+        difference = 20e-6 * np.tanh(x) + 0.5e-6 * np.tanh(x) ** 2
+        i1max, vlin, vos = model_fit.fit_tanh_pair(self.vid, difference)
+        self.assert_close(vos, 3e-3, 0.01)
+        self.assert_close(vlin, 0.06, 0.01)
+        self.assert_close(i1max, 10e-6, 0.01)
+
     def test_bad_input(self):
         difference = self.pair(3e-3)
         garbled = difference.copy()
@@ -209,139 +219,122 @@ class FitDevice(Close):
                 model_fit.fit_device(v, values, 1, floor)
 
 
-class Saturation(Close):
+class TriodeConductance(Close):
 
     def test_tanh_triode(self):
-        for v_triode in (0.01, 0.1, 0.3):
-            with self.subTest(v_triode=v_triode):
-                triode = 50e-6 * math.tanh(v_triode / 0.2)
-                self.assert_close(model_fit.fit_saturation(v_triode, triode, 50e-6), 0.2, 1e-9)
+        # I = Isat tanh(V / vsat) with Isat / vsat = 1 mS and 0.25 mS
+        saturated = np.array([100e-6, 25e-6])
+        triode = saturated * np.tanh(0.01 / 0.1)
+        conductance = model_fit.triode_conductance(0.01, triode, saturated)
+        self.assert_close(conductance[0], 1e-3, 1e-9)
+        self.assert_close(conductance[1], 0.25e-3, 1e-9)
+
+    def test_deep_triode_is_the_linear_slope(self):
+        conductance = model_fit.triode_conductance(1e-4, [1e-7], [1e-3])
+        self.assert_close(float(conductance[0]), 1e-3, 1e-6)
 
     def test_bad_input(self):
         cases = {
-            "currents swapped": (0.1, 50e-6, 50e-6 * math.tanh(0.5)),
-            "negative triode voltage": (-0.1, -50e-6 * math.tanh(0.5), 50e-6),
-            "negative triode current": (0.1, -50e-6 * math.tanh(0.5), 50e-6),
-            "no saturated current": (0.1, 50e-6 * math.tanh(0.5), 0.0),
-            "NaN": (0.1, math.nan, 50e-6),
+            "currents swapped": (0.01, [100e-6], [50e-6]),
+            "equal currents": (0.01, [50e-6], [50e-6]),
+            "negative triode current": (0.01, [-5e-6], [50e-6]),
+            "no drain voltage": (0.0, [5e-6], [50e-6]),
+            "lengths differ": (0.01, [5e-6, 6e-6], [50e-6]),
+            "NaN": (0.01, [math.nan], [50e-6]),
         }
         for name, arguments in cases.items():
             with self.subTest(name), self.assertRaises(FitError):
-                model_fit.fit_saturation(*arguments)
+                model_fit.triode_conductance(*arguments)
 
 
-class SaturationLaw(Close):
+class RailSpan(unittest.TestCase):
 
-    def test_two_points_either_order(self):
-        # vsat^2 = 0.1^2 + 1000 I
-        points = [(10e-6, math.sqrt(0.02)), (40e-6, math.sqrt(0.05))]
-        for order in (points, points[::-1]):
-            with self.subTest(order=order):
-                vsat0, k = model_fit.fit_saturation_law(order)
-                self.assert_close(vsat0, 0.1, 1e-9)
-                self.assert_close(k, 1000.0, 1e-9)
+    current = [9.0, 7.0, 5.0, 1.0, 0.5, 2.0, 6.0, 8.0]
 
-    def test_floor_at_a_fifth(self):
-        # the line through these points would reach vsat0^2 < 0
-        points = [(10e-6, 0.1), (20e-6, 0.2)]
-        for order in (points, points[::-1]):
-            with self.subTest(order=order):
-                vsat0, k = model_fit.fit_saturation_law(order)
-                self.assert_close(vsat0, 0.02, 1e-9)
-                self.assert_close(k, (0.1 ** 2 - 0.02 ** 2) / 10e-6, 1e-9)
+    def test_from_the_start(self):
+        span = model_fit.rail_span(self.current, 5.0, at_end=False)
+        self.assertEqual(span.tolist(), [True, True, True, False, False, False, False, False])
 
-    def test_falling_vsat_gives_no_slope(self):
-        vsat0, k = model_fit.fit_saturation_law([(10e-6, 0.2), (20e-6, 0.1)])
-        self.assertEqual(k, 0.0)
-        self.assert_close(vsat0, 0.2, 1e-9)
+    def test_from_the_end(self):
+        span = model_fit.rail_span(self.current, 5.0, at_end=True)
+        self.assertEqual(span.tolist(), [False, False, False, False, False, False, True, True])
+
+    def test_whole_sweep_and_none(self):
+        self.assertTrue(model_fit.rail_span(self.current, 0.1, at_end=True).all())
+        self.assertFalse(model_fit.rail_span(self.current, 10.0, at_end=False).any())
 
     def test_bad_input(self):
-        cases = {
-            "one point": [(10e-6, 0.1)],
-            "three points": [(10e-6, 0.1), (20e-6, 0.12), (30e-6, 0.14)],
-            "equal currents": [(10e-6, 0.1), (10e-6, 0.12)],
-            "NaN current": [(math.nan, 0.1), (20e-6, 0.12)],
-        }
-        for name, points in cases.items():
+        for name, current in {"empty": [], "NaN": [1.0, math.nan, 2.0]}.items():
             with self.subTest(name), self.assertRaises(FitError):
-                model_fit.fit_saturation_law(points)
-
-    def test_nan_vsat(self):
-        for points in ([(10e-6, math.nan), (20e-6, 0.12)], [(10e-6, 0.1), (20e-6, math.nan)]):
-            with self.subTest(points=points), self.assertRaises(FitError):
-                model_fit.fit_saturation_law(points)
+                model_fit.rail_span(current, 1.0, at_end=False)
 
 
-class Clamp(Close):
+class GateShift(Close):
 
-    voltage = np.linspace(0, 1, 1001)
+    gate = np.linspace(0.8, 1.6, 401)
+    levels = np.geomspace(1e-6, 100e-6, 5)
 
-    def test_rising_with_voltage(self):
-        current = 1e-7 * np.exp((self.voltage - 0.6) / 0.05)
-        v_knee, v_slope = model_fit.fit_clamp(self.voltage, current, 1e-7, 1e-5)
-        self.assert_close(v_knee, 0.6, 1e-3)
-        self.assert_close(v_slope, 0.05, 0.01)
+    @staticmethod
+    def nmos(gate, shift=0.0):
+        return 1e-6 * np.exp((gate + shift - 1.0) / 0.05)
 
-    def test_rising_as_voltage_falls(self):
-        current = 1e-7 * np.exp((0.4 - self.voltage) / 0.05)
-        v_knee, v_slope = model_fit.fit_clamp(self.voltage, current, 1e-7, 1e-5)
-        self.assert_close(v_knee, 0.4, 1e-3)
-        self.assert_close(v_slope, -0.05, 0.01)
+    def test_rising_curve(self):
+        # the shifted curve carries each current 20 mV lower on the gate
+        shift = model_fit.gate_shift(self.gate, self.nmos(self.gate), self.nmos(self.gate, 0.02), self.levels)
+        self.assert_close(shift, -0.02, 0.01)
+
+    def test_falling_curve_and_swapped_order(self):
+        reference = self.nmos(2.4 - self.gate)
+        shifted = self.nmos(2.4 - self.gate, 0.02)
+        self.assert_close(model_fit.gate_shift(self.gate, reference, shifted, self.levels), 0.02, 0.01)
+        self.assert_close(model_fit.gate_shift(self.gate, shifted, reference, self.levels), -0.02, 0.01)
 
     def test_bad_input(self):
-        current = 1e-7 * np.exp((self.voltage - 0.6) / 0.05)
-        cases = {
-            "levels swapped": (current, 1e-5, 1e-7),
-            "negative level": (current, -1e-7, 1e-5),
-            "never reaches the high level": (current, 1e-7, 1.0),
-            "NaN": (np.full_like(current, math.nan), 1e-7, 1e-5),
-        }
-        for name, (values, low, high) in cases.items():
-            with self.subTest(name), self.assertRaises(FitError):
-                model_fit.fit_clamp(self.voltage, values, low, high)
+        with self.assertRaises(FitError):
+            model_fit.gate_shift(self.gate, self.nmos(self.gate), self.nmos(self.gate, 0.02), [])
+        with self.assertRaises(FitError):
+            model_fit.gate_shift(self.gate, self.nmos(self.gate), self.nmos(self.gate, 0.02), [1.0])
 
 
-class SoftplusTransconductor(Close):
+class SoftplusBand(Close):
 
-    v_drive = np.linspace(0, 3.3, 331)
+    v_drive = np.linspace(0.0, 3.0, 601)
 
-    def current(self, knee=0.1, resistance=25e3, v_t=1.2, i_max=60e-6):
+    def current(self, resistance=30e3, v_t=1.25, knee=0.18, i_max=120e-6):
         linear = knee / resistance * np.log1p(np.exp((self.v_drive - v_t) / knee))
         return np.minimum(linear, i_max)
 
     def test_known_law(self):
-        resistance, v_t, knee, top = model_fit.fit_softplus_transconductor(self.v_drive, self.current())
-        self.assert_close(resistance, 25e3, 0.02)
-        self.assert_close(v_t, 1.2, 0.02)
-        self.assert_close(knee, 0.1, 0.1)
-        self.assert_close(top, 60e-6, 1e-9)
+        # the band covers the knee and stops well short of the saturated current
+        resistance, v_t, knee = model_fit.fit_softplus_band(self.v_drive, self.current(), 1.2, 2.4)
+        self.assert_close(resistance, 30e3, 0.02)
+        self.assertLess(abs(v_t - 1.25), 0.01)
+        self.assert_close(knee, 0.18, 0.1)
 
-    def test_falling_drive_order(self):
-        forward = model_fit.fit_softplus_transconductor(self.v_drive, self.current())
-        backward = model_fit.fit_softplus_transconductor(self.v_drive[::-1], self.current()[::-1])
-        for first, second in zip(forward, backward):
-            self.assert_close(second, first, 1e-9)
+    def test_saturated_points_left_out(self):
+        # a band reaching into the saturated current still gives the linear law
+        resistance, v_t, _ = model_fit.fit_softplus_band(self.v_drive, self.current(i_max=40e-6), 1.2, 3.0)
+        self.assert_close(resistance, 30e3, 0.02)
+        self.assertLess(abs(v_t - 1.25), 0.01)
 
-    def test_sharp_knee_held_at_20_mv(self):
-        _, _, knee, _ = model_fit.fit_softplus_transconductor(self.v_drive, self.current(knee=0.01))
-        self.assertEqual(knee, 0.02)
+    def test_halved_resistance(self):
+        resistance, _, _ = model_fit.fit_softplus_band(self.v_drive, self.current(resistance=15e3), 1.2, 2.4)
+        self.assert_close(resistance, 15e3, 0.02)
 
-    def test_never_rising(self):
+    def test_bad_input(self):
+        garbled = self.current()
+        garbled[300] = math.nan
         cases = {
-            "flat": np.full_like(self.v_drive, 30e-6),
-            "falling": self.current()[::-1],
-            "zero": np.zeros_like(self.v_drive),
-            "NaN": np.full_like(self.v_drive, math.nan),
+            "band too narrow": (self.v_drive, self.current(), 1.5, 1.51),
+            "falling": (self.v_drive, self.current()[::-1], 1.2, 2.4),
+            "flat": (self.v_drive, np.full_like(self.v_drive, 30e-6), 1.2, 2.4),
+            "zero": (self.v_drive, np.zeros_like(self.v_drive), 1.2, 2.4),
+            "NaN": (self.v_drive, garbled, 1.2, 2.4),
+            "lengths differ": (self.v_drive[:-1], self.current(), 1.2, 2.4),
         }
-        for name, current in cases.items():
+        for name, (v_drive, current, low, high) in cases.items():
             with self.subTest(name), self.assertRaises(FitError):
-                model_fit.fit_softplus_transconductor(self.v_drive, current)
-
-    def test_coarse_sweep(self):
-        v_drive = np.array([0.0, 1.0, 2.0, 3.0])
-        current = np.minimum(np.maximum(v_drive - 1.2, 0) / 25e3, 60e-6)
-        with self.assertRaises(FitError):
-            model_fit.fit_softplus_transconductor(v_drive, current)
+                model_fit.fit_softplus_band(v_drive, current, low, high)
 
 
 class DividerCaps(Close):
@@ -452,6 +445,63 @@ class Leak(Close):
             model_fit.fit_leak(voltage[::-1], self.bump(voltage, 1e-6, 1, 0.1, 2, 0.2), 0.9, 2.8)
         with self.assertRaises(FitError):
             model_fit.fit_leak(voltage[:5], voltage[:5] * 0, 0.9, 2.8)
+
+    def test_current_matches_the_bump(self):
+        voltage = np.linspace(0.8, 3.0, 45)
+        expected = self.bump(voltage, 2.5e-6, 1.05, 0.08, 1.9, 0.5)
+        actual = model_fit.leak_current(voltage, 2.5e-6, 1.05, 0.08, 1.9, 0.5)
+        self.assertLess(np.max(np.abs(actual - expected)), 1e-15)
+        self.assertLess(float(model_fit.leak_current(1.5, 2.5e-6, 1.05, 0.08, 1.9, 0.5)), 0)
+
+
+class RefineLeak(Close):
+
+    # overlapping edges, as the floating PMOS's well current at ss with 5.5 V and -40 C
+    voltage = np.linspace(0.95, 3.2, 451)
+    truth = (2.5e-6, 1.0, 0.15, 1.6, 0.5)
+
+    def leaving(self):
+        return model_fit.leak_current(self.voltage, *self.truth)
+
+    @staticmethod
+    def slope(parameters, at):
+        return (model_fit.leak_current(at + 1e-3, *parameters) - model_fit.leak_current(at - 1e-3, *parameters)) / 2e-3
+
+    def test_slope_near_rest(self):
+        guess = model_fit.fit_leak(self.voltage, self.leaving(), 0.95, 3.2)
+        refined = model_fit.refine_leak(self.voltage, self.leaving(), guess)
+        for at in (1.1, 1.2, 1.3):
+            with self.subTest(at=at):
+                self.assert_close(self.slope(refined, at), self.slope(self.truth, at), 0.05)
+        self.assertLess(np.max(np.abs(model_fit.leak_current(self.voltage, *refined) - self.leaving())), 0.02e-6)
+
+    def test_the_rule_alone_misses(self):
+        guess = model_fit.fit_leak(self.voltage, self.leaving(), 0.95, 3.2)
+        self.assertGreater(abs(self.slope(guess, 1.2) / self.slope(self.truth, 1.2) - 1), 0.2)
+
+    def test_no_leak_unchanged(self):
+        guess = (0.0, 0.65, 0.1, 2.8, 0.1)
+        self.assertEqual(model_fit.refine_leak(self.voltage, self.leaving() * 0, guess), guess)
+
+    def test_bounds(self):
+        refined = model_fit.refine_leak(self.voltage, self.leaving(), (2e-6, 1.1, 0.001, 1.5, 0.4))
+        self.assertGreaterEqual(refined[0], 0.0)
+        self.assertGreaterEqual(refined[2], 0.01)
+        self.assertGreaterEqual(refined[4], 0.01)
+
+    def test_bad_input(self):
+        garbled = self.leaving()
+        garbled[100] = math.nan
+        cases = {
+            "nine points": (self.voltage[:9], self.leaving()[:9], self.truth),
+            "lengths differ": (self.voltage, self.leaving()[:-1], self.truth),
+            "NaN": (self.voltage, garbled, self.truth),
+            "four numbers": (self.voltage, self.leaving(), self.truth[:4]),
+            "NaN guess": (self.voltage, self.leaving(), (math.nan,) + self.truth[1:]),
+        }
+        for name, (voltage, leaving, guess) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.refine_leak(voltage, leaving, guess)
 
 
 class ClipError(unittest.TestCase):

@@ -421,7 +421,11 @@ let cm = i(vcmop)
 let ipi = i(vpi)
 wrdata gm2_output.txt v(pi) cm ipi""", stage=f"dc {stage_balance:.9f}", pi_source=ramp(0.1, vdd - 0.1))
     _, v_pi, current, i_node = settled(read_columns(context["folder"] / "gm2_output.txt", 3))
-    r_deg2, v_t2, v_k2, icm_max = model_fit.fit_softplus_transconductor(vdd - v_pi, current)
+    # The driver works PI from 0.8 V below rest (a clipped leg) to a little above it,
+    # where Gm2 gives a tenth to a third of its largest current, so the law is fitted
+    # there and the largest current only sets the limit.
+    icm_max = float(current.max())
+    r_deg2, v_t2, v_k2 = model_fit.fit_softplus_band(vdd - v_pi, current, vdd - pi_rest - 0.4, vdd - pi_rest + 0.8)
     r_pre = -1 / model_fit.slope_at(v_pi, i_node, pi_rest)
     require(r_pre > 0, "Gm2: negative PI-node output resistance")
 
@@ -506,25 +510,34 @@ ac lin 1 1meg 1meg
     gate, device_n, device_p, leaving, gate_p = curves["mid"]
     v_gq = model_fit.crossing(gate, device_n - device_p, 0.0)
 
-    # clamps: exponential through 10 % and 100 % of the branch current; at 4.5 V the
-    # PMOS-side clamp never takes the whole branch before the sweep's floor, so that
-    # side is fitted to the largest current it reaches
-    upper = gate > v_gq
-    v_clamp_hi, v_s_hi = model_fit.fit_clamp(gate[upper], leaving[upper], 0.1 * i_branch, i_branch)
+    # clamps, each stack's law over its end of the sweep
+    # The PMOS-side stack acts on the PMOS gate, which collapses once the floating pair
+    # loses hold, so against the NMOS gate it starts at a sharp knee and an exponential
+    # would reach into the class-AB range. Its span stops at 2 % of the branch current,
+    # or a quarter of its largest at 4.5 V, where it carries little.
+    injected = -leaving
     lower = gate < v_gq
-    gate_low, injected = gate[lower][::-1], -leaving[lower][::-1]
-    top_low = min(i_branch, 0.9 * float(injected.max()))
-    require(top_low > 0.02 * i_branch, "leg: the PMOS-side clamp carries almost nothing")
-    v_knee_lo, v_s_lo = model_fit.fit_clamp(gate_low, injected, 0.1 * top_low, top_low)
-    v_clamp_lo = v_knee_lo + v_s_lo * math.log(i_branch / top_low)
-    require(v_s_hi > 0 and v_s_lo < 0, "leg: clamp currents rise the wrong way")
-    i_leak, v_rise, w_rise, v_leak, w_leak = model_fit.fit_leak(gate, leaving, v_gq - 0.1, v_clamp_hi)
+    level_low = min(0.02 * i_branch, 0.25 * float(injected[lower].max()))
+    require(level_low > 0, "leg: the PMOS-side clamp carries nothing")
+    span_cp = lower & model_fit.rail_span(injected, level_low, at_end=False)
+    law_cp, error_cp = model_fit.fit_device(gate[span_cp], injected[span_cp], -1)
+    upper = gate > v_gq
+    span_cn = upper & model_fit.rail_span(leaving, 0.05 * i_branch, at_end=True)
+    law_cn, error_cn = model_fit.fit_device(gate[span_cn], leaving[span_cn], 1)
+    require(error_cp < 0.3 and error_cn < 0.3, f"leg: clamp laws miss by {error_cp:.2f} and {error_cn:.2f} in ln I")
+    v_clamp = model_fit.crossing(gate[upper], leaving[upper], 0.1 * i_branch)
     v_high = model_fit.crossing(gate[upper], leaving[upper], i_branch)
-    v_low = model_fit.crossing(gate_low, injected, top_low)
+
+    # well current of the floating PMOS: what the clamps leave between rest and the
+    # NMOS-side clamp, as a bump whose slope near rest is the gate node's conductance
+    residual = leaving - model_fit.device_current(gate, law_cn) + model_fit.device_current(gate, law_cp)
+    guess = model_fit.fit_leak(gate, residual, v_gq - 0.1, v_clamp)
+    window = (gate > v_gq - 0.1) & (gate < v_clamp)
+    i_leak, v_rise, w_rise, v_leak, w_leak = model_fit.refine_leak(gate[window], residual[window], guess)
 
     # device laws: the NMOS from the PMOS-side clamp to past its own clamp, the PMOS
     # from just below rest, where its gate clamp starts to take over, to where it is off
-    span_n = (gate > v_clamp_lo) & (gate < v_high + 0.3) & (device_n > 1e-7)
+    span_n = (gate > gate[span_cp].max()) & (gate < v_high + 0.3) & (device_n > 1e-7)
     law_n, error_n = model_fit.fit_device(gate[span_n], device_n[span_n], 1)
     span_p = (gate > v_gq - 0.1) & (gate < v_gq + 0.5)
     floor_p = 0.9 * float(device_p[span_p].min())
@@ -532,18 +545,32 @@ ac lin 1 1meg 1meg
     law_p, error_p = model_fit.fit_device(gate[span_p], device_p[span_p], -1, floor_p)
     require(error_n < 0.3 and error_p < 0.6, f"leg: device laws miss by {error_n:.2f} and {error_p:.2f} in ln I")
 
-    # triode at 10 mV from either rail, at rest and at the clamp, against the fitted laws
-    n_points, p_points = [], []
-    for at in (v_gq, v_high):
-        saturated = float(model_fit.device_current(at, law_n))
-        triode = float(np.interp(at, curves["low"][0], curves["low"][1]))
-        n_points.append((saturated, model_fit.fit_saturation(0.01, triode, saturated)))
-    for at in (v_gq, v_low):
-        saturated = float(model_fit.device_current(at, law_p))
-        triode = float(np.interp(at, curves["high"][0], curves["high"][2]))
-        p_points.append((saturated, model_fit.fit_saturation(0.01, triode, saturated)))
-    vsat_n0, ksat_n = model_fit.fit_saturation_law(n_points)
-    vsat_p0, ksat_p = model_fit.fit_saturation_law(p_points)
+    # drain-voltage shift of each device: the sweep with the stage 10 mV from the far
+    # rail against the one at mid-supply, at currents from a thirtieth of rest to rest
+    i_rest = float(np.interp(v_gq, gate, device_p))
+    currents = np.geomspace(i_rest / 30, i_rest, 7)
+    swing = v_mid - 0.01
+    near_p = (gate > v_gq - 0.1) & (gate < v_gq + 0.6)
+    dibl_p = model_fit.gate_shift(gate[near_p], device_p[near_p], curves["low"][2][near_p], currents) / swing
+    near_n = (gate > v_gq - 0.3) & (gate < v_gq + 0.6)
+    dibl_n = -model_fit.gate_shift(gate[near_n], device_n[near_n], curves["high"][1][near_n], currents) / swing
+    require(-0.05 < dibl_n < 0.05 and -0.05 < dibl_p < 0.05, f"leg: drain-voltage shifts {dibl_n:.4f} and {dibl_p:.4f}")
+
+    # triode: each device's channel conductance 10 mV from its rail, with its own law
+    # over the span of its saturated law, so a grounded or clipped leg holds its stage
+    # with the real on-resistance at every gate voltage
+    saturated_n = model_fit.device_current(gate + dibl_n * (0.01 - v_mid), law_n)
+    triode_n = curves["low"][1]
+    usable = span_n & (triode_n > 1e-7) & (triode_n < 0.95 * saturated_n)
+    conductance_n = model_fit.triode_conductance(0.01, triode_n[usable], saturated_n[usable])
+    law_gn, error_gn = model_fit.fit_device(gate[usable], conductance_n, 1)
+    saturated_p = model_fit.device_current(gate - dibl_p * (0.01 - v_mid), law_p)
+    triode_p = curves["high"][2]
+    usable = span_p & (triode_p > 0) & (triode_p < 0.95 * saturated_p)
+    conductance_p = model_fit.triode_conductance(0.01, triode_p[usable], saturated_p[usable])
+    gfloor_p = 0.9 * float(conductance_p.min())
+    law_gp, error_gp = model_fit.fit_device(gate[usable], conductance_p, -1, gfloor_p)
+    require(error_gn < 0.3 and error_gp < 0.6, f"leg: triode laws miss by {error_gn:.2f} and {error_gp:.2f} in ln G")
 
     # the PMOS gate follows the NMOS gate across the class-AB range, stands at a
     # plateau once the PMOS is off, and follows again near the NMOS-side clamp
@@ -561,8 +588,8 @@ ac lin 1 1meg 1meg
         k_follow, v_follow, plateau_end = 1e-3, v_top - 1.0, vdd
     require(0 < k_follow < 2, f"leg: PMOS gate slope {k_follow:.2f} above the plateau")
     plateau_start = v_top - v_ab
-    require(min(plateau_end, v_clamp_hi) > plateau_start + 0.1, "leg: no plateau of the PMOS gate")
-    plateau = (plateau_start + min(plateau_end, v_clamp_hi)) / 2
+    require(min(plateau_end, v_clamp) > plateau_start + 0.1, "leg: no plateau of the PMOS gate")
+    plateau = (plateau_start + min(plateau_end, v_clamp)) / 2
     deck = header(context).replace("{title}", "renflo model extraction: output leg gate") + f"""
 vddl VDDL 0 {{vdd}}
 xout VDDL 0 GP GN ABP ABN STAGE STAGE renflo_output
@@ -583,10 +610,12 @@ ac lin 1 1meg 1meg
     return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": max(1e-14, c_gn), "c_gp": c_gp,
             "is_n": law_n[0], "vt_n": law_n[1], "vk_n": law_n[2], "a_n": law_n[3],
             "is_p": law_p[0], "vt_p": law_p[1], "vk_p": law_p[2], "a_p": law_p[3], "floor_p": floor_p,
-            "i_clamp": 0.1 * i_branch, "v_clamp_hi": v_clamp_hi, "v_s_hi": v_s_hi,
+            "is_cn": law_cn[0], "vt_cn": law_cn[1], "vk_cn": law_cn[2], "a_cn": law_cn[3],
+            "is_cp": law_cp[0], "vt_cp": law_cp[1], "vk_cp": law_cp[2], "a_cp": law_cp[3],
             "i_leak": i_leak, "v_rise": v_rise, "w_rise": w_rise, "v_leak": v_leak, "w_leak": w_leak,
-            "v_clamp_lo": v_clamp_lo, "v_s_lo": -v_s_lo,
-            "vsat_n0": vsat_n0, "ksat_n": ksat_n, "vsat_p0": vsat_p0, "ksat_p": ksat_p,
+            "dibl_n": dibl_n, "dibl_p": dibl_p, "v_ds_ref": v_mid,
+            "gs_n": law_gn[0], "gt_n": law_gn[1], "gk_n": law_gn[2], "ga_n": law_gn[3],
+            "gs_p": law_gp[0], "gt_p": law_gp[1], "gk_p": law_gp[2], "ga_p": law_gp[3], "gfloor_p": gfloor_p,
             "r_bo": r_bo, "c_st": max(0.0, cst)}
 
 
@@ -644,10 +673,10 @@ def balanced_fold(parameters, state):
     raw = p["v_k2"] / p["r_deg2"] * (drive if drive > 30 else math.log1p(math.exp(drive)))
     i_cm = min(raw, p["icm_max"])
     gate = (state["gnp"] + state["gnn"]) / 2
-    leaving = p["i_clamp"] * (math.exp((gate - p["v_clamp_hi"]) / p["v_s_hi"])
-                              - math.exp((p["v_clamp_lo"] - gate) / p["v_s_lo"]))
-    leaving -= p["i_leak"] * 0.5 * (math.tanh((gate - p["v_rise"]) / p["w_rise"])
-                                    - math.tanh((gate - p["v_leak"]) / p["w_leak"]))
+    clamp_n = (p["is_cn"], p["vt_cn"], p["vk_cn"], p["a_cn"], 0.0, 1)
+    clamp_p = (p["is_cp"], p["vt_cp"], p["vk_cp"], p["a_cp"], 0.0, -1)
+    leaving = float(model_fit.device_current(gate, clamp_n) - model_fit.device_current(gate, clamp_p))
+    leaving += float(model_fit.leak_current(gate, p["i_leak"], p["v_rise"], p["w_rise"], p["v_leak"], p["w_leak"]))
     return p["i_branch"] + p["i1max"] + i_cm - leaving
 
 

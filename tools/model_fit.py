@@ -43,15 +43,20 @@ def slope_at(x, y, at):
 
 
 def fit_tanh_pair(vid, difference):
-    """Gm1 as difference = 2 i1max tanh((vid - vos) / vlin); returns i1max, vlin, vos."""
+    """Gm1 as difference = 2 i1max tanh((vid - vos) / vlin); returns i1max, vlin, vos.
+
+    vos is where the difference crosses zero, which is the pair's balance. At the cold
+    corners the two saturated levels differ by about 2 %, and the midpoint between them
+    lies about 1 mV away from the balance.
+    """
     vid = np.asarray(vid, float)
     difference = np.asarray(difference, float)
     require(np.all(np.diff(vid) > 0), "tanh pair: vid must rise")
+    require(np.all(np.isfinite(difference)), "tanh pair: values that are not finite")
     high, low = difference.max(), difference.min()
     require(high > 0 > low, "tanh pair: the difference must change sign")
     i1max = (high - low) / 4
-    centre = (high + low) / 2
-    vos = crossing(vid, difference, centre)
+    vos = crossing(vid, difference, 0.0)
     gm = slope_at(vid, difference, vos)
     require(gm > 0, "tanh pair: falling transfer")
     return i1max, 2 * i1max / gm, vos
@@ -95,40 +100,38 @@ def fit_device(v, current, sign, floor=0.0):
     return (scale, float(threshold), float(knee), power, floor, sign), math.sqrt(error)
 
 
-def fit_saturation(v_triode, current_triode, current_saturated):
-    """Saturation voltage of I = Isat tanh(V / vsat) from one triode point."""
-    require(v_triode > 0 and current_saturated > 0, "saturation: bad inputs")
+def triode_conductance(v_triode, current_triode, current_saturated):
+    """Channel conductance Isat / vsat of I = Isat tanh(V / vsat) at each triode point."""
+    current_triode = np.asarray(current_triode, float)
+    current_saturated = np.asarray(current_saturated, float)
+    require(v_triode > 0, "triode: the drain voltage must be positive")
+    require(current_triode.shape == current_saturated.shape and current_triode.size >= 1, "triode: lengths differ")
     share = current_triode / current_saturated
-    require(0 < share < 1, f"saturation: triode share {share:g} outside (0, 1)")
-    return v_triode / math.atanh(share)
+    require(np.all((share > 0) & (share < 1)), "triode: every share must lie in (0, 1)")
+    return current_saturated * np.arctanh(share) / v_triode
 
 
-def fit_saturation_law(points):
-    """vsat0 and k of vsat^2 = vsat0^2 + k I from (current, vsat) points."""
-    require(len(points) == 2, "saturation law: need two points")
-    require(all(math.isfinite(value) and value > 0 for point in points for value in point),
-            "saturation law: currents and voltages must be positive")
-    (current_a, vsat_a), (current_b, vsat_b) = sorted(points)
-    require(current_b > current_a, "saturation law: equal currents")
-    k = max(0.0, (vsat_b ** 2 - vsat_a ** 2) / (current_b - current_a))
-    floor = vsat_a ** 2 - k * current_a
-    if floor <= (0.2 * vsat_a) ** 2:
-        floor = (0.2 * vsat_a) ** 2
-        k = max(0.0, (vsat_a ** 2 - floor) / current_a)
-    return math.sqrt(floor), k
+def rail_span(current, level, at_end):
+    """Points at one end of a sweep, as far as the current stays at or above level."""
+    current = np.asarray(current, float)
+    require(current.ndim == 1 and current.size >= 1, "span: no points")
+    require(np.all(np.isfinite(current)), "span: values that are not finite")
+    below = current < level
+    ordered = below[::-1] if at_end else below
+    count = int(np.argmax(ordered)) if ordered.any() else current.size
+    span = np.zeros(current.size, bool)
+    if at_end:
+        span[current.size - count:] = True
+    else:
+        span[:count] = True
+    return span
 
 
-def fit_clamp(voltage, current, low_level, high_level):
-    """Exponential clamp I = low_level exp((V - v_knee) / v_slope) through two current levels.
-
-    Returns v_knee, the voltage at low_level, and v_slope, the volts per e-fold (negative
-    for a clamp whose current rises as the voltage falls).
-    """
-    require(0 < low_level < high_level, "clamp: levels must rise")
-    v_low = crossing(voltage, current, low_level)
-    v_high = crossing(voltage, current, high_level)
-    require(v_high != v_low, "clamp: no slope")
-    return v_low, (v_high - v_low) / math.log(high_level / low_level)
+def gate_shift(gate, reference, shifted, levels):
+    """Mean gate distance from the reference curve to the shifted one at equal currents."""
+    require(len(levels) >= 1, "gate shift: no levels")
+    distances = [crossing(gate, shifted, level) - crossing(gate, reference, level) for level in levels]
+    return float(np.mean(distances))
 
 
 def fit_leak(voltage, leaving, v_start, v_clamp):
@@ -169,41 +172,94 @@ def fit_leak(voltage, leaving, v_start, v_clamp):
     return depth, v_rise, w_rise, v_fall, w_fall
 
 
-def fit_softplus_transconductor(v_drive, current):
-    """Output transconductor I = min(vk / r ln(1 + exp((v_drive - vt) / vk)), i_max).
+def leak_current(voltage, height, v_rise, w_rise, v_fall, w_fall):
+    """The bump of fit_leak as the current leaving the node."""
+    voltage = np.asarray(voltage, float)
+    return -height * 0.5 * (np.tanh((voltage - v_rise) / w_rise) - np.tanh((voltage - v_fall) / w_fall))
 
-    v_drive is VDD - V(PI). The slope and intercept come from the band between 45 and
-    80 % of the largest current, the knee vk from the point at 20 %.
+
+def refine_leak(voltage, leaving, guess, iterations=200):
+    """fit_leak's bump refined by least squares (Levenberg-Marquardt) over the given points.
+
+    The half-point rule takes the height from the deepest point, so where the two edges
+    overlap the bump never reaches it and its slope near rest comes out low. Heights stay
+    at or above zero and widths at or above 10 mV. A guess with no height is returned.
+    """
+    voltage = np.asarray(voltage, float)
+    leaving = np.asarray(leaving, float)
+    require(len(voltage) == len(leaving) and len(voltage) >= 10, "leak: need ten or more points")
+    require(np.all(np.isfinite(leaving)), "leak: values that are not finite")
+    require(len(guess) == 5 and all(math.isfinite(value) for value in guess), "leak: the guess needs five numbers")
+    if guess[0] <= 0:
+        return tuple(float(value) for value in guess)
+    lower = np.array([0.0, -np.inf, 0.01, -np.inf, 0.01])
+    scale = float(np.max(np.abs(leaving)))
+    require(scale > 0, "leak: no current")
+
+    def residual(parameters):
+        return (leak_current(voltage, *parameters) - leaving) / scale
+
+    parameters = np.maximum(np.array(guess, float), lower)
+    error = residual(parameters)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(voltage), 5))
+        for index in range(5):
+            step = np.zeros(5)
+            step[index] = 1e-6 * max(abs(parameters[index]), 1e-3)
+            jacobian[:, index] = (residual(parameters + step) - error) / step[index]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        improved = False
+        while damping < 1e12:
+            change = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient, rcond=None)[0]
+            trial = np.maximum(parameters + change, lower)
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if trial_cost < cost:
+                parameters, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
+                improved = True
+                break
+            damping *= 4
+        if not improved:
+            break
+    return tuple(float(value) for value in parameters)
+
+
+def fit_softplus_band(v_drive, current, low, high):
+    """Output transconductor I = vk / r ln(1 + exp((v_drive - vt) / vk)) over a band.
+
+    v_drive is VDD - V(PI). r, vt and vk are the least-squares fit of the points with
+    low < v_drive < high, leaving out those above 90 % of the largest current, where the
+    transconductor saturates. The knee is searched from 20 mV to 1 V.
     """
     v_drive = np.asarray(v_drive, float)
     current = np.asarray(current, float)
-    order = np.argsort(v_drive)
-    v_drive, current = v_drive[order], current[order]
-    top = float(current.max())
+    require(len(v_drive) == len(current), "transconductor: lengths differ")
+    require(np.all(np.isfinite(current)) and np.all(np.isfinite(v_drive)), "transconductor: values that are not finite")
+    top = float(current.max()) if current.size else 0.0
     require(top > 0, "transconductor: no current")
-    band = (current > 0.45 * top) & (current < 0.8 * top)
-    require(band.sum() >= 3, "transconductor: too few points in the linear band")
-    slope, intercept = np.polyfit(v_drive[band], current[band], 1)
-    require(slope > 0, "transconductor: current must rise with drive")
-    resistance = 1 / slope
-    v_t = -intercept / slope
-    v_low = crossing(v_drive, current, 0.2 * top)
-
-    def at_low(knee):
-        return knee / resistance * math.log1p(math.exp((v_low - v_t) / knee))
-
-    # a knee under 20 mV only sharpens the corner and stalls the model's time steps
-    low, high = 0.02, 2.0
-    require(0.2 * top < at_low(high), "transconductor: no knee fits the low end")
-    if at_low(low) >= 0.2 * top:
-        return resistance, v_t, low, top
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        if at_low(middle) < 0.2 * top:
-            low = middle
-        else:
-            high = middle
-    return resistance, v_t, math.sqrt(low * high), top
+    band = (v_drive > low) & (v_drive < high) & (current < 0.9 * top)
+    require(band.sum() >= 10, "transconductor: fewer than ten points in the band")
+    order = np.argsort(v_drive[band])
+    drive, target = v_drive[band][order], current[band][order]
+    require(target[-1] - target[0] > 0.1 * top, "transconductor: the current must rise over the band")
+    best = None
+    thresholds = np.linspace(drive.min() - 1.0, drive.max(), 201)
+    for knee in np.geomspace(0.02, 1.0, 60):
+        shapes = knee * softplus((drive[None, :] - thresholds[:, None]) / knee)
+        norms = (shapes * shapes).sum(axis=1)
+        gains = (shapes @ target) / np.where(norms > 0, norms, np.inf)
+        errors = ((gains[:, None] * shapes - target[None, :]) ** 2).sum(axis=1)
+        index = int(np.argmin(errors))
+        if gains[index] > 0 and (best is None or errors[index] < best[0]):
+            best = (errors[index], 1 / gains[index], float(thresholds[index]), float(knee))
+    require(best is not None, "transconductor: current must rise with drive")
+    miss = math.sqrt(best[0] / len(target))
+    require(miss < 0.2 * (target[-1] - target[0]), f"transconductor: the law misses by {miss:.3g} A")
+    return best[1], best[2], best[3]
 
 
 def fit_divider_caps(frequencies, transfer, r_top, r_bottom, top_count=2):
