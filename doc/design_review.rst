@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and with small linear models of the common-mode loop. A second review of the plan brought two more cases (R9 and R10), and a review of the first circuit six more (R11 to R16). The table keeps each finding, its fix, and the testbench or run that covers it today. Figures are from ``signoff run signoff/renflo.toml`` with renflo_core extracted from its layout (capacitance only) and the bias and output cells on the schematic, at the five locked corners, unless a line says otherwise.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and with small linear models of the common-mode loop. A second review of the plan brought two more cases (R9 and R10), a review of the first circuit six more (R11 to R16), and a review of the drawn core and the model the cases from R17 on that this release covers. The table keeps each finding, its fix, and the testbench or run that covers it today. Figures are from ``signoff run signoff/renflo.toml`` with renflo_core extracted from its layout (capacitance only) and the bias and output cells on the schematic, at the five locked corners, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -93,5 +93,40 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Rg ground returns keep the summing nodes inside Gm1's input range; the clip current is met, the swing is not: three recorded attempts in the design notes
      - own rows clip_overrange_current, 211 to 270 uA, and clip_overrange_swing, 2.35 to 3.10 V against 3.9 V (out of reach, listed in signoff/pending)
+   * - R17
+     - OUT- held at AGND with a 1.6 V peak input: OUT+ clips at both rails, and at ss_cold the common-mode current stood near 1 mA for the whole top clip
+     - high
+     - the sense nodes had left the PMOS sense pair's range, and the old overflow device steered the starved tail the wrong way. A current switch gated 0.4 V above AGND now hands the tail to an NMOS pair whose mirrors feed the opposite folding nodes. Gm2's 20 uA rest current then covers Gm1's 10 uA I1max with room, so its output stage was left as it is
+     - own row clip_agnd_current at every corner
+   * - R18
+     - At 8 dB over full scale (2.5 V peak, OUT- at VSS) the clip figure reached 316 uA at ss_cold_high
+     - medium
+     - the fixes of R17 and R20; recorded, not gated
+     - ``make records`` (runs/records.md), clip at 2.5 V peak at every corner
+   * - R20
+     - The grounded and clipped margins fall with the supply and with a light load on the live leg (34.5 deg grounded at ss_cold_high; 12.5 deg clipped with 100 kOhm)
+     - high
+     - at 5.5 V and -40 C impact ionization in the floating class-AB PMOS made a grounded leg's gate node a negative conductance, an open-loop pole near 160 kHz. That PMOS now sits in a well on its source, the gate clamps sit two Vt from the rail, and R-C lead branches into the gates (R28) add phase near 100 kHz. The clipped loop's gain still follows the live leg's load current, so the light and heavy loads stay short of 55 deg: out of reach, with the attempts in runs/attempts/
+     - own rows pm_common_mode_grounded and pm_common_mode_clipped at 5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm, listed in signoff/pending
+   * - R22
+     - tools/setup.sh installed matplotlib with pip, which a Debian-managed python3 refuses
+     - low
+     - set-up installs make, patch, python3-numpy and python3-matplotlib with apt, and the Makefile runs its tools on /usr/bin/python3
+     - .ci/run on a clean clone with an empty HOME and a bare PATH
+   * - R28
+     - With 1 nF per leg the margins fell to 47.7 deg differential and 47.3 deg common mode
+     - high
+     - each output leg has an R-C branch from its stage into each gate (8 pF and 280 kOhm into GP, 1.5 pF and 40 kOhm into GN), which adds Miller capacitance below its zero and phase above it
+     - own rows pm_differential_cable and pm_common_mode_cable (20 kOhm || 1 nF per leg, every corner); 10 nF recorded by ``make records``
+   * - R29
+     - OUT+ shorted to VDD drew 24 to 38 mA: the sense pair starved and the overflow device pulled the legs down
+     - high
+     - as R17
+     - own row clip_vdd_current at every corner; the current of a short between the legs recorded by ``make records``
+   * - R31
+     - ``make function`` failed as the first command in a fresh clone, because the drawn core had not been built
+     - medium
+     - every target that runs a bench builds the layout first, and the model benches build the model
+     - ``make function`` in a fresh clone
 
 The review also found the gain budget with the 100 ohm source, the quiescent current, the differential loop, the Gm1 input range, the output swing and the class-AB levels sound. The gain bench reads 6.008 to 6.024 dB and iq 1.17 mA on the extracted core.

@@ -71,7 +71,7 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-`make model` compiles the Verilog-A model with OpenVAF (build/model/renflo.osdi), which the model benches load into ngspice; `make test` builds it. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (runs/model_records.toml) and writes runs/model_records.md and runs/model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`; the plots need matplotlib, which `make setup` installs with pip where it is missing. `.ci/run` calls `make test`.
+Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (runs/model_records.toml) and writes runs/model_records.md and runs/model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
 
 ## Layout of the tree
 
