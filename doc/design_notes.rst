@@ -182,3 +182,7 @@ In the leg sweep with the stage 10 mV above VSS the PMOS carries 9 to 30 % more 
 Model: the Gm2 fault stopped the extraction
 -------------------------------------------
 The first band fit of the output transconductor refused any law that missed by more than 5 % of the current's rise over the band. Under the planted gm2_tail fault Gm2's output is a switched tail (0 to 21 uA within 0.6 V of PI), the law missed by 0.9 uA at ss_cold_high, and the model_clip bench stopped with an error instead of a figure. The limit is now 20 % of the rise, and under the fault the model's clip record reads 33.6, 32.3 and 27.6 mA at tt, ss_cold_high and ff_hot_low.
+
+Model: a well current that is no longer there
+---------------------------------------------
+Once the floating PMOS sat in a well on its source, the well-current fit stopped the extraction at four corners ("crossing: need two or more points"). Between rest and the NMOS-side clamp the clamp laws then leave only tens of nanoamperes, which sink towards the clamp without coming back up, so the bump had no falling edge to fit. A dip with no falling edge before the clamp is now taken as no well current, and model_agreement reads 3 to 20 % over the corners in ``signoff sim`` runs on the extracted core.

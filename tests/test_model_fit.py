@@ -439,6 +439,15 @@ class Leak(Close):
         leaving = 1e-9 * np.exp((voltage - 2.5) / 0.1)
         self.assertEqual(model_fit.fit_leak(voltage, leaving, 0.9, 2.8)[0], 0.0)
 
+    def test_dip_without_a_falling_edge_is_no_leak(self):
+        voltage = np.linspace(0.8, 3.0, 221)
+        leaving = 5e-7 * np.exp(-(voltage - 0.8) / 0.5) - 2e-7 * (voltage > 2.75)
+        self.assertEqual(model_fit.fit_leak(voltage, leaving, 0.9, 2.8)[0], 0.0)
+        sinking = 5e-7 * np.exp(-(voltage - 0.8) / 0.5) - 3e-7 * np.clip(voltage - 2.2, 0, None)
+        self.assertEqual(model_fit.fit_leak(voltage, sinking, 0.9, 2.8)[0], 0.0)
+        dip = leaving - 1e-6 * np.exp(-((voltage - 2.0) / 0.1) ** 2)
+        self.assertGreater(model_fit.fit_leak(voltage, dip, 0.9, 2.8)[0], 9e-7)
+
     def test_bad_input(self):
         voltage = np.linspace(0.8, 3.0, 221)
         with self.assertRaises(FitError):

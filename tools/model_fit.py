@@ -140,7 +140,8 @@ def fit_leak(voltage, leaving, v_start, v_clamp):
     leaving is the current out of the node, rising voltage. The bump's height is the
     deepest negative value in (v_start, v_clamp); each edge's half point is where it
     stands at 50 % of that, and its width follows from its slope there. An edge that the sweep does not show
-    on the low side is put 0.3 V below v_start. No negative value gives no leak.
+    on the low side is put 0.3 V below v_start. No negative value, or a dip that does
+    not come back up before the clamp, gives no leak.
     Returns (height, v_rise, w_rise, v_fall, w_fall).
     """
     voltage = np.asarray(voltage, float)
@@ -154,6 +155,7 @@ def fit_leak(voltage, leaving, v_start, v_clamp):
     if depth <= 0:
         return 0.0, v_start - 0.3, 0.1, float(v_clamp), 0.1
 
+
     # each edge's width from its slope at the half point: a tanh step of height h and
     # width w has slope h / (2 w) there
     def edge(part):
@@ -164,7 +166,13 @@ def fit_leak(voltage, leaving, v_start, v_clamp):
         require(slope > 0, "leak: flat edge")
         return half, max(depth / (2 * slope), 0.01)
 
-    v_fall, w_fall = edge(slice(deepest, int(index[-1]) + 1))
+    # A dip that never comes back up before the clamp has no falling edge in the sweep.
+    # It is the clamp law's own error at its knee, not a well current, as with a
+    # floating PMOS whose well sits on its source.
+    try:
+        v_fall, w_fall = edge(slice(deepest, int(index[-1]) + 1))
+    except FitError:
+        return 0.0, v_start - 0.3, 0.1, float(v_clamp), 0.1
     try:
         v_rise, w_rise = edge(slice(int(index[0]), deepest + 1))
     except FitError:
