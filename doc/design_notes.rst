@@ -186,3 +186,7 @@ The first band fit of the output transconductor refused any law that missed by m
 Model: a well current that is no longer there
 ---------------------------------------------
 Once the floating PMOS sat in a well on its source, the well-current fit stopped the extraction at four corners ("crossing: need two or more points"). Between rest and the NMOS-side clamp the clamp laws then leave only tens of nanoamperes, which sink towards the clamp without coming back up, so the bump had no falling edge to fit. A dip with no falling edge before the clamp is now taken as no well current, and model_agreement reads 3 to 20 % over the corners in ``signoff sim`` runs on the extracted core.
+
+Model: the Gm2 fault stopped the extraction again
+-------------------------------------------------
+With the new circuit, the first sign-off run failed the gm2_tail fault stage at ss_cold and one more corner: under the fault Gm2's output is a 20 uA tail that saturates before the band where the driver works, so the band fit of the output transconductor had fewer than ten points and the model_clip bench stopped with an error instead of a figure. Where the band holds fewer than ten points below saturation, the law now comes from the rising part of the whole sweep. Under the fault model_clip reads 30 to 37 mA over the five corners (``signoff sim`` in a patched copy), and without it the model's figures are unchanged.

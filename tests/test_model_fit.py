@@ -317,6 +317,13 @@ class SoftplusBand(Close):
         self.assert_close(resistance, 30e3, 0.02)
         self.assertLess(abs(v_t - 1.25), 0.01)
 
+    def test_tail_limited_uses_the_rising_part(self):
+        # saturated at 20 uA below the band: the law still follows the rising part
+        current = self.current(i_max=20e-6)
+        resistance, v_t, _ = model_fit.fit_softplus_band(self.v_drive, current, 2.0, 2.9)
+        self.assert_close(resistance, 30e3, 0.05)
+        self.assertLess(abs(v_t - 1.25), 0.03)
+
     def test_halved_resistance(self):
         resistance, _, _ = model_fit.fit_softplus_band(self.v_drive, self.current(resistance=15e3), 1.2, 2.4)
         self.assert_close(resistance, 15e3, 0.02)

@@ -241,7 +241,9 @@ def fit_softplus_band(v_drive, current, low, high):
 
     v_drive is VDD - V(PI). r, vt and vk are the least-squares fit of the points with
     low < v_drive < high, leaving out those above 90 % of the largest current, where the
-    transconductor saturates. The knee is searched from 20 mV to 1 V.
+    transconductor saturates. Where fewer than ten points are left, the rising part of the
+    whole sweep (2 to 90 % of the largest current) is fitted instead. The knee is searched
+    from 20 mV to 1 V.
     """
     v_drive = np.asarray(v_drive, float)
     current = np.asarray(current, float)
@@ -249,8 +251,14 @@ def fit_softplus_band(v_drive, current, low, high):
     require(np.all(np.isfinite(current)) and np.all(np.isfinite(v_drive)), "transconductor: values that are not finite")
     top = float(current.max()) if current.size else 0.0
     require(top > 0, "transconductor: no current")
-    band = (v_drive > low) & (v_drive < high) & (current < 0.9 * top)
-    require(band.sum() >= 10, "transconductor: fewer than ten points in the band")
+    inside = (v_drive > low) & (v_drive < high)
+    require(inside.sum() >= 10, "transconductor: fewer than ten points in the band")
+    band = inside & (current < 0.9 * top)
+    if band.sum() < 10:
+        # a tail-limited transconductor is saturated over most of the band, so its law
+        # comes from the rising part of the whole sweep
+        band = (current > 0.02 * top) & (current < 0.9 * top)
+    require(band.sum() >= 10, "transconductor: fewer than ten points below saturation")
     order = np.argsort(v_drive[band])
     drive, target = v_drive[band][order], current[band][order]
     require(target[-1] - target[0] > 0.1 * top, "transconductor: the current must rise over the band")
