@@ -21,7 +21,7 @@ Block diagram
                          +--------+--[ Gm2: PI node + PMOS output pair ]<---+ level shift, alpha 3/4
                                       sense preamplifier <-- stage taps - pin taps (C3 on pin side)
 
-The bias cell (renflo_bias) derives every bias from the current into IREF. The matched core (renflo_core) holds Gm1, Gm2 and the feedback resistors, and is the only drawn cell in this release. Each output leg (renflo_output) is a class-AB stage with gate-drive clamps and its 50 ohm build-out resistor.
+The bias cell (renflo_bias) derives every bias from the current into IREF. The matched core (renflo_core) holds Gm1, Gm2 and the feedback resistors, and is the only drawn cell in this release. Each output leg (renflo_output) is a class-AB stage with gate-drive clamps, R-C lead branches from its stage into both gates for cable loads, and its 50 ohm build-out resistor. Gm2's sense preamplifier has a PMOS pair and an NMOS pair behind a current switch, so the common-mode loop keeps its hold with either pin at either rail.
 
 Pins
 ----
@@ -74,7 +74,7 @@ Performance
 
 The table below is generated from the figures of ``signoff run signoff/renflo.toml``. In that run renflo_core is the netlist that Magic extracts from the drawn core (capacitance only), while renflo_bias and renflo_output are schematic with estimated wire loads. We call that mix the extracted core. The run's own table labels every row "schematic", so the generator takes the netlist label from its command line instead.
 
-For each row the table gives the worst figure over the five corners, or over the 30 samples of the mismatch run at tt for a row with samples. The worst figure is the one nearest to its limit or furthest past it. A row with a lower and an upper limit shows the figure with the least margin. The last six rows, from pm_common_mode_grounded on, are the project's own, beyond the specification's.
+For each row the table gives the worst figure over the five corners, or over the 30 samples of the mismatch run at tt for a row with samples. The worst figure is the one nearest to its limit or furthest past it. A row with a lower and an upper limit shows the figure with the least margin. The rows from clip_agnd_current on are the project's own, beyond the specification's.
 
 .. include:: datasheet_rows.rst
 
@@ -93,8 +93,15 @@ startup                    Time from the supply reaching 90% of its ramp until t
 thd                        THD at 1 kHz, 4 Vpp differential, standard load
 iq                         Quiescent supply current, tt at 5.0 V
 noise                      Differential output noise at 1 kHz from .noise (stretch row, gates nothing)
-pm_common_mode_grounded    Common-mode margin with OUTN at VSS and OUTP 1 V above it
-pm_common_mode_clipped     Common-mode margin with OUTN at VSS and OUTP clipped at VSS by the input
+clip_agnd_current          As clip_current, with OUTN held at AGND and a 1.6 V peak input, so OUTP clips
+                           at both rails
+clip_vdd_current           Peak abs(I(OUTP) + I(OUTN)) with OUTP shorted to VDD, full-scale input
+pm_differential_cable      As pm_differential, with 20 kOhm || 1 nF per leg (10 m of cable)
+pm_common_mode_cable       As pm_common_mode, with 20 kOhm || 1 nF per leg
+pm_common_mode_grounded    Common-mode margin with OUTN at VSS and OUTP 1 V above it, OUTP's load
+                           5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm
+pm_common_mode_clipped     Common-mode margin with OUTN at VSS and OUTP clipped at VSS by the input,
+                           the same four loads
 offset_common_mode         Output common mode from AGND with the input at AGND, standard load
 zcm_real_10hz              Real part of the common-mode output impedance at 10 Hz
 clip_overrange_current     As clip_current, with a 2 V peak input (6 dB over full scale)
@@ -106,23 +113,43 @@ A row with the suffix _typical or _mismatch repeats a measurement at the typical
 Output common mode with lighter loads
 -------------------------------------
 
-The common-mode loop holds the output common mode near AGND, and the load to AGND gives it its DC anchor. With the standard load, the row offset_common_mode reads -0.27 to +0.26 V over the 30 samples (``signoff run signoff/renflo.toml``, extracted core). ``make light-load`` repeats the measurement with lighter loads per leg, on the schematic at tt with the same 30 samples:
+The common-mode loop holds the output common mode near AGND, and the load to AGND gives it its DC anchor. With the standard load, the row offset_common_mode reads -0.21 to +0.32 V over the 30 samples (``signoff run signoff/renflo.toml``, extracted core). ``make light-load`` repeats the measurement with lighter loads per leg, on the schematic at tt with the same 30 samples:
 
 ===================  ========================  ============
 Load per leg         Output common mode        Within 0.5 V
 ===================  ========================  ============
-20 kOhm || 100 pF    -0.286 to +0.204 V        yes
-50 kOhm || 100 pF    -0.605 to +0.440 V        no
-200 kOhm || 100 pF   -1.56 to +1.04 V          no
-1 MOhm || 100 pF     -2.50 to +1.27 V          no
+20 kOhm || 100 pF    -0.282 to +0.192 V        yes
+50 kOhm || 100 pF    -0.618 to +0.813 V        no
+200 kOhm || 100 pF   -1.53 to +2.49 V          no
+1 MOhm || 100 pF     -2.50 to +2.50 V          no
 ===================  ========================  ============
 
-The output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg. With 1 MOhm a sample reaches a rail. A common-mode trim is planned after the specification.
+The output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg. With 200 kOhm a sample reaches a rail. A common-mode trim is planned after the specification.
+
+Supply, cable and faults at the pins
+------------------------------------
+
+``make records`` runs these on the extracted core at the five corners (runs/records.md, 2026-12-25). They are recorded and gate nothing.
+
+=================================================================  =================  ==============
+Figure                                                             Over the corners   Worst corner
+=================================================================  =================  ==============
+Differential rejection of VDD at 1 kHz (input at AGND, clean AGND)  89.7 to 103.1 dB   ff_hot
+Differential rejection of VDD at 100 kHz                           59.3 to 62.4 dB    ff_hot_low
+Output common mode against VDD at 1 kHz                            -37.3 to -20.4 dB  ff_hot
+Current in a short from OUTP to OUTN, full-scale input             8.5 to 17.8 mA     ss_cold_high
+Common-mode current during that short                              4.2 to 17.8 uA     ff_hot
+Clip current with OUTN at VSS, 2.5 V peak (8 dB over full scale)   250 to 307 uA      ss_cold_high
+Differential margin with 20 kOhm || 10 nF per leg                  71.3 to 79.5 deg   ff_hot_low
+Common-mode margin with 20 kOhm || 10 nF per leg                   52.8 to 56.4 deg   ss_cold
+=================================================================  =================  ==============
+
+The output common mode follows the supply at a loss of 20 dB or more, so a receiver with good common-mode rejection sees little of the supply. The driver stays stable with 100 m of cable (10 nF per leg), with less margin than with 10 m.
 
 Layout
 ------
 
-Only renflo_core is drawn. It is 725.8 x 602.9 um (0.438 mm2) and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/renflo_core.toml``). The input pairs, the folding sources and Gm2's pairs are common-centroid groups, the feedback and sense resistors are interleaved unit arrays with dummies, and the four Miller capacitors form one common-centroid row. The 104 pF PI capacitor takes most of the area. Every port is labelled on metal 3 in the top cell.
+Only renflo_core is drawn. It is 730.8 x 617.3 um (0.451 mm2) and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/renflo_core.toml``). The input pairs, the folding sources and Gm2's pairs are common-centroid groups, the feedback and sense resistors are interleaved unit arrays with dummies, and the four Miller capacitors form one common-centroid row. The 104 pF PI capacitor takes most of the area. Every port is labelled on metal 3 in the top cell.
 
 .. figure:: renflo_core_layout.png
    :width: 60%
@@ -156,7 +183,7 @@ Model
 * the feedback network (Rin, Rf and the ground returns) and the summing-node capacitance,
 * Gm1 as a tanh-limited pair with its I1max into two folding nodes, whose cascodes can run out of current,
 * per leg a gate-drive node with the NMOS-side Miller capacitor and gate load, and the PMOS-side ones carried as far as the PMOS gate follows it,
-* gate-drive clamps and the floating PMOS's well current into the gate node, and output devices with EKV laws, a drain-voltage shift and their own triode conductance, so a clipped leg and a grounded leg both reach their real states,
+* gate-drive clamps and any well current of the floating PMOS into the gate node (none since that PMOS sits in a well on its source), and output devices with EKV laws, a drain-voltage shift and their own triode conductance, so a clipped leg and a grounded leg both reach their real states,
 * the build-out, the two level shifts with the speed-up capacitors and C3,
 * Gm2 as a sense preamplifier with its own current limits into the PI node (output resistance, Rz, Ci and the node capacitance), and an output transconductor that saturates.
 
@@ -164,19 +191,19 @@ A grounded leg is no integrator in the model either, because its stage node is h
 
 Every parameter is measured by ``tools/model_extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
 
-The model_agreement bench of ``signoff run signoff/renflo.toml --release`` (2026-12-25) runs the clip testbench over 1 to 3 ms on the model and on the extracted core at each corner:
+The model_agreement bench of ``signoff run signoff/renflo.toml`` (2026-12-25) runs the clip testbench over 1 to 3 ms on the model and on the extracted core at each corner:
 
 =============  =============  ===================  ============================
 Corner         Model (uA)     Transistors (uA)     Error, share of allowance
 =============  =============  ===================  ============================
-tt             144.7          140.2                14.9 %
-ss_cold        168.2          157.3                34.9 %
-ff_hot         155.7          139.9                52.6 %
-ss_cold_high   179.2          219.1                91.0 %
-ff_hot_low     138.6          136.3                7.5 %
+tt             136.7          140.8                13.8 %
+ss_cold        156.7          150.7                19.9 %
+ff_hot         135.6          139.6                13.4 %
+ss_cold_high   163.2          164.2                3.1 %
+ff_hot_low     127.0          131.3                14.3 %
 =============  =============  ===================  ============================
 
-The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The margin is thinnest at ss_cold_high, where the model's clipped leg lets go of its clamp about half a microsecond after the transistors' and its pulse at the clip exit comes out lower.
+The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The model does not carry the output legs' lead branches, which move the transistors' clip figure by a few microamperes.
 
 The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 138.6 to 179.2 uA over the corners, and with OUTN at AGND at 18.0 to 23.6 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-117.1 to -126.3 dB at full scale) than the transistors' thd row (-99.6 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
 
