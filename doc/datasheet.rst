@@ -205,7 +205,7 @@ ff_hot_low     127.0          131.3                14.3 %
 
 The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The model does not carry the output legs' lead branches, which move the transistors' clip figure by a few microamperes.
 
-The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 138.6 to 179.2 uA over the corners, and with OUTN at AGND at 18.0 to 23.6 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-117.1 to -126.3 dB at full scale) than the transistors' thd row (-99.6 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
+The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 127.0 to 163.2 uA over the corners, and with OUTN at AGND at 19.6 to 24.2 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-123.2 to -150.6 dB at full scale) than the transistors' thd row (-99.5 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
 
 Limits of use
 -------------
@@ -213,16 +213,16 @@ Limits of use
 The items below stand open in this release. Their figures are from ``signoff run signoff/renflo.toml`` on the extracted core unless a line says otherwise.
 
 Noise
-   The differential output noise at 1 kHz reads 232 to 316 nV/rtHz over the corners against the stretch goal of 60 nV/rtHz. Flicker noise of Gm1's folding sources dominates, and the feedback resistors alone exceed the goal. The stretch row gates nothing.
+   The differential output noise at 1 kHz reads 223 to 316 nV/rtHz over the corners against the stretch goal of 60 nV/rtHz. Flicker noise of Gm1's folding sources dominates, and the feedback resistors alone exceed the goal. The stretch row gates nothing.
 
 Light loads
-   The output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). With 50 kOhm it reads -0.605 to +0.440 V, and with 1 MOhm a sample reaches a rail.
+   The output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). With 50 kOhm it reads -0.618 to +0.813 V, and with 200 kOhm a sample reaches a rail.
 
-Grounded leg at 5.5 V
-   With a receiver that grounds OUTN, the common-mode loop is less damped than with the standard load. Its margin reads 34.5 to 61.4 deg over the corners with OUTP 1 V above VSS, and 40.3 to 57.2 deg with OUTP clipped, against the project's own limit of 55 deg. The worst corner is ss_cold_high (5.5 V). The clip current in these states stays within its limit (136 to 219 uA). Three recorded attempts have not reached 55 deg, as the design notes describe.
+Grounded leg with a light or heavy live load
+   With a receiver that grounds OUTN, the common-mode loop holds 56 deg or more with 5 kOhm and 20 kOhm on OUTP at every corner. With OUTP clipped its gain follows OUTP's load current, and the margin reads 35.3 to 38.9 deg with 1 MOhm at tt and the cold corners, and 50.0 to 52.1 deg with 100 kOhm at tt and the ff corners. With OUTP 1 V above VSS it reads 32.3 deg with 100 kOhm at ss_cold_high. The project's own limit is 55 deg. The clip current with OUTN grounded stays within its limit (131 to 164 uA with the standard load).
 
 Over-range input with a grounded leg
-   With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.35 to 3.10 V against the own goal of 3.9 V. The common-mode current stays at 211 to 270 uA, within 300 uA. Three recorded attempts have not reached 3.9 V.
+   With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.18 to 3.00 V against the own goal of 3.9 V. The common-mode current stays at 212 to 264 uA, within 300 uA. At 8 dB over full scale it reaches 307 uA at ss_cold_high (``make records``).
 
 Model
-   The model is fitted and checked on the clip behaviour. It meets the agreement limit at every corner, closest at ss_cold_high. Its THD is far below the transistors' and must not be used for distortion.
+   The model is fitted and checked on the clip behaviour. It meets the agreement limit at every corner. Its THD is far below the transistors' and must not be used for distortion.

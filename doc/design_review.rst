@@ -97,17 +97,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - OUT- held at AGND with a 1.6 V peak input: OUT+ clips at both rails, and at ss_cold the common-mode current stood near 1 mA for the whole top clip
      - high
      - the sense nodes had left the PMOS sense pair's range, and the old overflow device steered the starved tail the wrong way. A current switch gated 0.4 V above AGND now hands the tail to an NMOS pair whose mirrors feed the opposite folding nodes. Gm2's 20 uA rest current then covers Gm1's 10 uA I1max with room, so its output stage was left as it is
-     - own row clip_agnd_current at every corner
+     - own row clip_agnd_current at every corner, 88.7 to 138 uA
    * - R18
      - At 8 dB over full scale (2.5 V peak, OUT- at VSS) the clip figure reached 316 uA at ss_cold_high
      - medium
      - the fixes of R17 and R20; recorded, not gated
-     - ``make records`` (runs/records.md), clip at 2.5 V peak at every corner
+     - ``make records`` (runs/records.md), clip at 2.5 V peak at every corner: 250 to 307 uA, still over 300 uA at ss_cold_high
    * - R20
      - The grounded and clipped margins fall with the supply and with a light load on the live leg (34.5 deg grounded at ss_cold_high; 12.5 deg clipped with 100 kOhm)
      - high
      - at 5.5 V and -40 C impact ionization in the floating class-AB PMOS made a grounded leg's gate node a negative conductance, an open-loop pole near 160 kHz. That PMOS now sits in a well on its source, the gate clamps sit two Vt from the rail, and R-C lead branches into the gates (R28) add phase near 100 kHz. The clipped loop's gain still follows the live leg's load current, so the light and heavy loads stay short of 55 deg: out of reach, with the attempts in runs/attempts/
-     - own rows pm_common_mode_grounded and pm_common_mode_clipped at 5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm, listed in signoff/pending
+     - own rows pm_common_mode_grounded (32.3 to 139 deg) and pm_common_mode_clipped (35.3 to 91.9 deg) at 5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm, listed in signoff/pending; with 20 kOhm both hold 58.9 deg or more at every corner
    * - R22
      - tools/setup.sh installed matplotlib with pip, which a Debian-managed python3 refuses
      - low
@@ -117,12 +117,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With 1 nF per leg the margins fell to 47.7 deg differential and 47.3 deg common mode
      - high
      - each output leg has an R-C branch from its stage into each gate (8 pF and 280 kOhm into GP, 1.5 pF and 40 kOhm into GN), which adds Miller capacitance below its zero and phase above it
-     - own rows pm_differential_cable and pm_common_mode_cable (20 kOhm || 1 nF per leg, every corner); 10 nF recorded by ``make records``
+     - own rows pm_differential_cable (64.1 to 69.7 deg) and pm_common_mode_cable (61.7 to 71.5 deg) with 20 kOhm || 1 nF per leg; at 10 nF ``make records`` reads 71.3 to 79.5 and 52.8 to 56.4 deg
    * - R29
      - OUT+ shorted to VDD drew 24 to 38 mA: the sense pair starved and the overflow device pulled the legs down
      - high
      - as R17
-     - own row clip_vdd_current at every corner; the current of a short between the legs recorded by ``make records``
+     - own row clip_vdd_current at every corner, 107 to 124 uA; a short between the legs draws 8.5 to 17.8 mA (``make records``)
    * - R31
      - ``make function`` failed as the first command in a fresh clone, because the drawn core had not been built
      - medium

@@ -23,41 +23,45 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_high | ff_hot_low | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical, largest abs(Vod - 2 Vemf) | at most 40 mV | 2.64 mV | | | | | extracted core |
-| function | at most 40 mV | 2.64 mV | 1.84 mV | 3.28 mV | 1.52 mV | 3.28 mV | extracted core |
-| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 140 uA | 157 uA | 140 uA | 219 uA | 136 uA | extracted core |
-| clip_current_mismatch, 30 samples | at most 300 uA | 127 to 198 uA | | | | | extracted core |
-| clip_current_core (renflo_core.toml) | at most 300 uA | 140 uA | 157 uA | 140 uA | 219 uA | 136 uA | extracted core |
-| gain | 5.92 to 6.12 dB | 6.011 dB | 6.015 dB | 6.008 dB | 6.024 dB | 6.008 dB | extracted core |
-| offset, 30 samples | at most 15 mV | 0.07 to 14.1 mV | | | | | extracted core |
-| zcm | at least 20 kOhm | 43.4 kOhm | 42.6 kOhm | 42.7 kOhm | 42.5 kOhm | 42.7 kOhm | extracted core |
-| zcm_mismatch, 30 samples | at least 20 kOhm | 31.4 to 62.3 kOhm | | | | | extracted core |
-| pm_differential | at least 55 deg | 76.5 deg | 76.1 deg | 74.9 deg | 75.8 deg | 74.8 deg | extracted core |
-| pm_common_mode | at least 55 deg | 79.4 deg | 72.4 deg | 87.9 deg | 73.4 deg | 88.0 deg | extracted core |
-| startup | at most 100 us | 23.7 us | 19.0 us | 16.9 us | 16.8 us | 17.9 us | extracted core |
-| thd | at most -70 dB | -120.1 dB | -108.3 dB | -119.9 dB | -99.6 dB | -116.4 dB | extracted core |
-| iq | at most 2.0 mA | 1.17 mA | | | | | extracted core |
-| model_clip, 20 ms record | at most 300 uA | 144.7 uA | 168.2 uA | 155.7 uA | 179.2 uA | 138.6 uA | model, parameters from the extracted core |
-| model_agreement | at most 100 % | 14.9 % | 34.9 % | 52.6 % | 91.0 % | 7.5 % | model against extracted core |
-| noise (stretch) | at most 60 nV/rtHz | 292 | 238 | 309 | 232 | 316 | extracted core, .noise |
-| pm_common_mode_grounded (own row, out of reach) | at least 55 deg | 57.4 deg | 61.4 deg | 49.0 deg | 34.5 deg | 42.6 deg | extracted core |
-| pm_common_mode_clipped (own row, out of reach) | at least 55 deg | 57.2 deg | 54.5 deg | 55.1 deg | 40.3 deg | 54.0 deg | extracted core |
-| offset_common_mode (own row), 30 samples | -0.5 to +0.5 V | -0.27 to +0.26 V | | | | | extracted core |
-| zcm_real_10hz (own row), 30 samples | at least 20 kOhm | 35.3 to 154 kOhm | | | | | extracted core |
-| clip_overrange_current (own row) | at most 300 uA | 237 uA | 247 uA | 221 uA | 270 uA | 211 uA | extracted core |
-| clip_overrange_swing (own row, out of reach) | at least 3.9 V | 2.71 V | 2.72 V | 2.67 V | 3.10 V | 2.35 V | extracted core |
+| function_typical, largest abs(Vod - 2 Vemf) | at most 40 mV | 5.31 mV | | | | | extracted core |
+| function | at most 40 mV | 5.31 mV | 4.64 mV | 5.72 mV | 4.36 mV | 5.84 mV | extracted core |
+| clip_current, peak abs(I(OUT+) + I(OUT-)) | at most 300 uA | 141 uA | 151 uA | 140 uA | 164 uA | 131 uA | extracted core |
+| clip_current_mismatch, 30 samples | at most 300 uA | 96.4 to 201 uA | | | | | extracted core |
+| clip_current_core (renflo_core.toml) | at most 300 uA | 141 uA | 151 uA | 140 uA | 151 uAH | 140 uAL | extracted core |
+| gain | 5.92 to 6.12 dB | 6.011 dB | 6.013 dB | 6.006 dB | 6.013 dB | 6.006 dB | extracted core |
+| offset, 30 samples | at most 15 mV | 0.58 to 13.6 mV | | | | | extracted core |
+| zcm | at least 20 kOhm | 43.5 kOhm | 42.6 kOhm | 42.8 kOhm | 42.4 kOhm | 42.8 kOhm | extracted core |
+| zcm_mismatch, 30 samples | at least 20 kOhm | 26.3 to 66.3 kOhm | | | | | extracted core |
+| pm_differential | at least 55 deg | 89.3 deg | 88.8 deg | 88.5 deg | 88.5 deg | 88.6 deg | extracted core |
+| pm_common_mode | at least 55 deg | 102 deg | 92.4 deg | 114 deg | 92.7 deg | 114 deg | extracted core |
+| startup | at most 100 us | 31.7 us | 25.1 us | 23.0 us | 31.1 us | 24.1 us | extracted core |
+| thd | at most -70 dB | -110 dB | -100 dB | -110 dB | -99.5 dB | -106 dB | extracted core |
+| iq | at most 2.0 mA | 1.23 mA | | | | | extracted core |
+| model_clip, 20 ms record | at most 300 uA | 137 uA | 157 uA | 136 uA | 163 uA | 127 uA | model, parameters from the extracted core |
+| model_agreement | at most 100 % | 13.8 % | 19.9 % | 13.4 % | 3.1 % | 14.3 % | model against extracted core |
+| noise (stretch) | at most 60 nV/rtHz | 291 | 237 | 309 | 223 | 316 | extracted core, .noise |
+| clip_agnd_current (own row) | at most 300 uA | 110 uA | 138 uA | 88.7 uA | 111 uA | 113 uA | extracted core |
+| clip_vdd_current (own row) | at most 300 uA | 108 uA | 112 uA | 124 uA | 121 uA | 107 uA | extracted core |
+| pm_differential_cable (own row), 1 nF per leg | at least 55 deg | 67.3 deg | 69.4 deg | 64.3 deg | 69.7 deg | 64.1 deg | extracted core |
+| pm_common_mode_cable (own row), 1 nF per leg | at least 55 deg | 65.7 deg | 61.7 deg | 71.1 deg | 62.0 deg | 71.5 deg | extracted core |
+| pm_common_mode_grounded (own row, out of reach), worst of 5k, 20k, 100k and 1M on the live leg | at least 55 deg | 74.1 deg | 56.2 deg | 65.8 deg | 32.3 deg (100k) | 58.9 deg | extracted core |
+| pm_common_mode_clipped (own row, out of reach), worst of the same loads | at least 55 deg | 35.3 deg (1M) | 35.8 deg (1M) | 52.1 deg (100k) | 38.9 deg (1M) | 51.3 deg (100k) | extracted core |
+| offset_common_mode (own row), 30 samples | -0.5 to +0.5 V | -0.21 to +0.32 V | | | | | extracted core |
+| zcm_real_10hz (own row), 30 samples | at least 20 kOhm | 28.4 to 284 kOhm | | | | | extracted core |
+| clip_overrange_current (own row) | at most 300 uA | 226 uA | 245 uA | 222 uA | 264 uA | 212 uA | extracted core |
+| clip_overrange_swing (own row, out of reach) | at least 3.9 V | 2.57 V | 2.63 V | 2.47 V | 3.00 V | 2.18 V | extracted core |
 
-The drawn core is 725.8 x 602.9 um (0.438 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
+The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
-The model's clip figure against the transistors', at 3 ms on the clip bench, is 144.7 / 168.2 / 155.7 / 179.2 / 138.6 uA on the model against 140.2 / 157.3 / 139.9 / 219.1 / 136.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 34 to 82 mA. `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (138.6 to 179.2 uA) and at AGND (18.0 to 23.6 uA), and THD against level from -40 to +3 dB of full scale on the model (-117.1 to -126.3 dB at full scale, far below the transistors', since the model carries the large-signal limits only). The datasheet is doc/datasheet.rst.
+The model's clip figure against the transistors', at 3 ms on the clip bench, is 136.7 / 156.7 / 135.6 / 163.2 / 127.0 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 30 to 37 mA. `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (127.0 to 163.2 uA) and at AGND (19.6 to 24.2 uA), and THD against level from -40 to +3 dB of full scale on the model (-123.2 to -150.6 dB at full scale, far below the transistors', since the model carries the large-signal limits only). `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
 
-Three own rows stay unmet after three recorded attempts each (doc/design_notes.rst) and stand in `signoff/pending` with their figures. CI prints that list.
+Three own rows stay unmet after their recorded attempts (runs/attempts/, doc/design_notes.rst) and stand in `signoff/pending` with their figures: the grounded and clipped common-mode margins at the lightest and heaviest live-leg loads, and the over-range swing. CI prints that list.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-`signoff run --release` on each configuration (2026-12-25): renflo_core ends in SIGNOFF PASS. renflo ends in SIGNOFF OPEN, with these rows standing open, each out of reach after three recorded attempts: pm_common_mode_grounded (34.5 deg at ss_cold_high), pm_common_mode_clipped (40.3 deg at ss_cold_high) and clip_overrange_swing (2.35 V at ff_hot_low). signoff/pending also lists the noise stretch row, the light-load common-mode range and the sign-off table's netlist label.
+`signoff run` on each configuration (2026-12-25): renflo_core ends in SIGNOFF PASS. renflo ends in SIGNOFF OPEN: every locked row of the driver is met at the five corners and over the mismatch run, and the open items are the trim logic and flow rows and the receiver rows, which are not built yet, the three out-of-reach own rows, the noise stretch row, the light-load common-mode range and the sign-off table's netlist label. A `--release` run stays closed while the trim and receiver rows are open.
 
 While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
 
