@@ -105,7 +105,7 @@ pm_common_mode_grounded and pm_common_mode_clipped stay unmet. Each attempt has 
 2. Gm2 authority (80 uA preamplifier tail, 30 kOhm output degeneration, 104 pF): still short of 55 deg at ff_hot_low and ss_cold_high.
 3. Feedback ground returns for beta 1/5, with the bench judging every 0 dB crossing: 48 deg grounded at ff_hot_low on the schematic, 39.6 deg at ss_cold_high on the extracted core.
 
-The retuning for the locked margin on the extracted core then lowered both: 34.5 deg grounded and 40.3 deg clipped at ss_cold_high. The grounded loop is a double integrator below the PI zero, and its phase is still rising where it crosses (100 to 200 kHz), so every step that lowers the loop gain above the zero (which the standard load needs) costs this state margin. A zero low enough for both costs clip current (attempt 1). At 5.5 V the grounded state is much worse than at 4.5 V (34.5 against 61.4 deg at ss). A plain ngspice copy of the loop_faulted deck, with the transfer from the common-mode probe current to each node, shows where: at ss_cold the grounded leg's gate nodes integrate (134 dB ohm at 1 kHz, still rising), while at ss_cold_high they flatten to about 107 dB ohm (near 220 kOhm) below 30 kHz, so the loop gain at 1 kHz is 23 dB lower and its phase there is 80 deg later. The operating points of the two corners track the supply and show no device out of its region; what loads those nodes at 5.5 V was not traced in this release.
+The retuning for the locked margin on the extracted core then lowered both: 34.5 deg grounded and 40.3 deg clipped at ss_cold_high. The grounded loop is a double integrator below the PI zero, and its phase is still rising where it crosses (100 to 200 kHz), so every step that lowers the loop gain above the zero (which the standard load needs) costs this state margin. A zero low enough for both costs clip current (attempt 1). At 5.5 V the grounded state is much worse than at 4.5 V (34.5 against 61.4 deg at ss). A plain ngspice copy of the loop_faulted deck, with the transfer from the common-mode probe current to each node, shows where: at ss_cold the grounded leg's gate nodes integrate (134 dB ohm at 1 kHz, still rising), while at ss_cold_high they flatten to about 107 dB ohm (near 220 kOhm) below 30 kHz, so the loop gain at 1 kHz is 23 dB lower and its phase there is 80 deg later. The operating points of the two corners track the supply and show no device out of its region; what loads those nodes at 5.5 V was not traced in that release. The later note on the floating PMOS's well traces it.
 
 Over-range swing: three attempts
 --------------------------------
@@ -115,7 +115,7 @@ With OUT- at VSS, I(OUT-) cannot go negative, so OUT+ at 3.9 V into 20 kOhm to A
 2. The same pair at four times the transconductance: 3.83 V at best on the schematic.
 3. Feedback ground returns, which keep the summing nodes inside the PMOS pair's range: 2.35 to 3.10 V on the extracted core.
 
-The row stays unmet, with its records in runs/attempts/. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began.
+The row stays unmet, with its records in runs/attempts/. The next step is a Gm1 whose maximum current depends on state: more current only while a summing node sits above AGND, which the NMOS pair of attempt 2 began. Since the gate clamps moved to two Vt from the rail the swing reads 2.18 to 3.00 V.
 
 Model: block sweeps that never converged
 ----------------------------------------
@@ -190,3 +190,7 @@ Once the floating PMOS sat in a well on its source, the well-current fit stopped
 Model: the Gm2 fault stopped the extraction again
 -------------------------------------------------
 With the new circuit, the first sign-off run failed the gm2_tail fault stage at ss_cold and one more corner: under the fault Gm2's output is a 20 uA tail that saturates before the band where the driver works, so the band fit of the output transconductor had fewer than ten points and the model_clip bench stopped with an error instead of a figure. Where the band holds fewer than ten points below saturation, the law now comes from the rising part of the whole sweep. Under the fault model_clip reads 30 to 37 mA over the five corners (``signoff sim`` in a patched copy), and without it the model's figures are unchanged.
+
+Negative conductance at a grounded leg's gate node
+--------------------------------------------------
+The grounded-leg margin fell smoothly with the supply, 63 deg at 4.5 V to 36 deg at 5.5 V at ss. In a plain ngspice copy of the loop_faulted deck the common-mode loop was opened at AC by a 1 GH inductor and 1 F in place of each 0 V probe source, and a 1 A ac current was put into the grounded leg's NMOS gate node. The node read -250 kOhm at 1 kHz at ss_cold_high and -5.6 MOhm at ss_cold, a negative conductance, so the open loop had a pole in the right half plane near 160 kHz at 5.5 V. Opening the differential loop and replacing Gm1's tail by an ideal source changed nothing. Ammeters on every device at the node found the missing current in the body of the floating class-AB PMOS: with its well at VDD and 3.1 V from GP to GN, impact ionization took 2.1 of its 27.6 uA into the well, and that share follows the pair's current. The PMOS and its replica in renflo_bias now sit in wells on their sources. With L = 4 um instead, the node also turned positive. Either change alone raised the clip figure at ss_cold from 160 to 264 uA on the extracted core, because the clipped leg let go of its clamp later. The gate clamps at two Vt from the rail took it back to 161 uA (runs/attempts/loop_floating_pmos_well.md).

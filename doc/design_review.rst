@@ -21,36 +21,36 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With a plain Gm2, a clipped Gm1 is cancelled only by a standing sense voltage, which is 4 to 9 mA of common-mode current
      - high
      - integrating Gm2 (sense preamplifier, PI node, output pair), Gm1 tail 20 uA, alpha 3/4
-     - clip bench at every corner, 136 to 219 uA; the model's 20 ms clip record (model_clip, 139 to 219 uA); planted fault gm2_tail, under which model_clip reads tens of milliamperes
+     - clip bench at every corner, 131 to 164 uA; the model's 20 ms clip record (model_clip, 127 to 163 uA); planted fault gm2_tail, under which model_clip reads tens of milliamperes
    * - R3
      - The output common mode has no firm DC level: a Gm2 offset of 1 mV moves it by about 0.5 V with the standard load, and a sample can reach a rail
      - high
      - integrating path, cascoded folded preamplifier with a 600/8 pair and 300/20 folding sources (see R12)
-     - own row offset_common_mode: -0.27 to +0.26 V over 30 samples
+     - own row offset_common_mode: -0.21 to +0.32 V over 30 samples
    * - R4
      - The zcm budget added its terms wrongly and came out below 20 kOhm at ss_cold
      - medium
      - budget redone as the internal load in parallel with C3's term
-     - zcm bench, 42.5 to 43.4 kOhm; zcm_mismatch 31.4 to 62.3 kOhm
+     - zcm bench, 42.4 to 43.5 kOhm; zcm_mismatch 26.3 to 66.3 kOhm
    * - R5
      - An NMOS Gm2 input has no headroom with the taps at VSS at ss_cold
      - medium
      - PMOS input pairs for Gm1 and the Gm2 preamplifier, level shift toward AGND
-     - clip bench at ss_cold and ss_cold_high, 157 and 219 uA, and at the crossings of runs/crossings.toml (schematic), at most 176 uA
+     - clip bench at ss_cold and ss_cold_high, 151 and 164 uA, and at the crossings of runs/crossings.toml (schematic), at most 176 uA
    * - R6
      - The start-up settle exceeds 100 us at ss_cold
      - medium
      - integrating path with C3 near 3 MHz
-     - startup bench, 16.8 to 23.7 us
+     - startup bench, 23.0 to 31.7 us
    * - R7
      - The noise budget left out flicker noise
      - low
-     - none yet: the stretch row reads 232 to 316 nV/rtHz, dominated by Gm1's folding sources
+     - none yet: the stretch row reads 223 to 316 nV/rtHz, dominated by Gm1's folding sources
      - noise bench (stretch); open item noise_stretch
    * - R8
      - The clipped leg's integrator winds up and its recovery makes the clip peak
      - high
-     - gate-drive clamps, three Vt from each rail, in every output leg
+     - gate-drive clamps in every output leg, two Vt from each rail since the first clamps at three Vt wound up too far
      - clip bench at every corner; the Verilog-A model carries the clamps as exponentials measured on the output leg (model_clip, model_agreement)
    * - R9
      - A loop probe at STAGEP and STAGEN also opens the Miller loop, so the measured margin is that of the Miller loop and can pass falsely
@@ -60,39 +60,39 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - With a grounded leg the stage is no integrator, so the common-mode loop is a double integrator below the PI zero and is badly damped while clipping
      - high
-     - PI zero moved from 500 kHz to the 40 to 70 kHz range with the proportional gain raised and the PI-node pole moved up; at 500 kHz the bench read 6.5 deg grounded and 11 deg clipped at tt. Still open at 5.5 V: three recorded attempts in the design notes
-     - loop_faulted bench, own rows pm_common_mode_grounded (34.5 to 61.4 deg) and pm_common_mode_clipped (40.3 to 57.2 deg), both out of reach and listed in signoff/pending
+     - PI zero moved from 500 kHz to the 40 to 70 kHz range with the proportional gain raised and the PI-node pole moved up; at 500 kHz the bench read 6.5 deg grounded and 11 deg clipped at tt. R20 found the cause at 5.5 V
+     - loop_faulted bench, own rows pm_common_mode_grounded and pm_common_mode_clipped (R20)
 
    * - R11
      - The 14 sense-network resistor units set the clip spread (102 to 358 uA over 30 samples) and the Zcm spread, negative at DC on some samples
      - high
      - units of 5 x 380 um in interleaved arrays with dummies, a 1.8 pF speed-up across each stage-side upper leg, a 600/8 sense pair, and a 0.24% stage-side ratio bias that keeps the common-mode conductance positive
-     - clip_current_mismatch 127 to 198 uA, zcm_mismatch 31.4 to 62.3 kOhm, own row zcm_real_10hz 35.3 to 154 kOhm, all over 30 samples at tt on the extracted core
+     - clip_current_mismatch 96.4 to 201 uA, zcm_mismatch 26.3 to 66.3 kOhm, own row zcm_real_10hz 28.4 to 284 kOhm, all over 30 samples at tt on the extracted core
    * - R12
      - The output common mode has no DC anchor with light loads
      - high
      - the R11 fixes, 300/20 folding sources and wider load resistors in the preamplifier; the trim comes after the specification
-     - own row offset_common_mode, -0.27 to +0.26 V over 30 samples; ``make light-load`` writes runs/light_load.md; pending item light_load_common_mode
+     - own row offset_common_mode, -0.21 to +0.32 V over 30 samples; ``make light-load`` writes runs/light_load.md; pending item light_load_common_mode
    * - R13
      - pm_common_mode, grounded and clipped margins missed at ss, 5.5 V, -40 C and ff, 4.5 V, 85 C
      - high
      - the two crossings are locked corners; Gm2's output pair at L = 1 um, 20 kOhm degeneration and Rz 21 kOhm for the PI-node pole of the drawn core; the loop bench split in two so each operating point converges
-     - every row at five corners: pm_common_mode 72.4 to 87.9 deg, pm_differential 74.8 to 76.5 deg; the grounded and clipped rows are out of reach (R10)
+     - every row at five corners: pm_common_mode 92.4 to 114 deg, pm_differential 88.5 to 89.3 deg; the grounded and clipped rows are out of reach at some loads (R20)
    * - R14
      - The clip margin was thin before extraction (274 uA at ss_cold)
      - medium
-     - Gm2's pull-down range raised (80 uA preamplifier tail, then 20 kOhm output degeneration); the worst figure on the extracted core leaves 27% of the limit
-     - clip_current_core and clip_current on the extracted core, 136 to 219 uA
+     - Gm2's pull-down range raised (80 uA preamplifier tail, then 20 kOhm output degeneration); the worst figure on the extracted core leaves 45% of the limit
+     - clip_current_core and clip_current on the extracted core, 131 to 164 uA
    * - R15
      - The feedback resistors alone exceed the noise stretch limit
      - low
      - none in this release; the stretch row gates nothing
-     - noise stretch row, 232 to 316 nV/rtHz; pending item noise_stretch
+     - noise stretch row, 223 to 316 nV/rtHz; pending item noise_stretch
    * - R16
      - An over-range input with a grounded leg folds the live leg back
      - high
      - Rg ground returns keep the summing nodes inside Gm1's input range; the clip current is met, the swing is not: three recorded attempts in the design notes
-     - own rows clip_overrange_current, 211 to 270 uA, and clip_overrange_swing, 2.35 to 3.10 V against 3.9 V (out of reach, listed in signoff/pending)
+     - own rows clip_overrange_current, 212 to 264 uA, and clip_overrange_swing, 2.18 to 3.00 V against 3.9 V (out of reach, listed in signoff/pending)
    * - R17
      - OUT- held at AGND with a 1.6 V peak input: OUT+ clips at both rails, and at ss_cold the common-mode current stood near 1 mA for the whole top clip
      - high
@@ -129,4 +129,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - every target that runs a bench builds the layout first, and the model benches build the model
      - ``make function`` in a fresh clone
 
-The review also found the gain budget with the 100 ohm source, the quiescent current, the differential loop, the Gm1 input range, the output swing and the class-AB levels sound. The gain bench reads 6.008 to 6.024 dB and iq 1.17 mA on the extracted core.
+The review also found the gain budget with the 100 ohm source, the quiescent current, the differential loop, the Gm1 input range, the output swing and the class-AB levels sound. The gain bench reads 6.006 to 6.013 dB and iq 1.23 mA on the extracted core.
