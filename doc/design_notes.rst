@@ -193,4 +193,4 @@ With the new circuit, the first sign-off run failed the gm2_tail fault stage at 
 
 Negative conductance at a grounded leg's gate node
 --------------------------------------------------
-The grounded-leg margin fell smoothly with the supply, 63 deg at 4.5 V to 36 deg at 5.5 V at ss. In a plain ngspice copy of the loop_faulted deck the common-mode loop was opened at AC by a 1 GH inductor and 1 F in place of each 0 V probe source, and a 1 A ac current was put into the grounded leg's NMOS gate node. The node read -250 kOhm at 1 kHz at ss_cold_high and -5.6 MOhm at ss_cold, a negative conductance, so the open loop had a pole in the right half plane near 160 kHz at 5.5 V. Opening the differential loop and replacing Gm1's tail by an ideal source changed nothing. Ammeters on every device at the node found the missing current in the body of the floating class-AB PMOS: with its well at VDD and 3.1 V from GP to GN, impact ionization took 2.1 of its 27.6 uA into the well, and that share follows the pair's current. The PMOS and its replica in renflo_bias now sit in wells on their sources. With L = 4 um instead, the node also turned positive. Either change alone raised the clip figure at ss_cold from 160 to 264 uA on the extracted core, because the clipped leg let go of its clamp later. The gate clamps at two Vt from the rail took it back to 161 uA (runs/attempts/loop_floating_pmos_well.md).
+The grounded-leg margin fell smoothly with the supply, 63 deg at 4.5 V to 36 deg at 5.5 V at ss. In a plain ngspice copy of the loop_faulted deck the common-mode loop was opened at AC by a 1 GH inductor and 1 F in place of each 0 V probe source, and a 1 A ac current was put into the grounded leg's NMOS gate node. The node read -250 kOhm at 1 kHz at ss_cold_high and -5.6 MOhm at ss_cold, a negative conductance, so the open loop had a pole in the right half plane near 160 kHz at 5.5 V. Opening the differential loop and replacing Gm1's tail by an ideal source changed nothing. Ammeters on every device at the node found the missing current in the body of the floating class-AB PMOS: with its well at VDD and 3.1 V from GP to GN, impact ionization took 2.1 of its 27.6 uA into the well, and that share follows the pair's current. The PMOS and its replica in renflo_bias now sit in wells on their sources. With L = 4 um instead, the node also turned positive. Either change alone raised the clip figure at ss_cold, from 166 to 198 uA on the schematic with L = 4 um and from 160 to 264 uA on the extracted core with the well on the source, because the clipped leg let go of its clamp later. The gate clamps at two Vt from the rail took it back to 161 uA (runs/attempts/loop_floating_pmos_well.md).
