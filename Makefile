@@ -85,23 +85,23 @@ records: setup $(GDS)
 # long records on the model at the five corners, outside CI: THD against level and
 # the 20 ms clip records with OUT- at VSS and at AGND
 model-records: setup $(GDS) $(OSDI)
-	-signoff run runs/model_records.toml
-	$(PYTHON) tools/model_records.py --tables build/signoff/renflo-model-records/spec/values.csv \
-	  runs/model/thd_level.csv runs/model_records.md
+	-signoff run model/records.toml
+	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
+	  model/thd_level.csv model/records.md
 
 # the datasheet's table and curves from the last sign-off run, make light-load and
 # make model-records
 RUN_DATE = $$(date -u -r build/signoff/renflo/spec/values.csv +%F)
 datasheet: setup
-	$(PYTHON) tools/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
 	mkdir -p build/model
 	cp build/signoff/renflo/spec/model_agreement/tt/transistors/clip_wave.txt build/model/clip_wave_tt_transistor.txt
 	cp build/signoff/renflo/spec/model_agreement/tt/model/clip_wave.txt build/model/clip_wave_tt_model.txt
-	$(PYTHON) tools/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
-	$(PYTHON) tools/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
+	$(PYTHON) doc/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
 	  --light-run "make light-load, $$(date -u -r build/signoff/renflo-light-load/spec/values.csv +%F)"
-	$(PYTHON) tools/plots.py thd-level --run "make model-records, $$(date -u -r runs/model/thd_level.csv +%F)"
-	$(PYTHON) tools/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/plots.py thd-level --run "make model-records, $$(date -u -r model/thd_level.csv +%F)"
+	$(PYTHON) doc/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
 
 clean:
 	rm -rf build

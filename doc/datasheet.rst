@@ -189,7 +189,7 @@ Model
 
 A grounded leg is no integrator in the model either, because its stage node is held by the build-out, and the clip-entry pulse comes from the PI node's slew, not from a fitted peak.
 
-Every parameter is measured by ``tools/model_extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
+Every parameter is measured by ``model/extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
 
 The model_agreement bench of ``signoff run signoff/renflo.toml`` (2026-12-25) runs the clip testbench over 1 to 3 ms on the model and on the extracted core at each corner:
 
@@ -205,7 +205,7 @@ ff_hot_low     127.0          131.3                14.3 %
 
 The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The model does not carry the output legs' lead branches, which move the transistors' clip figure by a few microamperes.
 
-The model's long records are made by ``make model-records`` (``runs/model_records.md``). Over 20 ms with OUTN at VSS the model peaks at 127.0 to 163.2 uA over the corners, and with OUTN at AGND at 19.6 to 24.2 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-123.2 to -150.6 dB at full scale) than the transistors' thd row (-99.5 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
+The model's long records are made by ``make model-records`` (``model/records.md``). Over 20 ms with OUTN at VSS the model peaks at 127.0 to 163.2 uA over the corners, and with OUTN at AGND at 19.6 to 24.2 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-123.2 to -150.6 dB at full scale) than the transistors' thd row (-99.5 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
 
 Limits of use
 -------------

@@ -123,7 +123,7 @@ With the sign-off's ngspice settings (``ngbehavior=hsa``) a DC sweep of renflo_c
 
 Model: the clip-exit pulse came out three times too large
 ---------------------------------------------------------
-The first model read 455 uA at tt against 140 uA on the transistors (tools/model_bench.py agreement, model against the extracted core). Trapezoidal steps rang on the PI node after each clip exit, so the model decks use Gear integration. The rest of the error came from the clipped leg's exit from its clamp. A linear clamp holds the gate at its knee until the drive reverses, and one gate node carrying both Miller capacitors makes it let go twice as slowly as the transistors, whose PMOS gate stops following once the PMOS is off. The clamps are now exponentials through the 10 % and 100 % points of the branch current, each output device has an EKV law fitted to the leg sweep, and the PMOS-side Miller capacitor and gate load act only where the PMOS gate follows. This gave 145 uA at tt, 156 uA at ff_hot and 139 uA at ff_hot_low, but the row still missed at ss_cold and ss_cold_high (runs/attempts/model_*.md).
+The first model read 455 uA at tt against 140 uA on the transistors (model/bench.py agreement, model against the extracted core). Trapezoidal steps rang on the PI node after each clip exit, so the model decks use Gear integration. The rest of the error came from the clipped leg's exit from its clamp. A linear clamp holds the gate at its knee until the drive reverses, and one gate node carrying both Miller capacitors makes it let go twice as slowly as the transistors, whose PMOS gate stops following once the PMOS is off. The clamps are now exponentials through the 10 % and 100 % points of the branch current, each output device has an EKV law fitted to the leg sweep, and the PMOS-side Miller capacitor and gate load act only where the PMOS gate follows. This gave 145 uA at tt, 156 uA at ff_hot and 139 uA at ff_hot_low, but the row still missed at ss_cold and ss_cold_high (runs/attempts/model_*.md).
 
 Model: rest point tens of millivolts off
 ----------------------------------------

@@ -1,4 +1,4 @@
-"""Known answers for tools/model_fit.py and the pure parts of tools/model_bench.py."""
+"""Known answers for model/fit.py and the pure parts of model/bench.py."""
 import math
 import pathlib
 import sys
@@ -9,11 +9,11 @@ from unittest import mock
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import model_bench  # noqa: E402
-import model_fit  # noqa: E402
-from model_fit import FitError  # noqa: E402
+import bench as model_bench  # noqa: E402
+import fit as model_fit  # noqa: E402
+from fit import FitError  # noqa: E402
 
 
 class Close(unittest.TestCase):

@@ -6,10 +6,10 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_records"
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import model_records  # noqa: E402
-from model_fit import FitError  # noqa: E402
+import records as model_records  # noqa: E402
+from fit import FitError  # noqa: E402
 
 
 class Tables(unittest.TestCase):

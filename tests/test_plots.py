@@ -1,4 +1,4 @@
-"""Input parsing and output of tools/plots.py on the cases in tests/cases/plots."""
+"""Input parsing and output of doc/plots.py on the cases in tests/cases/plots."""
 import pathlib
 import struct
 import subprocess
@@ -8,7 +8,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plots"
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
 from datasheet_table import DatasheetError, read_values  # noqa: E402
@@ -24,7 +24,7 @@ def png_size(path):
 
 def draw(*arguments):
     return subprocess.run(
-        [sys.executable, "tools/plots.py", *arguments, "--run", "test case"],
+        [sys.executable, "doc/plots.py", *arguments, "--run", "test case"],
         cwd=ROOT, capture_output=True, text=True, timeout=120, check=False,
     )
 

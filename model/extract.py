@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-import model_fit
-from model_fit import FitError, require
+import fit
+from fit import FitError, require
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -316,9 +316,9 @@ wrdata pin_ac.txt hor hoi
         require(1e3 < value < 1e6, f"sense: {name} = {value:g}")
 
     frequency, real, imag = read_columns(context["folder"] / "stage_ac.txt", 2)
-    cs_top, cs_node = model_fit.fit_divider_caps(frequency, real + 1j * imag, rs_top, rs_bot)
+    cs_top, cs_node = fit.fit_divider_caps(frequency, real + 1j * imag, rs_top, rs_bot)
     frequency, real, imag = read_columns(context["folder"] / "pin_ac.txt", 2)
-    _, c3 = model_fit.fit_divider_caps(frequency, real + 1j * imag, ro_top, ro_bot)
+    _, c3 = fit.fit_divider_caps(frequency, real + 1j * imag, ro_top, ro_bot)
     return {"rs_top": rs_top, "rs_bot": rs_bot, "cs_top": cs_top, "cs_node": cs_node,
             "ro_top": ro_top, "ro_bot": ro_bot, "c3": c3}
 
@@ -357,7 +357,7 @@ ac lin 1 1meg 1meg
     order = np.argsort(vid)
     vid, cascode_p, cascode_n = vid[order], cascode_p[order], cascode_n[order]
     branch_p, branch_n = branch_p[order], branch_n[order]
-    i1max, vlin1, vos1 = model_fit.fit_tanh_pair(vid, cascode_p - cascode_n)
+    i1max, vlin1, vos1 = fit.fit_tanh_pair(vid, cascode_p - cascode_n)
 
     # at balance each cascode carries i_fold less half the tail and Gm2's current
     middle = int(np.argmin(abs(vid - vos1)))
@@ -407,11 +407,11 @@ let ipre = i(vpi)
 let stage = v(stagep) - v(agnd)
 wrdata gm2_preamp.txt stage vpre ipre""", stage=ramp(-0.1, 0.1))
     _, stage, v_pre, i_pre = settled(read_columns(context["folder"] / "gm2_preamp.txt", 3))
-    stage_balance = model_fit.crossing(stage, i_pre, 0.0)
+    stage_balance = fit.crossing(stage, i_pre, 0.0)
     order = np.argsort(v_pre)
     v_pre, i_pre = v_pre[order], i_pre[order]
-    vos2 = model_fit.crossing(v_pre, i_pre, 0.0)
-    gm_pre = -model_fit.slope_at(v_pre, i_pre, vos2)
+    vos2 = fit.crossing(v_pre, i_pre, 0.0)
+    gm_pre = -fit.slope_at(v_pre, i_pre, vos2)
     require(gm_pre > 0, "Gm2: the preamplifier must pull PI down as the stage tap rises")
     ipre_up, ipre_dn = float(i_pre.max()), float(-i_pre.min())
 
@@ -425,8 +425,8 @@ wrdata gm2_output.txt v(pi) cm ipi""", stage=f"dc {stage_balance:.9f}", pi_sourc
     # where Gm2 gives a tenth to a third of its largest current, so the law is fitted
     # there and the largest current only sets the limit.
     icm_max = float(current.max())
-    r_deg2, v_t2, v_k2 = model_fit.fit_softplus_band(vdd - v_pi, current, vdd - pi_rest - 0.4, vdd - pi_rest + 0.8)
-    r_pre = -1 / model_fit.slope_at(v_pi, i_node, pi_rest)
+    r_deg2, v_t2, v_k2 = fit.fit_softplus_band(vdd - v_pi, current, vdd - pi_rest - 0.4, vdd - pi_rest + 0.8)
+    r_pre = -1 / fit.slope_at(v_pi, i_node, pi_rest)
     require(r_pre > 0, "Gm2: negative PI-node output resistance")
 
     # PI swing: where the saturated preamplifier's current has fallen to half
@@ -438,10 +438,10 @@ wrdata gm2_swing_{name}.txt v(pi) ipi""", stage=f"dc {stage_balance + stage:.9f}
         _, v_sweep, i_sweep = settled(read_columns(context["folder"] / f"gm2_swing_{name}.txt", 2))
         if name == "hi":
             upper = v_sweep > pi_rest
-            swings[name] = vdd - model_fit.crossing(v_sweep[upper], i_sweep[upper], limit / 2)
+            swings[name] = vdd - fit.crossing(v_sweep[upper], i_sweep[upper], limit / 2)
         else:
             lower = v_sweep < pi_rest
-            swings[name] = model_fit.crossing(v_sweep[lower][::-1], i_sweep[lower][::-1], limit / 2)
+            swings[name] = fit.crossing(v_sweep[lower][::-1], i_sweep[lower][::-1], limit / 2)
 
     # PI network by its admittance at the held node
     deck("gm2_ac", """ac dec 10 100 10meg
@@ -451,7 +451,7 @@ let yi = imag(y)
 wrdata gm2_ac.txt yr yi""", stage=f"dc {stage_balance:.9f}", pi_source=f"dc {pi_rest} ac 1")
     frequency, real, imag = read_columns(context["folder"] / "gm2_ac.txt", 2)
     picks = [int(np.argmin(abs(frequency - target))) for target in (1e3, 2e6)]
-    r_z, c_i, c_pi = model_fit.fit_pi_admittance(frequency[picks], (real + 1j * imag)[picks], r_pre)
+    r_z, c_i, c_pi = fit.fit_pi_admittance(frequency[picks], (real + 1j * imag)[picks], r_pre)
     return {"gm_pre": gm_pre, "ipre_up": ipre_up, "ipre_dn": ipre_dn, "vos2": vos2,
             "r_pre": r_pre, "v_pi_ref": pi_rest, "r_z": r_z, "c_i": c_i, "c_pi": c_pi, "v_pi_lo": swings["lo"],
             "v_pi_hi": swings["hi"], "r_deg2": r_deg2, "v_t2": v_t2, "v_k2": v_k2, "icm_max": icm_max}
@@ -508,7 +508,7 @@ ac lin 1 1meg 1meg
         curves[label] = (gate, device_n, device_p, i_branch - gate_current, gate_p)
 
     gate, device_n, device_p, leaving, gate_p = curves["mid"]
-    v_gq = model_fit.crossing(gate, device_n - device_p, 0.0)
+    v_gq = fit.crossing(gate, device_n - device_p, 0.0)
 
     # clamps, each stack's law over its end of the sweep
     # The PMOS-side stack acts on the PMOS gate, which collapses once the floating pair
@@ -519,30 +519,30 @@ ac lin 1 1meg 1meg
     lower = gate < v_gq
     level_low = min(0.02 * i_branch, 0.25 * float(injected[lower].max()))
     require(level_low > 0, "leg: the PMOS-side clamp carries nothing")
-    span_cp = lower & model_fit.rail_span(injected, level_low, at_end=False)
-    law_cp, error_cp = model_fit.fit_device(gate[span_cp], injected[span_cp], -1)
+    span_cp = lower & fit.rail_span(injected, level_low, at_end=False)
+    law_cp, error_cp = fit.fit_device(gate[span_cp], injected[span_cp], -1)
     upper = gate > v_gq
-    span_cn = upper & model_fit.rail_span(leaving, 0.05 * i_branch, at_end=True)
-    law_cn, error_cn = model_fit.fit_device(gate[span_cn], leaving[span_cn], 1)
+    span_cn = upper & fit.rail_span(leaving, 0.05 * i_branch, at_end=True)
+    law_cn, error_cn = fit.fit_device(gate[span_cn], leaving[span_cn], 1)
     require(error_cp < 0.3 and error_cn < 0.3, f"leg: clamp laws miss by {error_cp:.2f} and {error_cn:.2f} in ln I")
-    v_clamp = model_fit.crossing(gate[upper], leaving[upper], 0.1 * i_branch)
-    v_high = model_fit.crossing(gate[upper], leaving[upper], i_branch)
+    v_clamp = fit.crossing(gate[upper], leaving[upper], 0.1 * i_branch)
+    v_high = fit.crossing(gate[upper], leaving[upper], i_branch)
 
     # well current of the floating PMOS: what the clamps leave between rest and the
     # NMOS-side clamp, as a bump whose slope near rest is the gate node's conductance
-    residual = leaving - model_fit.device_current(gate, law_cn) + model_fit.device_current(gate, law_cp)
-    guess = model_fit.fit_leak(gate, residual, v_gq - 0.1, v_clamp)
+    residual = leaving - fit.device_current(gate, law_cn) + fit.device_current(gate, law_cp)
+    guess = fit.fit_leak(gate, residual, v_gq - 0.1, v_clamp)
     window = (gate > v_gq - 0.1) & (gate < v_clamp)
-    i_leak, v_rise, w_rise, v_leak, w_leak = model_fit.refine_leak(gate[window], residual[window], guess)
+    i_leak, v_rise, w_rise, v_leak, w_leak = fit.refine_leak(gate[window], residual[window], guess)
 
     # device laws: the NMOS from the PMOS-side clamp to past its own clamp, the PMOS
     # from just below rest, where its gate clamp starts to take over, to where it is off
     span_n = (gate > gate[span_cp].max()) & (gate < v_high + 0.3) & (device_n > 1e-7)
-    law_n, error_n = model_fit.fit_device(gate[span_n], device_n[span_n], 1)
+    law_n, error_n = fit.fit_device(gate[span_n], device_n[span_n], 1)
     span_p = (gate > v_gq - 0.1) & (gate < v_gq + 0.5)
     floor_p = 0.9 * float(device_p[span_p].min())
     require(floor_p > 0, "leg: the PMOS current falls to zero")
-    law_p, error_p = model_fit.fit_device(gate[span_p], device_p[span_p], -1, floor_p)
+    law_p, error_p = fit.fit_device(gate[span_p], device_p[span_p], -1, floor_p)
     require(error_n < 0.3 and error_p < 0.6, f"leg: device laws miss by {error_n:.2f} and {error_p:.2f} in ln I")
 
     # drain-voltage shift of each device: the sweep with the stage 10 mV from the far
@@ -551,25 +551,25 @@ ac lin 1 1meg 1meg
     currents = np.geomspace(i_rest / 30, i_rest, 7)
     swing = v_mid - 0.01
     near_p = (gate > v_gq - 0.1) & (gate < v_gq + 0.6)
-    dibl_p = model_fit.gate_shift(gate[near_p], device_p[near_p], curves["low"][2][near_p], currents) / swing
+    dibl_p = fit.gate_shift(gate[near_p], device_p[near_p], curves["low"][2][near_p], currents) / swing
     near_n = (gate > v_gq - 0.3) & (gate < v_gq + 0.6)
-    dibl_n = -model_fit.gate_shift(gate[near_n], device_n[near_n], curves["high"][1][near_n], currents) / swing
+    dibl_n = -fit.gate_shift(gate[near_n], device_n[near_n], curves["high"][1][near_n], currents) / swing
     require(-0.05 < dibl_n < 0.05 and -0.05 < dibl_p < 0.05, f"leg: drain-voltage shifts {dibl_n:.4f} and {dibl_p:.4f}")
 
     # triode: each device's channel conductance 10 mV from its rail, with its own law
     # over the span of its saturated law, so a grounded or clipped leg holds its stage
     # with the real on-resistance at every gate voltage
-    saturated_n = model_fit.device_current(gate + dibl_n * (0.01 - v_mid), law_n)
+    saturated_n = fit.device_current(gate + dibl_n * (0.01 - v_mid), law_n)
     triode_n = curves["low"][1]
     usable = span_n & (triode_n > 1e-7) & (triode_n < 0.95 * saturated_n)
-    conductance_n = model_fit.triode_conductance(0.01, triode_n[usable], saturated_n[usable])
-    law_gn, error_gn = model_fit.fit_device(gate[usable], conductance_n, 1)
-    saturated_p = model_fit.device_current(gate - dibl_p * (0.01 - v_mid), law_p)
+    conductance_n = fit.triode_conductance(0.01, triode_n[usable], saturated_n[usable])
+    law_gn, error_gn = fit.fit_device(gate[usable], conductance_n, 1)
+    saturated_p = fit.device_current(gate - dibl_p * (0.01 - v_mid), law_p)
     triode_p = curves["high"][2]
     usable = span_p & (triode_p > 0) & (triode_p < 0.95 * saturated_p)
-    conductance_p = model_fit.triode_conductance(0.01, triode_p[usable], saturated_p[usable])
+    conductance_p = fit.triode_conductance(0.01, triode_p[usable], saturated_p[usable])
     gfloor_p = 0.9 * float(conductance_p.min())
-    law_gp, error_gp = model_fit.fit_device(gate[usable], conductance_p, -1, gfloor_p)
+    law_gp, error_gp = fit.fit_device(gate[usable], conductance_p, -1, gfloor_p)
     require(error_gn < 0.3 and error_gp < 0.6, f"leg: triode laws miss by {error_gn:.2f} and {error_gp:.2f} in ln G")
 
     # the PMOS gate follows the NMOS gate across the class-AB range, stands at a
@@ -578,8 +578,8 @@ ac lin 1 1meg 1meg
     v_top = float(np.interp(v_gq + 0.5, gate, gate_p))
     above = gate > v_gq + 0.5
     try:
-        rise_low = model_fit.crossing(gate[above], gate_p[above], v_top + 0.1)
-        rise_high = model_fit.crossing(gate[above], gate_p[above], v_top + 0.3)
+        rise_low = fit.crossing(gate[above], gate_p[above], v_top + 0.1)
+        rise_high = fit.crossing(gate[above], gate_p[above], v_top + 0.3)
         k_follow = 0.2 / (rise_high - rise_low)
         v_follow = v_top + 0.1 - k_follow * rise_low
         plateau_end = rise_low
@@ -604,7 +604,7 @@ ac lin 1 1meg 1meg
 """
     values, _ = run_deck(context["folder"], "leg_gate", deck)
     (c_gn,) = need(values, "cgn")
-    slope = model_fit.slope_at(gate, gate_p, v_gq)
+    slope = fit.slope_at(gate, gate_p, v_gq)
     require(slope > 0.2, f"leg: the PMOS gate barely follows at rest (slope {slope:.2f})")
     c_gp = max(0.0, (cg - c_gn) / min(slope, 1.0))
     return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": max(1e-14, c_gn), "c_gp": c_gp,
@@ -675,8 +675,8 @@ def balanced_fold(parameters, state):
     gate = (state["gnp"] + state["gnn"]) / 2
     clamp_n = (p["is_cn"], p["vt_cn"], p["vk_cn"], p["a_cn"], 0.0, 1)
     clamp_p = (p["is_cp"], p["vt_cp"], p["vk_cp"], p["a_cp"], 0.0, -1)
-    leaving = float(model_fit.device_current(gate, clamp_n) - model_fit.device_current(gate, clamp_p))
-    leaving += float(model_fit.leak_current(gate, p["i_leak"], p["v_rise"], p["w_rise"], p["v_leak"], p["w_leak"]))
+    leaving = float(fit.device_current(gate, clamp_n) - fit.device_current(gate, clamp_p))
+    leaving += float(fit.leak_current(gate, p["i_leak"], p["v_rise"], p["w_rise"], p["v_leak"], p["w_leak"]))
     return p["i_branch"] + p["i1max"] + i_cm - leaving
 
 

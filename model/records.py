@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Long records on the model at one corner: THD against level and the clip records.
 
-Run by `make model-records` through runs/model_records.toml, outside CI; with
+Run by `make model-records` through model/records.toml, outside CI; with
 --tables VALUES CSV MARKDOWN it writes that run's tables.
 """
 
@@ -10,10 +10,10 @@ import re
 import sys
 from pathlib import Path
 
-import model_bench
-import model_extract
-from model_extract import ROOT, SimulationError, run_deck
-from model_fit import FitError, require
+import bench
+import extract
+from extract import ROOT, SimulationError, run_deck
+from fit import FitError, require
 
 LEVELS_DB = (-40, -30, -20, -12, -9, -6, -3, -2, -1, 0, 1, 2, 3)
 THD_BENCH = ROOT / "bench" / "thd.spice"
@@ -26,15 +26,15 @@ def level_name(level):
 def thd_deck(cell_text, level_db):
     """bench/thd.spice around the cell with the source at level_db of full scale."""
     amplitude = 10 ** (level_db / 20)
-    return model_bench.rewrite(THD_BENCH, [
-        (model_bench.TOP_INCLUDE, cell_text),
-        (model_bench.SUPPLY_INCLUDE, f".include {ROOT / 'bench' / 'supply.spice'}"),
+    return bench.rewrite(THD_BENCH, [
+        (bench.TOP_INCLUDE, cell_text),
+        (bench.SUPPLY_INCLUDE, f".include {ROOT / 'bench' / 'supply.spice'}"),
         ("vemf EMF AGND dc 0 sin(0 1 1k)", f"vemf EMF AGND dc 0 sin(0 {amplitude:.6g} 1k)"),
     ])
 
 
 def tables(values_path):
-    """THD against level and the clip records from a values.csv of runs/model_records.toml."""
+    """THD against level and the clip records from a values.csv of model/records.toml."""
     thd, clips = [], []
     with open(values_path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -80,21 +80,21 @@ def write_tables(values_path, csv_path, markdown_path, run):
 def main():
     if len(sys.argv) == 5 and sys.argv[1] == "--tables":
         try:
-            write_tables(sys.argv[2], sys.argv[3], sys.argv[4], "signoff run runs/model_records.toml")
+            write_tables(sys.argv[2], sys.argv[3], sys.argv[4], "signoff run model/records.toml")
         except (FitError, OSError, ValueError, KeyError) as error:
             print(f"model_records: {error}", file=sys.stderr)
             return 1
         return 0
     try:
-        folder, header, netlist, vdd = model_extract.environment()
-        parameters = model_bench.parameters_for(folder, header, netlist, vdd)
-        cell = model_bench.model_text(parameters, vdd)
+        folder, header, netlist, vdd = extract.environment()
+        parameters = bench.parameters_for(folder, header, netlist, vdd)
+        cell = bench.model_text(parameters, vdd)
         for level in LEVELS_DB:
-            values, _ = run_deck(folder / "thd", level_name(level), thd_deck(cell, level), osdi=model_bench.OSDI)
+            values, _ = run_deck(folder / "thd", level_name(level), thd_deck(cell, level), osdi=bench.OSDI)
             require("thd_db" in values, f"THD at {level} dB: no figure")
             print(f"{level_name(level)} = {values['thd_db']:.4g}")
         for held_at, name in (("VSS", "clip_record_vss_ua"), ("AGND", "clip_record_agnd_ua")):
-            peak = model_bench.model_run(folder / name, parameters, 20, vdd, held_at)
+            peak = bench.model_run(folder / name, parameters, 20, vdd, held_at)
             print(f"{name} = {peak:.4g}")
     except (SimulationError, FitError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Command benches of the Verilog-A model: model_clip and model_agreement.
 
-    model_bench.py clip        parameters, then the long clip record on the model
-    model_bench.py agreement   the clip bench on the model and on the transistors
+    bench.py clip        parameters, then the long clip record on the model
+    bench.py agreement   the clip bench on the model and on the transistors
 
 Both run under `signoff run`, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST
 and SIGNOFF_VDD for the corner, and both exit non-zero when a simulation fails.
@@ -15,9 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
-import model_extract
-from model_extract import ROOT, SimulationError, run_deck
-from model_fit import FitError, require
+import extract
+from extract import ROOT, SimulationError, run_deck
+from fit import FitError, require
 
 OSDI = ROOT / "build" / "model" / "renflo.osdi"
 CLIP_BENCH = ROOT / "bench" / "clip.spice"
@@ -60,7 +60,7 @@ def peak(values):
 def model_text(parameters, vdd):
     require(OSDI.is_file(), f"{OSDI} is missing: run make model")
     # Gear integration: trapezoidal steps ring on the model's stiff PI and gate nodes
-    return f".param vdd={vdd}\n.options method=gear\n" + model_extract.model_cell(parameters)
+    return f".param vdd={vdd}\n.options method=gear\n" + extract.model_cell(parameters)
 
 
 def model_run(folder, parameters, stop_ms, vdd, held_at="VSS"):
@@ -70,7 +70,7 @@ def model_run(folder, parameters, stop_ms, vdd, held_at="VSS"):
 
 
 def transistor_run(folder, header, netlist):
-    cell = f".include {header}\n.include {netlist}\n{model_extract.top_cell()}\n"
+    cell = f".include {header}\n.include {netlist}\n{extract.top_cell()}\n"
     values, _ = run_deck(folder, "clip_transistors", clip_deck(cell))
     return peak(values)
 
@@ -83,7 +83,7 @@ def clip_error_pct(model_ua, transistor_ua):
 
 
 def parameters_for(folder, header, netlist, vdd):
-    parameters, state = model_extract.extract(folder / "extract", header, netlist, vdd)
+    parameters, state = extract.extract(folder / "extract", header, netlist, vdd)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
     return parameters
 
@@ -94,7 +94,7 @@ def main(argv=None):
     parser.add_argument("--stop-ms", type=float, default=20, help="length of the clip record")
     arguments = parser.parse_args(argv)
     try:
-        folder, header, netlist, vdd = model_extract.environment()
+        folder, header, netlist, vdd = extract.environment()
         parameters = parameters_for(folder, header, netlist, vdd)
         if arguments.bench == "clip":
             require(arguments.stop_ms >= 20, "the clip record must be 20 ms or longer")

@@ -179,7 +179,7 @@ def main(argv=None):
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
 
-    command = shlex.join(["python3", "tools/datasheet_table.py"] + argv)
+    command = shlex.join(["python3", "doc/datasheet_table.py"] + argv)
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(list_table(rows, command))

@@ -53,7 +53,7 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
-The model's clip figure against the transistors', at 3 ms on the clip bench, is 136.7 / 156.7 / 135.6 / 163.2 / 127.0 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 30 to 37 mA. `make model-records` writes runs/model_records.md: the 20 ms clip records with OUT- at VSS (127.0 to 163.2 uA) and at AGND (19.6 to 24.2 uA), and THD against level from -40 to +3 dB of full scale on the model (-123.2 to -150.6 dB at full scale, far below the transistors', since the model carries the large-signal limits only). `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
+The model's clip figure against the transistors', at 3 ms on the clip bench, is 136.7 / 156.7 / 135.6 / 163.2 / 127.0 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 30 to 37 mA. `make model-records` writes model/records.md: the 20 ms clip records with OUT- at VSS (127.0 to 163.2 uA) and at AGND (19.6 to 24.2 uA), and THD against level from -40 to +3 dB of full scale on the model (-123.2 to -150.6 dB at full scale, far below the transistors', since the model carries the large-signal limits only). `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
 
 Three own rows stay unmet after their recorded attempts (runs/attempts/, doc/design_notes.rst) and stand in `signoff/pending` with their figures: the grounded and clipped common-mode margins at the lightest and heaviest live-leg loads, and the over-range swing. CI prints that list.
 
@@ -75,20 +75,20 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (runs/model_records.toml) and writes runs/model_records.md and runs/model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
+Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md and model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
-| model/ | the Verilog-A model of the driver, renflo.va |
+| model/ | the Verilog-A model of the driver (renflo.va), the block simulations and fits that give it its parameters (extract.py, fit.py), its command benches (bench.py) and its long records (records.py, records.toml, records.md, thd_level.csv) |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI (crossings, light loads, model records), their written tables, and runs/attempts/ with the records of the attempts on the open rows |
-| tools/ | set-up check, the model's parameter extraction and benches (model_extract.py, model_fit.py, model_bench.py, model_records.py), the datasheet's table generator and plots |
+| runs/ | configurations run by hand outside CI (crossings, light loads, records on the drawn core), their written tables, and runs/attempts/ with the records of the attempts on the open rows |
+| tools/ | set-up check |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
 | tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
 | tests/ | unit tests of the margin scan, the model's fits, the datasheet table and the plots |
-| doc/ | datasheet (with its generated table and doc/plots/), design description, design review and design notes |
+| doc/ | datasheet (with its generated table and doc/plots/), the generators of both (datasheet_table.py, plots.py), design description, design review and design notes |
