@@ -10,10 +10,10 @@ and SIGNOFF_VDD for the corner, and both exit non-zero when a simulation fails.
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
-import numpy as np
 
 import extract
 from extract import ROOT, SimulationError, run_deck
@@ -21,6 +21,7 @@ from fit import FitError, require
 
 OSDI = ROOT / "build" / "model" / "renflo.osdi"
 CLIP_BENCH = ROOT / "bench" / "clip.spice"
+THD_BENCH = ROOT / "bench" / "thd.spice"
 
 # lines of the clip bench that the model runs change
 TOP_INCLUDE = ".include netlist/renflo.spice"
@@ -51,6 +52,43 @@ def clip_deck(cell_text, stop_ms=3, held_at="VSS"):
     ])
 
 
+def thd_deck(cell_text, level_db=0.0, frequency=1e3):
+    """bench/thd.spice around the cell, level_db from full scale at the given frequency.
+
+    Three periods at a 2000th of a period per step, as the bench runs at 1 kHz.
+    """
+    amplitude = 10 ** (level_db / 20)
+    period = 1 / frequency
+    return rewrite(THD_BENCH, [
+        (TOP_INCLUDE, cell_text),
+        (SUPPLY_INCLUDE, f".include {ROOT / 'bench' / 'supply.spice'}"),
+        ("vemf EMF AGND dc 0 sin(0 1 1k)", f"vemf EMF AGND dc 0 sin(0 {amplitude:.6g} {frequency:g})"),
+        ("tran 0.5u 3m 0 0.5u", f"tran {period / 2000:.6g} {3 * period:.6g} 0 {period / 2000:.6g}"),
+        ("fourier 1k vod", f"fourier {frequency:g} vod"),
+    ])
+
+
+# the model_thd cases: full scale and 3 dB over at 1 kHz, full scale at 20 kHz
+THD_CASES = (("", 0.0, 1e3), ("_over", 3.0, 1e3), ("_20k", 0.0, 20e3))
+
+# below this both sides count as equal, where the Fourier floor of a 2000-point period
+# and the transistors' own numerical noise are a few dB away
+THD_FLOOR_DB = -110.0
+
+
+def thd_error_db(model_db, transistor_db, floor_db=THD_FLOOR_DB):
+    """Distance between the model's and the transistors' THD, each raised to the floor."""
+    require(all(map(math.isfinite, (model_db, transistor_db))), "THD error: figures must be finite")
+    require(model_db < 0 and transistor_db < 0, "THD error: THD in dB must be negative")
+    return abs(max(model_db, floor_db) - max(transistor_db, floor_db))
+
+
+def thd(values, name):
+    if "thd_db" not in values:
+        raise SimulationError(f"{name}: the THD bench printed no thd_db")
+    return values["thd_db"]
+
+
 def peak(values):
     if "peak_cm_ua" not in values:
         raise SimulationError("the clip bench printed no peak_cm_ua")
@@ -69,10 +107,28 @@ def model_run(folder, parameters, stop_ms, vdd, held_at="VSS"):
     return peak(values)
 
 
+def transistor_cell(header, netlist):
+    return f".include {header}\n.include {netlist}\n{extract.top_cell()}\n"
+
+
 def transistor_run(folder, header, netlist):
-    cell = f".include {header}\n.include {netlist}\n{extract.top_cell()}\n"
-    values, _ = run_deck(folder, "clip_transistors", clip_deck(cell))
+    values, _ = run_deck(folder, "clip_transistors", clip_deck(transistor_cell(header, netlist)))
     return peak(values)
+
+
+def thd_runs(folder, parameters, header, netlist, vdd):
+    """Model and transistor THD at each case, printed with their distance."""
+    model = model_text(parameters, vdd)
+    transistors = transistor_cell(header, netlist)
+    for suffix, level_db, frequency in THD_CASES:
+        name = f"thd{suffix}"
+        values, _ = run_deck(folder / "model", name, thd_deck(model, level_db, frequency), osdi=OSDI)
+        model_db = thd(values, f"model {name}")
+        values, _ = run_deck(folder / "transistors", name, thd_deck(transistors, level_db, frequency))
+        transistor_db = thd(values, f"transistors {name}")
+        print(f"model_thd{suffix}_db = {model_db:.4g}")
+        print(f"transistor_thd{suffix}_db = {transistor_db:.4g}")
+        print(f"error{suffix}_db = {thd_error_db(model_db, transistor_db):.4g}")
 
 
 def clip_error_pct(model_ua, transistor_ua):
@@ -90,7 +146,7 @@ def parameters_for(folder, header, netlist, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("clip", "agreement"))
+    parser.add_argument("bench", choices=("clip", "agreement", "thd"))
     parser.add_argument("--stop-ms", type=float, default=20, help="length of the clip record")
     arguments = parser.parse_args(argv)
     try:
@@ -100,6 +156,8 @@ def main(argv=None):
             require(arguments.stop_ms >= 20, "the clip record must be 20 ms or longer")
             model_ua = model_run(folder / "record", parameters, int(arguments.stop_ms), vdd)
             print(f"peak_cm_ua = {model_ua:.4g}")
+        elif arguments.bench == "thd":
+            thd_runs(folder, parameters, header, netlist, vdd)
         else:
             model_ua = model_run(folder / "model", parameters, 3, vdd)
             transistor_ua = transistor_run(folder / "transistors", header, netlist)

@@ -368,8 +368,63 @@ ac lin 1 1meg 1meg
     c_mp = abs(miller_p) / (2 * math.pi * 1e6)
     c_mn = abs(miller_n) / (2 * math.pi * 1e6)
     require(1e-13 < c_mp < 1e-10 and 1e-13 < c_mn < 1e-10, f"Gm1: Miller capacitances {c_mp:g}, {c_mn:g}")
+    k1_cm, k2_cm = gm1_common_mode(context, state)
     return {"i1max": i1max, "vlin1": vlin1, "vos1": vos1, "i_fold": i_fold,
-            "i_branch": i_branch, "c_mp": c_mp, "c_mn": c_mn}
+            "i_branch": i_branch, "c_mp": c_mp, "c_mn": c_mn, "k1_cm": k1_cm, "k2_cm": k2_cm}
+
+
+# small differential step at the inputs, and the summing nodes' common-mode span
+GM1_STEP = 5e-3
+GM1_CM_SPAN = 0.4
+
+
+def gm1_common_mode(context, state):
+    """Gm1's transconductance against its input common mode.
+
+    A single-ended source swings both summing nodes by about a fifth of the output, and
+    the pair's transconductance follows (its well is at VDD), so this sets the even
+    harmonics. Both inputs ramp together with a small differential step of either sign,
+    and the difference of the two runs is the transconductance at each common mode.
+    """
+    body = f"""
+vcm CMX AGND {ramp(-1.25, 1.25)}
+vdp INP CMX dc {GM1_STEP}
+vdn INN CMX dc {-GM1_STEP}
+vfbp FBP AGND 0
+vfbn FBN AGND 0
+vmp MILLP AGND 0
+vmn MILLN AGND 0
+vsp STAGEP AGND 0
+vsn STAGEN AGND 0
+vop OUTP AGND 0
+von OUTN AGND 0
+iicp VDD ICMP {state['icm_p']}
+iicn VDD ICMN {state['icm_n']}
+.control
+{TRAN}
+let vic = (v(xcore.sump) + v(xcore.sumn)) / 2 - v(agnd)
+let vid = v(xcore.sump) - v(xcore.sumn)
+let steer = i(vgnn) - i(vgnp)
+wrdata gm1_cm_rising.txt vic vid steer
+alter vdp dc = {-GM1_STEP}
+alter vdn dc = {GM1_STEP}
+{TRAN}
+let vic = (v(xcore.sump) + v(xcore.sumn)) / 2 - v(agnd)
+let vid = v(xcore.sump) - v(xcore.sumn)
+let steer = i(vgnn) - i(vgnp)
+wrdata gm1_cm_falling.txt vic vid steer
+.endc
+"""
+    deck = core_deck(context, state, "renflo model extraction: Gm1 against common mode", body)
+    run_deck(context["folder"], "gm1_cm", deck)
+    _, vic_a, vid_a, steer_a = settled(read_columns(context["folder"] / "gm1_cm_rising.txt", 3))
+    _, vic_b, vid_b, steer_b = settled(read_columns(context["folder"] / "gm1_cm_falling.txt", 3))
+    require(np.all(np.diff(vic_b) > 0), "Gm1: the common mode must rise along the ramp")
+    vid_b = np.interp(vic_a, vic_b, vid_b)
+    steer_b = np.interp(vic_a, vic_b, steer_b)
+    step = vid_a - vid_b
+    require(np.all(abs(step) > 0.5 * GM1_STEP * 0.2), "Gm1: the differential step does not reach the pair")
+    return fit.fit_common_mode_gain(vic_a, (steer_a - steer_b) / step, GM1_CM_SPAN)
 
 
 def gm2(context, state):
@@ -474,7 +529,7 @@ vddl VDDL 0 {{vdd}}
 xout VDDL 0 GP GN ABP ABN STAGE OUT renflo_output
 ib VDD GP {i_branch}
 vgn GN 0 dc {state['gnp']} ac 0
-vst STAGE 0 dc {v_mid} ac 0
+vst STAGE 0 dc {v_mid}
 vout OUT 0 dc {v_mid - 0.1}
 .control
 {TRAN}
@@ -482,10 +537,6 @@ wrdata leg_sweeps.txt {saved}
 op
 {shown(ibo="i(vout)")}
 alter vout dc = {v_mid}
-alter vst ac = 1
-ac lin 1 1meg 1meg
-{shown(cst="-imag(i(vst) + i(vout)) / (2 * pi * 1meg)")}
-alter vst ac = 0
 alter vgn ac = 1
 ac lin 1 1meg 1meg
 {shown(cg="-imag(i(vgn)) / (2 * pi * 1meg)")}
@@ -493,7 +544,7 @@ ac lin 1 1meg 1meg
 .end
 """
     values, _ = run_deck(context["folder"], "leg", deck)
-    ibo, cst, cg = need(values, "ibo", "cst", "cg")
+    ibo, cg = need(values, "ibo", "cg")
     r_bo = 0.1 / ibo
     require(10 < r_bo < 200, f"leg: build-out {r_bo:g}")
 
@@ -606,8 +657,18 @@ ac lin 1 1meg 1meg
     (c_gn,) = need(values, "cgn")
     slope = fit.slope_at(gate, gate_p, v_gq)
     require(slope > 0.2, f"leg: the PMOS gate barely follows at rest (slope {slope:.2f})")
-    c_gp = max(0.0, (cg - c_gn) / min(slope, 1.0))
-    return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": max(1e-14, c_gn), "c_gp": c_gp,
+    c_gp = (cg - c_gn) / min(slope, 1.0)
+
+    # The stage-to-gate networks are the model's own elements, so the gate and stage
+    # loads measured at 1 MHz with the stage held give back what they carried there.
+    lead = stage_gates(context, state)
+    at_1meg = {gate: float(fit.stage_gate_admittance([1e6], *lead[gate])[0].imag) / (2 * math.pi * 1e6)
+               for gate in ("gp", "gn")}
+    c_gn = max(1e-14, c_gn - at_1meg["gn"])
+    c_gp = max(0.0, c_gp - at_1meg["gp"])
+    return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": c_gn, "c_gp": c_gp,
+            "c_dp": lead["gp"][0], "c_lp": lead["gp"][1], "r_lp": lead["gp"][2],
+            "c_dn": lead["gn"][0], "c_ln": lead["gn"][1], "r_ln": lead["gn"][2],
             "is_n": law_n[0], "vt_n": law_n[1], "vk_n": law_n[2], "a_n": law_n[3],
             "is_p": law_p[0], "vt_p": law_p[1], "vk_p": law_p[2], "a_p": law_p[3], "floor_p": floor_p,
             "is_cn": law_cn[0], "vt_cn": law_cn[1], "vk_cn": law_cn[2], "a_cn": law_cn[3],
@@ -616,7 +677,44 @@ ac lin 1 1meg 1meg
             "dibl_n": dibl_n, "dibl_p": dibl_p, "v_ds_ref": v_mid,
             "gs_n": law_gn[0], "gt_n": law_gn[1], "gk_n": law_gn[2], "ga_n": law_gn[3],
             "gs_p": law_gp[0], "gt_p": law_gp[1], "gk_p": law_gp[2], "ga_p": law_gp[3], "gfloor_p": gfloor_p,
-            "r_bo": r_bo, "c_st": max(0.0, cst)}
+            "r_bo": r_bo, "c_st": lead["c_stage"]}
+
+
+LEAD_FREQUENCIES = "dec 5 1k 10meg"
+
+
+def stage_gates(context, state):
+    """Each gate's direct capacitance and R-C lead branch from the stage, and the stage's own load.
+
+    Both gates and the pin are held at rest and the stage is driven; what flows into
+    each gate's source is that gate's network, and what is left is the stage's
+    capacitance to the rails.
+    """
+    deck = header(context).replace("{title}", "renflo model extraction: stage to gates") + f"""
+vddl VDDL 0 {{vdd}}
+xout VDDL 0 GP GN ABP ABN STAGE OUT renflo_output
+vgp GP 0 dc {state['gpp']}
+vgn GN 0 dc {state['gnp']}
+vst STAGE 0 dc {state['stagep']} ac 1
+vout OUT 0 dc {state['stagep']}
+.control
+ac {LEAD_FREQUENCIES}
+let ygpr = real(i(vgp))
+let ygpi = imag(i(vgp))
+let ygnr = real(i(vgn))
+let ygni = imag(i(vgn))
+let ystr = real(-i(vst) - i(vout) - i(vgp) - i(vgn))
+let ysti = imag(-i(vst) - i(vout) - i(vgp) - i(vgn))
+wrdata stage_gates.txt ygpr ygpi ygnr ygni ystr ysti
+.endc
+.end
+"""
+    run_deck(context["folder"], "stage_gates", deck)
+    frequency, gpr, gpi, gnr, gni, str_, sti = read_columns(context["folder"] / "stage_gates.txt", 6)
+    result = {"gp": fit.fit_stage_gate(frequency, gpr + 1j * gpi), "gn": fit.fit_stage_gate(frequency, gnr + 1j * gni)}
+    at = int(np.argmin(abs(frequency - 1e6)))
+    result["c_stage"] = max(0.0, float(sti[at]) / (2 * math.pi * frequency[at]))
+    return result
 
 
 def wire_loads():
@@ -656,6 +754,10 @@ def extract(folder, header_path, netlist_path, vdd):
     c_pin, c_stage_wire = wire_loads()
     parameters["c_pin"] = c_pin
     parameters["c_st"] += c_stage_wire
+
+    # the output devices' gate-drain capacitances join the Miller capacitors
+    parameters["c_mn"] += parameters.pop("c_dn")
+    parameters["c_mp"] += parameters.pop("c_dp")
     parameters["i_fold"] = balanced_fold(parameters, state)
     return parameters, state
 

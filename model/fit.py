@@ -320,3 +320,58 @@ def fit_pi_admittance(frequencies, admittance, r_out):
         series_imag = reactance / (r_z ** 2 + reactance ** 2)
         c_pi = max(0.0, (high.imag - series_imag) / omega_high)
     return r_z, c_i, c_pi
+
+
+def stage_gate_admittance(frequencies, c_direct, c_lead, r_lead):
+    """Admittance from the stage into a held gate: a direct capacitance beside an R-C lead branch."""
+    omega = 2 * math.pi * np.asarray(frequencies, float)
+    return 1j * omega * c_direct + 1j * omega * c_lead / (1 + 1j * omega * r_lead * c_lead)
+
+
+def fit_stage_gate(frequencies, admittance):
+    """c_direct, c_lead and r_lead from the admittance of a stage-to-gate network.
+
+    Y (1 + j w tau) = j w (c_direct + c_lead) - w^2 tau c_direct is linear in tau,
+    c_direct + c_lead and tau c_direct, so least squares over the frequencies, each
+    equation scaled by 1 / |Y|, gives all three.
+    """
+    frequencies = np.asarray(frequencies, float)
+    admittance = np.asarray(admittance, complex)
+    require(len(frequencies) == len(admittance) and len(frequencies) >= 3, "stage to gate: need three or more points")
+    require(np.all(np.isfinite(admittance)) and np.all(admittance != 0), "stage to gate: admittance must be finite")
+    require(np.all(np.diff(frequencies) > 0), "stage to gate: frequencies must rise")
+    rows, values = [], []
+    for frequency, y in zip(frequencies, admittance):
+        omega = 2 * math.pi * frequency
+        weight = 1 / abs(y)
+        rows.append([omega * y.imag * weight, 0.0, -omega ** 2 * weight])
+        values.append(y.real * weight)
+        rows.append([-omega * y.real * weight, omega * weight, 0.0])
+        values.append(y.imag * weight)
+    # the unknowns differ by many decades, so the columns are scaled to unit norm
+    rows = np.array(rows)
+    scale = np.linalg.norm(rows, axis=0)
+    solution, *_ = np.linalg.lstsq(rows / scale, np.array(values), rcond=None)
+    tau, total, product = solution / scale
+    require(tau > 0 and total > 0, "stage to gate: no lead branch fits")
+    c_direct = max(0.0, product / tau)
+    c_lead = total - c_direct
+    require(c_lead > 0, "stage to gate: no lead capacitance")
+    fitted = stage_gate_admittance(frequencies, c_direct, c_lead, tau / c_lead)
+    miss = float(np.max(abs(fitted - admittance) / abs(admittance)))
+    require(miss < 0.1, f"stage to gate: the fit misses by {100 * miss:.0f} %")
+    return c_direct, c_lead, tau / c_lead
+
+
+def fit_common_mode_gain(common_mode, gain, span):
+    """k1 and k2 of gain / gain(0) = 1 + k1 v + k2 v^2 over abs(v) <= span."""
+    common_mode = np.asarray(common_mode, float)
+    gain = np.asarray(gain, float)
+    require(len(common_mode) == len(gain) and len(common_mode) >= 5, "common mode: need five or more points")
+    require(np.all(np.isfinite(gain)) and np.all(np.isfinite(common_mode)), "common mode: values must be finite")
+    inside = abs(common_mode) <= span
+    require(inside.sum() >= 5 and common_mode[inside].min() < 0 < common_mode[inside].max(),
+            "common mode: the sweep must cross zero with five points inside the span")
+    k2, k1, k0 = np.polyfit(common_mode[inside], gain[inside], 2)
+    require(k0 > 0, "common mode: the gain must be positive at zero")
+    return float(k1 / k0), float(k2 / k0)

@@ -14,6 +14,7 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     inout VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN;
     electrical VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN;
     electrical sump, sumn, gp, gn, stp, stn, snss, snso, pi, pz;
+    electrical lpp, lnp, lpn, lnn;
 
     // feedback network
     parameter real rin_p = 20.0e3 from (0:inf);
@@ -26,6 +27,8 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real i1max = 10.0e-6 from (0:inf);
     parameter real vlin1 = 60.0e-3 from (0:inf);
     parameter real vos1 = 0.0;
+    parameter real k1_cm = 0.0;
+    parameter real k2_cm = 0.0;
     parameter real i_fold = 70.0e-6 from (0:inf);
     parameter real i_branch = 40.0e-6 from (0:inf);
 
@@ -51,6 +54,12 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real w_leak = 0.1 from (0:inf);
     parameter real v_rise = 0.0;
     parameter real w_rise = 0.1 from (0:inf);
+
+    // lead branches, stage into each gate
+    parameter real c_lp = 8.0e-12 from [0:inf);
+    parameter real r_lp = 280.0e3 from (0:inf);
+    parameter real c_ln = 1.5e-12 from [0:inf);
+    parameter real r_ln = 40.0e3 from (0:inf);
 
     // output legs
     parameter real is_n = 300.0e-6 from (0:inf);
@@ -108,7 +117,7 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
 
     parameter real r_iref = 100.0e3 from (0:inf);
 
-    real vid, steer, pair_p, pair_n, drive2, raw2, i_cm;
+    real vid, vic, steer, pair_p, pair_n, drive2, raw2, i_cm;
     real cascode_p, cascode_n, in_p, in_n;
     real v_pre, i_pre;
     real inp_sat, ipp_sat, inn_sat, ipn_sat;
@@ -150,9 +159,12 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(sump, VSS) <+ c_sum * ddt(V(sump, VSS));
         I(sumn, VSS) <+ c_sum * ddt(V(sumn, VSS));
 
-        // Gm1 pair, PMOS: a higher SUMP gate steers tail current away from leg P
+        // Gm1 pair, PMOS: a higher SUMP gate steers tail current away from leg P.
+        // Its transconductance follows the input common mode (body effect of a pair
+        // whose well is at VDD), which a single-ended source swings with the signal.
         vid = V(sump, sumn) - vos1;
-        steer = i1max * tanh(vid / vlin1);
+        vic = 0.5 * (V(sump, AGND) + V(sumn, AGND));
+        steer = i1max * tanh(vid * (1.0 + k1_cm * vic + k2_cm * vic * vic) / vlin1);
         pair_p = i1max - steer;
         pair_n = i1max + steer;
 
@@ -178,6 +190,17 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(gn, stn) <+ c_mn * ddt(V(gn, stn)) + c_mp * ddt(fpn - V(stn, VSS));
         I(gp, VSS) <+ c_gn * ddt(V(gp, VSS)) + c_gp * ddt(fpp);
         I(gn, VSS) <+ c_gn * ddt(V(gn, VSS)) + c_gp * ddt(fpn);
+
+        // lead branches: below their zeros they add to the Miller capacitance, which
+        // sets the loop gain across the audio band
+        I(stp, lnp) <+ c_ln * ddt(V(stp, lnp));
+        I(lnp, gp) <+ V(lnp, gp) / r_ln;
+        I(stn, lnn) <+ c_ln * ddt(V(stn, lnn));
+        I(lnn, gn) <+ V(lnn, gn) / r_ln;
+        I(stp, lpp) <+ c_lp * ddt(V(stp, lpp));
+        I(lpp, gp) <+ (V(lpp, VSS) - fpp) / r_lp;
+        I(stn, lpn) <+ c_lp * ddt(V(stn, lpn));
+        I(lpn, gn) <+ (V(lpn, VSS) - fpn) / r_lp;
 
         // gate-drive clamps, diode stacks two threshold drops from either rail
         // The PMOS-side stack acts on the PMOS gate, which collapses towards the NMOS

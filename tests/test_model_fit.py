@@ -601,5 +601,133 @@ class ClipDeck(unittest.TestCase):
         self.assert_refused(text.replace("tran 1u 3m 0 1u", "tran 1u 3m 0 1u\ntran 1u 3m 0 1u"))
 
 
+class StageGate(Close):
+
+    frequencies = np.geomspace(1e3, 1e7, 21)
+
+    def test_lead_and_direct(self):
+        admittance = model_fit.stage_gate_admittance(self.frequencies, 0.16e-12, 8e-12, 280e3)
+        c_direct, c_lead, r_lead = model_fit.fit_stage_gate(self.frequencies, admittance)
+        self.assert_close(c_direct, 0.16e-12, 1e-6)
+        self.assert_close(c_lead, 8e-12, 1e-6)
+        self.assert_close(r_lead, 280e3, 1e-6)
+
+    def test_fast_lead_and_no_direct(self):
+        admittance = model_fit.stage_gate_admittance(self.frequencies, 0.0, 1.5e-12, 40e3)
+        c_direct, c_lead, r_lead = model_fit.fit_stage_gate(self.frequencies, admittance)
+        self.assertLess(c_direct, 1e-17)
+        self.assert_close(c_lead, 1.5e-12, 1e-6)
+        self.assert_close(r_lead, 40e3, 1e-6)
+
+    def test_low_frequency_is_the_sum(self):
+        admittance = model_fit.stage_gate_admittance([1.0], 0.5e-12, 2e-12, 1e5)[0]
+        self.assert_close(admittance.imag / (2 * math.pi), 2.5e-12, 1e-6)
+        self.assertGreater(admittance.real, 0)
+
+    def test_bad_input(self):
+        good = model_fit.stage_gate_admittance(self.frequencies, 0.16e-12, 8e-12, 280e3)
+        cases = {
+            "two points": (self.frequencies[:2], good[:2]),
+            "lengths differ": (self.frequencies, good[:-1]),
+            "falling frequency": (self.frequencies[::-1], good),
+            "NaN": (self.frequencies, np.where(np.arange(len(good)) == 3, np.nan, good)),
+            "zero": (self.frequencies, np.where(np.arange(len(good)) == 3, 0, good)),
+            "a resistor": (self.frequencies, np.full(len(good), 1e-5 + 0j)),
+            "wrong sign": (self.frequencies, -good),
+        }
+        for name, (frequencies, admittance) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_stage_gate(frequencies, admittance)
+
+
+class CommonModeGain(Close):
+
+    common_mode = np.linspace(-0.5, 0.5, 101)
+
+    def test_known_slope_and_curvature(self):
+        gain = 94e-6 * (1 - 0.0125 * self.common_mode - 0.0044 * self.common_mode ** 2)
+        k1, k2 = model_fit.fit_common_mode_gain(self.common_mode, gain, 0.4)
+        self.assert_close(k1, -0.0125, 1e-6)
+        self.assert_close(k2, -0.0044, 1e-6)
+
+    def test_rising_gain_and_negative_gain(self):
+        gain = 94e-6 * (1 + 0.05 * self.common_mode)
+        k1, k2 = model_fit.fit_common_mode_gain(self.common_mode, gain, 0.4)
+        self.assert_close(k1, 0.05, 1e-6)
+        self.assertLess(abs(k2), 1e-9)
+        k1, _ = model_fit.fit_common_mode_gain(self.common_mode, -gain[::-1] * -1, 0.4)
+        self.assert_close(k1, -0.05, 1e-6)
+
+    def test_only_the_span_counts(self):
+        gain = np.where(abs(self.common_mode) <= 0.4, 1 + 0.02 * self.common_mode, 5.0)
+        k1, _ = model_fit.fit_common_mode_gain(self.common_mode, gain, 0.4)
+        self.assert_close(k1, 0.02, 1e-6)
+
+    def test_bad_input(self):
+        gain = 1 + 0.02 * self.common_mode
+        cases = {
+            "four points": (self.common_mode[:4], gain[:4], 0.4),
+            "lengths differ": (self.common_mode, gain[:-1], 0.4),
+            "one side of zero": (self.common_mode + 1.0, gain, 2.0),
+            "span too small": (self.common_mode, gain, 0.01),
+            "NaN": (self.common_mode, np.where(self.common_mode > 0.2, np.nan, gain), 0.4),
+            "negative gain": (self.common_mode, -gain, 0.4),
+        }
+        for name, (common_mode, values, span) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_common_mode_gain(common_mode, values, span)
+
+
+class ThdError(unittest.TestCase):
+
+    def test_distance_either_order(self):
+        self.assertAlmostEqual(model_bench.thd_error_db(-100.0, -97.5), 2.5)
+        self.assertAlmostEqual(model_bench.thd_error_db(-97.5, -100.0), 2.5)
+        self.assertAlmostEqual(model_bench.thd_error_db(-74.0, -80.0), 6.0)
+
+    def test_floor(self):
+        self.assertEqual(model_bench.thd_error_db(-145.0, -112.0), 0.0)
+        self.assertAlmostEqual(model_bench.thd_error_db(-145.0, -104.0), 6.0)
+        self.assertAlmostEqual(model_bench.thd_error_db(-104.0, -145.0), 6.0)
+        self.assertAlmostEqual(model_bench.thd_error_db(-104.0, -145.0, floor_db=-120.0), 16.0)
+
+    def test_bad_input(self):
+        for model_db, transistor_db in ((math.nan, -100.0), (-100.0, math.inf), (3.0, -100.0), (-100.0, 0.0)):
+            with self.subTest(model_db=model_db, transistor_db=transistor_db), self.assertRaises(FitError):
+                model_bench.thd_error_db(model_db, transistor_db)
+
+
+class ThdDeck(unittest.TestCase):
+
+    cell = "* cell under test\n.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN\n.ends renflo"
+
+    def test_full_scale_at_1khz_is_the_bench(self):
+        bench = (ROOT / "bench" / "thd.spice").read_text()
+        deck = model_bench.thd_deck(self.cell)
+        for line in ("vemf EMF AGND dc 0 sin(0 1 1000)", "tran 5e-07 0.003 0 5e-07", "fourier 1000 vod"):
+            self.assertIn(line + "\n", deck)
+        self.assertIn(self.cell, deck)
+        self.assertNotIn(".include netlist/renflo.spice", deck)
+        self.assertEqual(len(deck.splitlines()), len(bench.splitlines()) - 1 + len(self.cell.splitlines()))
+
+    def test_over_at_20khz(self):
+        deck = model_bench.thd_deck(self.cell, 3.0, 20e3)
+        self.assertIn("vemf EMF AGND dc 0 sin(0 1.41254 20000)\n", deck)
+        self.assertIn("tran 2.5e-08 0.00015 0 2.5e-08\n", deck)
+        self.assertIn("fourier 20000 vod\n", deck)
+
+    def test_below_full_scale(self):
+        self.assertIn("sin(0 0.1 1000)", model_bench.thd_deck(self.cell, -20.0))
+
+    def test_missing_line(self):
+        text = (ROOT / "bench" / "thd.spice").read_text()
+        for line in ("fourier 1k vod", "tran 0.5u 3m 0 0.5u", "vemf EMF AGND dc 0 sin(0 1 1k)"):
+            with self.subTest(line), tempfile.TemporaryDirectory() as folder:
+                bench = pathlib.Path(folder) / "thd.spice"
+                bench.write_text(text.replace(line, ""))
+                with mock.patch.object(model_bench, "THD_BENCH", bench), self.assertRaises(FitError):
+                    model_bench.thd_deck(self.cell)
+
+
 if __name__ == "__main__":
     unittest.main()
