@@ -666,7 +666,7 @@ ac lin 1 1meg 1meg
                for gate in ("gp", "gn")}
     c_gn = max(1e-14, c_gn - at_1meg["gn"])
     c_gp = max(0.0, c_gp - at_1meg["gp"])
-    return {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": c_gn, "c_gp": c_gp,
+    leg = {"v_ab": v_ab, "v_top": v_top, "v_follow": v_follow, "k_follow": k_follow, "c_gn": c_gn, "c_gp": c_gp,
             "c_dp": lead["gp"][0], "c_lp": lead["gp"][1], "r_lp": lead["gp"][2],
             "c_dn": lead["gn"][0], "c_ln": lead["gn"][1], "r_ln": lead["gn"][2],
             "is_n": law_n[0], "vt_n": law_n[1], "vk_n": law_n[2], "a_n": law_n[3],
@@ -678,6 +678,79 @@ ac lin 1 1meg 1meg
             "gs_n": law_gn[0], "gt_n": law_gn[1], "gk_n": law_gn[2], "ga_n": law_gn[3],
             "gs_p": law_gp[0], "gt_p": law_gp[1], "gk_p": law_gp[2], "ga_p": law_gp[3], "gfloor_p": gfloor_p,
             "r_bo": r_bo, "c_st": lead["c_stage"]}
+    leg.update(near_rest(context, state, i_branch, leg))
+    return leg
+
+
+# Near rest the laws above, fitted from rail to rail, miss the slopes and curvatures
+# that set the harmonics, so the leg current and the gate node's current get faded
+# polynomial terms fitted within NEAR_REST_SPAN of the rest gate voltage.
+NEAR_REST_SPAN = 0.05
+REST_WIDTH = 0.1
+STAGE_BOUND = 2.0
+STAGE_LEVELS = np.linspace(-1.5, 1.5, 7)
+
+
+def near_rest(context, state, i_branch, leg):
+    """The output leg's current and the gate node's current about rest, against the model's laws.
+
+    The leg: the gate-drive node ramped 0.1 V either side of rest at seven stage levels
+    over the full-scale swing. The gate node: one ramp up and down 60 mV either side,
+    whose mean takes out the capacitive current, with the stage at mid-supply.
+    """
+    vdd = context["vdd"]
+    v_mid = vdd / 2
+    rest = state["gnp"]
+    legs = "\n".join(f"""vddl{index} VDDL{index} 0 {{vdd}}
+xout{index} VDDL{index} 0 GP{index} GN{index} ABP ABN ST{index} ST{index} renflo_output
+ib{index} VDD GP{index} {i_branch}
+vgn{index} GN{index} 0 {ramp(rest - 0.1, rest + 0.1)}
+vst{index} ST{index} 0 {v_mid + level:.6f}""" for index, level in enumerate(STAGE_LEVELS))
+    saved = " ".join(f"v(gn{index}) i(vst{index})" for index in range(len(STAGE_LEVELS)))
+    deck = header(context).replace("{title}", "renflo model extraction: output leg near rest") + f"""
+{legs}
+vddl VDDL 0 {{vdd}}
+xout VDDL 0 GP GN ABP ABN ST ST renflo_output
+ib VDD GP {i_branch}
+vgn GN 0 pwl(0 {rest - 0.06:.6f} {SETTLE:g} {rest - 0.06:.6f} {SETTLE + RAMP:g} {rest + 0.06:.6f} {SETTLE + 2 * RAMP:g} {rest - 0.06:.6f})
+vst ST 0 {v_mid}
+.control
+tran {STEP / 10:g} {SETTLE + 2 * RAMP:g} 0 {STEP / 10:g}
+wrdata near_rest.txt {saved} v(gn) i(vgn)
+.endc
+.end
+"""
+    run_deck(context["folder"], "near_rest", deck, transient_op=True)
+    columns = read_columns(context["folder"] / "near_rest.txt", 2 * len(STAGE_LEVELS) + 2)
+    time = columns[0]
+    rising = (time >= SETTLE) & (time <= SETTLE + RAMP)
+    gates, stages, differences = [], [], []
+    for index, level in enumerate(STAGE_LEVELS):
+        gate, into_stage = columns[1 + 2 * index][rising], columns[2 + 2 * index][rising]
+        stage = np.full(len(gate), v_mid + level)
+        gates.append(gate - rest)
+        stages.append(stage - v_mid)
+        differences.append(-into_stage - fit.leg_current(gate, stage, vdd, leg))
+    leg_terms = fit.fit_rest_terms(np.concatenate(gates), np.concatenate(stages), np.concatenate(differences),
+                                   fit.LEG_TERMS, REST_WIDTH, STAGE_BOUND, NEAR_REST_SPAN)
+
+    gate, into_gate = columns[-2], columns[-1]
+    falling = time > SETTLE + RAMP
+    require(np.all(np.diff(gate[rising]) > 0) and np.all(np.diff(gate[falling]) < 0), "near rest: the gate ramps are not monotonic")
+    up = gate[rising]
+    mean = (into_gate[rising] + np.interp(up, gate[falling][::-1], into_gate[falling][::-1])) / 2
+    leaving = i_branch - mean
+    law_n = (leg["is_cn"], leg["vt_cn"], leg["vk_cn"], leg["a_cn"], 0.0, 1)
+    law_p = (leg["is_cp"], leg["vt_cp"], leg["vk_cp"], leg["a_cp"], 0.0, -1)
+    modelled = fit.device_current(up, law_n) - fit.device_current(up, law_p) \
+        + fit.leak_current(up, leg["i_leak"], leg["v_rise"], leg["w_rise"], leg["v_leak"], leg["w_leak"])
+    gate_terms = fit.fit_rest_terms(up - rest, np.zeros(len(up)), leaving - modelled,
+                                    fit.GATE_TERMS, REST_WIDTH, STAGE_BOUND, NEAR_REST_SPAN)
+
+    terms = {"v_rest": rest, "w_rest": REST_WIDTH, "u_stage": STAGE_BOUND}
+    terms.update({f"leg_{i}{j}": value for (i, j), value in zip(fit.LEG_TERMS, leg_terms)})
+    terms.update({f"gate_{i}": value for (i, _), value in zip(fit.GATE_TERMS, gate_terms)})
+    return terms
 
 
 LEAD_FREQUENCIES = "dec 5 1k 10meg"

@@ -375,3 +375,51 @@ def fit_common_mode_gain(common_mode, gain, span):
     k2, k1, k0 = np.polyfit(common_mode[inside], gain[inside], 2)
     require(k0 > 0, "common mode: the gain must be positive at zero")
     return float(k1 / k0), float(k2 / k0)
+
+
+# the output leg's terms near rest, (gate power, stage power)
+LEG_TERMS = ((0, 1), (0, 2), (0, 3), (1, 0), (1, 1), (1, 2), (2, 0), (2, 1), (3, 0))
+GATE_TERMS = ((1, 0), (2, 0), (3, 0))
+
+
+def rest_terms(gate, stage, terms, width, bound):
+    """Columns gate^i stage^j, each faded by exp(-(gate / width)^2), with the stage bounded by tanh."""
+    gate = np.asarray(gate, float)
+    stage = bound * np.tanh(np.asarray(stage, float) / bound)
+    fade = np.exp(-(gate / width) ** 2)
+    return np.stack([gate ** i * stage ** j * fade for i, j in terms], axis=1)
+
+
+def fit_rest_terms(gate, stage, difference, terms, width, bound, span):
+    """Coefficients of the faded terms that best carry difference over abs(gate) <= span.
+
+    The constant is fitted and dropped: the loop sets the rest, so only the slopes
+    and curvatures about it count.
+    """
+    gate = np.asarray(gate, float)
+    stage = np.asarray(stage, float)
+    difference = np.asarray(difference, float)
+    require(len(gate) == len(stage) == len(difference), "rest terms: lengths differ")
+    require(np.all(np.isfinite(gate)) and np.all(np.isfinite(stage)) and np.all(np.isfinite(difference)),
+            "rest terms: values must be finite")
+    inside = abs(gate) <= span
+    require(inside.sum() >= 4 * (len(terms) + 1), "rest terms: too few points near rest")
+    require(gate[inside].min() < -span / 2 and gate[inside].max() > span / 2, "rest terms: the sweep must cross rest")
+    columns = np.hstack([np.ones((int(inside.sum()), 1)), rest_terms(gate[inside], stage[inside], terms, width, bound)])
+    scale = np.linalg.norm(columns, axis=0)
+    require(np.all(scale > 0), "rest terms: a term is zero over the whole sweep")
+    solution, *_ = np.linalg.lstsq(columns / scale, difference[inside], rcond=None)
+    return [float(value) for value in (solution / scale)[1:]]
+
+
+def leg_current(gate, stage, vdd, p):
+    """The model's output-leg current into the stage node's NMOS less its PMOS, as in model/renflo.va."""
+    gate = np.asarray(gate, float)
+    stage = np.asarray(stage, float)
+    half = p["v_ds_ref"]
+    n_sat = p["is_n"] * softplus((gate + p["dibl_n"] * (stage - half) - p["vt_n"]) / p["vk_n"]) ** p["a_n"]
+    p_sat = p["is_p"] * softplus((p["vt_p"] - gate + p["dibl_p"] * (vdd - stage - half)) / p["vk_p"]) ** p["a_p"] \
+        + p["floor_p"]
+    n_knee = n_sat / (p["gs_n"] * softplus((gate - p["gt_n"]) / p["gk_n"]) ** p["ga_n"] + 1e-12)
+    p_knee = p_sat / (p["gs_p"] * softplus((p["gt_p"] - gate) / p["gk_p"]) ** p["ga_p"] + p["gfloor_p"])
+    return n_sat * np.tanh(stage / n_knee) - p_sat * np.tanh((vdd - stage) / p_knee)

@@ -84,6 +84,15 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
     parameter real ga_p = 1.0 from [1:2];
     parameter real gfloor_p = 1.0e-6 from [0:inf);
     parameter real c_st = 1.0e-12 from [0:inf);
+
+    // leg and gate-node currents near rest, beyond the laws above: faded terms in the
+    // gate-drive node from rest and the stage from mid-supply
+    parameter real v_rest = 1.0;
+    parameter real w_rest = 0.1 from (0:inf);
+    parameter real u_stage = 2.0 from (0:inf);
+    parameter real leg_01 = 0.0, leg_02 = 0.0, leg_03 = 0.0, leg_10 = 0.0, leg_11 = 0.0;
+    parameter real leg_12 = 0.0, leg_20 = 0.0, leg_21 = 0.0, leg_30 = 0.0;
+    parameter real gate_1 = 0.0, gate_2 = 0.0, gate_3 = 0.0;
     parameter real r_bo = 50.0 from (0:inf);
     parameter real c_pin = 0.2e-12 from [0:inf);
 
@@ -132,6 +141,17 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         begin
             held = v_top - 0.02 * ln(1.0 + exp((v_top - v - v_ab) / 0.02));
             follow = held + 0.02 * ln(1.0 + exp((k_follow * v + v_follow - held) / 0.02));
+        end
+    endfunction
+
+    // leg current near rest: x is the gate-drive node from rest, u the stage from mid-supply
+    analog function real near_leg;
+        input x, u, w, b, l01, l02, l03, l10, l11, l12, l20, l21, l30;
+        real x, u, w, b, l01, l02, l03, l10, l11, l12, l20, l21, l30, s;
+        begin
+            s = b * tanh(u / b);
+            near_leg = exp(-(x / w) * (x / w)) * (s * (l01 + s * (l02 + s * l03)) + x * (l10 + s * (l11 + s * l12))
+                + x * x * (l20 + s * l21) + x * x * x * l30);
         end
     endfunction
 
@@ -214,6 +234,10 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(gp, VSS) <+ -i_leak * 0.5 * (tanh((V(gp, VSS) - v_rise) / w_rise) - tanh((V(gp, VSS) - v_leak) / w_leak));
         I(gn, VSS) <+ -i_leak * 0.5 * (tanh((V(gn, VSS) - v_rise) / w_rise) - tanh((V(gn, VSS) - v_leak) / w_leak));
 
+        // gate-drive clamps near rest, where their subthreshold current loads the integrators
+        I(gp, VSS) <+ near_leg(V(gp, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
+        I(gn, VSS) <+ near_leg(V(gn, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
+
         // class-AB legs: each device's saturation current against the gate-drive node,
         // from weak to strong inversion; the floating pair turns the PMOS off as it rises.
         // The drain voltage shifts the gate as drain-induced barrier lowering does, so
@@ -233,6 +257,10 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(VDD, stp) <+ ipp_sat * tanh(V(VDD, stp) / vspp);
         I(stn, VSS) <+ inn_sat * tanh(V(stn, VSS) / vsnn);
         I(VDD, stn) <+ ipn_sat * tanh(V(VDD, stn) / vspn);
+        I(stp, VSS) <+ near_leg(V(gp, VSS) - v_rest, V(stp, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
+            leg_01, leg_02, leg_03, leg_10, leg_11, leg_12, leg_20, leg_21, leg_30);
+        I(stn, VSS) <+ near_leg(V(gn, VSS) - v_rest, V(stn, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
+            leg_01, leg_02, leg_03, leg_10, leg_11, leg_12, leg_20, leg_21, leg_30);
         I(stp, VSS) <+ c_st * ddt(V(stp, VSS));
         I(stn, VSS) <+ c_st * ddt(V(stn, VSS));
 

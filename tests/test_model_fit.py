@@ -729,5 +729,84 @@ class ThdDeck(unittest.TestCase):
                     model_bench.thd_deck(self.cell)
 
 
+class RestTerms(Close):
+
+    def setUp(self):
+        self.gate = np.tile(np.linspace(-0.1, 0.1, 201), 7)
+        self.stage = np.repeat(np.linspace(-1.5, 1.5, 7), 201)
+        self.truth = [-2.4e-5, 5.7e-6, 1.8e-6, 6.7e-4, 1.8e-5, -6.3e-5, 8.8e-3, -4.2e-3, -0.13]
+
+    def difference(self, truth, offset=0.0):
+        return offset + model_fit.rest_terms(self.gate, self.stage, model_fit.LEG_TERMS, 0.1, 2.0) @ np.array(truth)
+
+    def test_known_leg_terms(self):
+        found = model_fit.fit_rest_terms(self.gate, self.stage, self.difference(self.truth, 3e-5),
+                                         model_fit.LEG_TERMS, 0.1, 2.0, 0.05)
+        for value, expected in zip(found, self.truth):
+            self.assertLessEqual(abs(value - expected), 1e-6 * abs(expected) + 1e-12)
+
+    def test_sign_and_scale_follow(self):
+        doubled = [-2 * value for value in self.truth]
+        found = model_fit.fit_rest_terms(self.gate, self.stage, self.difference(doubled),
+                                         model_fit.LEG_TERMS, 0.1, 2.0, 0.05)
+        self.assert_close(found[-1], 0.26, 1e-6)
+        self.assert_close(found[3], -1.34e-3, 1e-6)
+
+    def test_gate_terms_alone(self):
+        gate = np.linspace(-0.06, 0.06, 121)
+        difference = 5e-8 + model_fit.rest_terms(gate, np.zeros(len(gate)), model_fit.GATE_TERMS, 0.1, 2.0) \
+            @ np.array([2.7e-7, -2e-6, 4.9e-5])
+        found = model_fit.fit_rest_terms(gate, np.zeros(len(gate)), difference, model_fit.GATE_TERMS, 0.1, 2.0, 0.05)
+        for value, expected in zip(found, (2.7e-7, -2e-6, 4.9e-5)):
+            self.assert_close(value, expected, 1e-6)
+
+    def test_fade_and_bound(self):
+        columns = model_fit.rest_terms([0.0, 0.1, 0.1], [1.0, 1.0, 100.0], ((1, 0), (0, 1)), 0.1, 2.0)
+        self.assertEqual(columns[0, 0], 0.0)
+        self.assert_close(columns[0, 1], 2.0 * math.tanh(0.5), 1e-12)
+        self.assert_close(columns[1, 0], 0.1 * math.exp(-1), 1e-12)
+        self.assert_close(columns[2, 1], 2.0 * math.exp(-1), 1e-9)
+
+    def test_bad_input(self):
+        good = self.difference(self.truth)
+        cases = {
+            "lengths differ": (self.gate, self.stage, good[:-1]),
+            "NaN": (self.gate, self.stage, np.where(np.arange(len(good)) == 5, np.nan, good)),
+            "one side of rest": (abs(self.gate), self.stage, good),
+            "too few points": (self.gate[::40], self.stage[::40], good[::40]),
+        }
+        for name, (gate, stage, difference) in cases.items():
+            with self.subTest(name), self.assertRaises(FitError):
+                model_fit.fit_rest_terms(gate, stage, difference, model_fit.LEG_TERMS, 0.1, 2.0, 0.05)
+
+
+class LegCurrent(Close):
+
+    law = {"v_ds_ref": 2.5, "is_n": 3e-4, "vt_n": 1.0, "vk_n": 0.06, "a_n": 1.4, "dibl_n": 0.004,
+           "is_p": 1e-2, "vt_p": 0.9, "vk_p": 0.05, "a_p": 1.0, "dibl_p": 0.003, "floor_p": 1e-6,
+           "gs_n": 1e3, "gt_n": 0.8, "gk_n": 0.05, "ga_n": 1.0,
+           "gs_p": 1e3, "gt_p": 1.0, "gk_p": 0.1, "ga_p": 1.0, "gfloor_p": 1e-6}
+
+    def test_saturated_at_mid_supply(self):
+        gate = 1.1
+        n_sat = 3e-4 * math.log1p(math.exp(0.1 / 0.06)) ** 1.4
+        p_sat = 1e-2 * math.log1p(math.exp(-0.2 / 0.05)) + 1e-6
+        self.assert_close(float(model_fit.leg_current(gate, 2.5, 5.0, self.law)), n_sat - p_sat, 1e-6)
+
+    def test_stage_shifts_each_device(self):
+        low = float(model_fit.leg_current(1.1, 1.5, 5.0, self.law))
+        high = float(model_fit.leg_current(1.1, 3.5, 5.0, self.law))
+        n_low = 3e-4 * math.log1p(math.exp((0.1 - 0.004) / 0.06)) ** 1.4
+        p_low = 1e-2 * math.log1p(math.exp((-0.2 + 0.003) / 0.05)) + 1e-6
+        self.assert_close(low, n_low - p_low, 1e-6)
+        self.assertGreater(high, low)
+
+    def test_rises_with_gate(self):
+        currents = model_fit.leg_current(np.linspace(0.8, 1.3, 11), 2.5, 5.0, self.law)
+        self.assertTrue(np.all(np.diff(currents) > 0))
+        self.assertLess(currents[0], 0)
+        self.assertGreater(currents[-1], 0)
+
+
 if __name__ == "__main__":
     unittest.main()
