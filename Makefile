@@ -83,11 +83,11 @@ records: setup $(GDS)
 	  echo; cat build/signoff/renflo-records/spec/table.md; } > runs/records.md
 
 # long records on the model at the five corners, outside CI: THD against level and
-# the 20 ms clip records with OUT- at VSS and at AGND
+# frequency, and the 20 ms clip records with OUT- at VSS and at AGND
 model-records: setup $(GDS) $(OSDI)
-	-signoff run model/records.toml
+	-signoff run model/records.toml $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
-	  model/thd_level.csv model/records.md
+	  model/thd_level.csv model/records.md model/thd_frequency.csv
 
 # the datasheet's table and curves from the last sign-off run, make light-load and
 # make model-records
