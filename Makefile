@@ -22,7 +22,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
 .PHONY: setup function bench layout layout-plot model test crossings light-load records \
-  model-records datasheet clean
+  thd-level model-records datasheet clean
 
 setup:
 	bash tools/setup.sh
@@ -81,6 +81,14 @@ records: setup $(GDS)
 	-signoff run runs/records.toml
 	{ echo "Written by make records from signoff run runs/records.toml (extracted core, the five corners)."; \
 	  echo; cat build/signoff/renflo-records/spec/table.md; } > runs/records.md
+
+# THD of the drawn core at the five corners, outside CI: -20 to +3 dB at 1 kHz and
+# full scale up to 20 kHz; JOBS=3 caps the run's cores
+THD_VALUES := build/signoff/renflo-thd-level/spec/values.csv
+thd-level: setup $(GDS)
+	-signoff run runs/thd_level.toml $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) runs/thd_level.py --values $(THD_VALUES) --csv runs/thd_level.csv --markdown runs/thd_level.md \
+	  --run "signoff run runs/thd_level.toml, $$(date -u -r $(THD_VALUES) +%F)"
 
 # long records on the model at the five corners, outside CI: THD against level and
 # frequency, and the 20 ms clip records with OUT- at VSS and at AGND
