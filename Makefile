@@ -97,9 +97,11 @@ model-records: setup $(GDS) $(OSDI)
 	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
 	  model/thd_level.csv model/records.md model/thd_frequency.csv
 
-# the datasheet's table and curves from the last sign-off run, make light-load and
-# make model-records
+# the datasheet's table and curves from the last sign-off run, make light-load,
+# make model-records and make thd-level
 RUN_DATE = $$(date -u -r build/signoff/renflo/spec/values.csv +%F)
+MODEL_RUN = make model-records, $$(date -u -r model/thd_level.csv +%F)
+THD_RUN = make thd-level, $$(date -u -r runs/thd_level.csv +%F)
 datasheet: setup
 	$(PYTHON) doc/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
 	mkdir -p build/model
@@ -108,7 +110,10 @@ datasheet: setup
 	$(PYTHON) doc/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
 	$(PYTHON) doc/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
 	  --light-run "make light-load, $$(date -u -r build/signoff/renflo-light-load/spec/values.csv +%F)"
-	$(PYTHON) doc/plots.py thd-level --run "make model-records, $$(date -u -r model/thd_level.csv +%F)"
+	$(PYTHON) doc/plots.py thd-level --run "$(MODEL_RUN)" --transistor-run "$(THD_RUN)" \
+	  --agreement-run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/plots.py thd-frequency --run "$(MODEL_RUN)" --transistor-run "$(THD_RUN)" \
+	  --agreement-run "signoff run $(CONFIG), $(RUN_DATE)"
 	$(PYTHON) doc/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
 
 clean:

@@ -19,6 +19,8 @@ LOOP_FOLDER = "build/signoff/renflo/spec/loop"
 VALUES = "build/signoff/renflo/spec/values.csv"
 LIGHT_VALUES = "build/signoff/renflo-light-load/spec/values.csv"
 THD_LEVEL = "model/thd_level.csv"
+THD_FREQUENCY = "model/thd_frequency.csv"
+THD_TRANSISTORS = "runs/thd_level.csv"
 CLIP_TRANSISTOR = "build/model/clip_wave_tt_transistor.txt"
 CLIP_MODEL = "build/model/clip_wave_tt_model.txt"
 PLOTS = "doc/plots"
@@ -26,6 +28,7 @@ PLOTS = "doc/plots"
 WINDOW_V = 0.5
 CLIP_LIMIT_UA = 300
 THD_LIMIT_DB = -70
+AGREEMENT_LIMIT_DB = 3
 
 
 class PlotError(Exception):
@@ -160,10 +163,10 @@ def plot_common_mode(values_path, light_path, run, light_run, netlist, light_net
     finish(figure, [axis], "Output common mode, 30 mismatch samples at tt", caption, output)
 
 
-# THD against level
+# THD against level and frequency
 
-def read_thd_level(path):
-    """{corner: (level_db, thd_db)} sorted by level."""
+def read_thd_level(path, first="level_db"):
+    """{corner: (level_db or frequency_hz, thd_db)} of the model, sorted by the first column."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
@@ -172,8 +175,8 @@ def read_thd_level(path):
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header != ["level_db", "thd_db", "corner"]:
-            raise PlotError(f"{path}:1: header {header!r}, expected level_db,thd_db,corner")
+        if header != [first, "thd_db", "corner"]:
+            raise PlotError(f"{path}:1: header {header!r}, expected {first},thd_db,corner")
         for fields in reader:
             line = reader.line_num
             if not fields:
@@ -192,18 +195,139 @@ def read_thd_level(path):
     return curves
 
 
-def plot_thd_level(path, run, netlist, output):
-    curves = read_thd_level(path)
+def read_thd_transistors(path):
+    """{(corner, level_db, frequency_hz): thd_db} from the table of make thd-level."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["level_db", "frequency_hz", "thd_db", "corner"]:
+            raise PlotError(f"{path}:1: header {header!r}, expected level_db,frequency_hz,thd_db,corner")
+        for fields in reader:
+            line = reader.line_num
+            if not fields:
+                continue
+            if len(fields) != 4 or not fields[3]:
+                raise PlotError(f"{path}:{line}: can't parse {','.join(fields)!r}")
+            key = (fields[3], number(path, line, fields[0]), number(path, line, fields[1]))
+            if key in found:
+                raise PlotError(f"{path}:{line}: {key[0]} at {fields[0]} dB and {fields[1]} Hz appears twice")
+            found[key] = number(path, line, fields[2])
+    if not found:
+        raise PlotError(f"{path}: no rows")
+    return found
+
+
+def transistor_points(found, corner, points):
+    """THD of one corner at each (level_db, frequency_hz); every point must be there."""
+    missing = [point for point in points if (corner, *point) not in found]
+    if missing:
+        listed = ", ".join(f"{level:+g} dB at {frequency:g} Hz" for level, frequency in missing)
+        raise PlotError(f"the transistor table has no figure for {corner} at {listed}")
+    return np.array([found[(corner, *point)] for point in points])
+
+
+def agreement(values, row, corners):
+    """{corner: value} of one model_thd agreement row, exactly once at every corner."""
+    found = {}
+    for name, where, value, unit in values:
+        if name != row:
+            continue
+        if unit != "dB":
+            raise PlotError(f"row {row} is in {unit!r}, expected 'dB'")
+        if where in found:
+            raise PlotError(f"row {row} has two values at {where}")
+        found[where] = value
+    for corner in corners:
+        if corner not in found:
+            raise PlotError(f"row {row} has no value at {corner}")
+    return found
+
+
+def model_corners(values, rows, corners):
+    """The corners at which every one of the agreement rows is met."""
+    figures = [agreement(values, row, corners) for row in rows]
+    return [corner for corner in corners if all(found[corner] <= AGREEMENT_LIMIT_DB for found in figures)]
+
+
+# what each THD plot draws: the model's curve, the rows that admit it, and the
+# transistor points in its place
+THD_PLOTS = {
+    "thd-level": {
+        "first": "level_db",
+        "rows": ["model_thd_agreement"],
+        "points": [(-20, 1000), (-6, 1000), (0, 1000), (3, 1000)],
+        "axis": 0,
+        "log": False,
+        "xlabel": "Level (dB from full scale, 1 V peak at the input)",
+        "ylabel": "THD at 1 kHz (dB)",
+        "title": "THD against level, balanced load",
+    },
+    "thd-frequency": {
+        "first": "frequency_hz",
+        "rows": ["model_thd_agreement", "model_thd_agreement_20k"],
+        "points": [(0, 1000), (0, 5000), (0, 10000), (0, 20000)],
+        "axis": 1,
+        "log": True,
+        "xlabel": "Frequency (Hz)",
+        "ylabel": "THD at full scale (dB)",
+        "title": "THD against frequency, balanced load",
+    },
+}
+
+
+def thd_choice(plot, model_path, transistor_path, values_path, corners):
+    """Per corner, ("model", x, thd) where the agreement rows are met, else ("transistors", x, thd)."""
+    kind = THD_PLOTS[plot]
+    met = model_corners(read_values(values_path), kind["rows"], corners)
+    curves = read_thd_level(model_path, kind["first"])
+    found = read_thd_transistors(transistor_path)
+
+    chosen = {}
+    for corner in corners:
+        if corner in met:
+            if corner not in curves:
+                raise PlotError(f"{model_path}: no curve at {corner}")
+            chosen[corner] = ("model", *curves[corner])
+        else:
+            x = np.array([point[kind["axis"]] for point in kind["points"]], dtype=float)
+            chosen[corner] = ("transistors", x, transistor_points(found, corner, kind["points"]))
+    return chosen
+
+
+def plot_thd(plot, model_path, transistor_path, values_path, corners, runs, output):
+    kind = THD_PLOTS[plot]
+    chosen = thd_choice(plot, model_path, transistor_path, values_path, corners)
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner, (level, thd) in curves.items():
-        axis.plot(level, thd, marker=".", markersize=4, linewidth=0.9, label=corner)
+    for index, corner in enumerate(corners):
+        source, x, thd = chosen[corner]
+        if source == "model":
+            axis.plot(x, thd, linewidth=0.9, color=f"C{index}", label=f"{corner}, model")
+        else:
+            axis.plot(x, thd, "o", markersize=4, fillstyle="none", color=f"C{index}",
+                      label=f"{corner}, transistors, extracted core")
+    if kind["log"]:
+        axis.set_xscale("log")
     axis.axhline(THD_LIMIT_DB, color="black", linewidth=0.6, linestyle="--")
-    axis.text(axis.get_xlim()[0], THD_LIMIT_DB, " limit at full scale", fontsize=6, va="bottom")
-    axis.set_xlabel("Level (dB from full scale, 1 V peak at the input)", fontsize=7)
-    axis.set_ylabel("THD at 1 kHz (dB)", fontsize=7)
+    axis.text(axis.get_xlim()[0], THD_LIMIT_DB, " limit at full scale and 1 kHz", fontsize=6, va="bottom")
+    axis.set_xlabel(kind["xlabel"], fontsize=7)
+    axis.set_ylabel(kind["ylabel"], fontsize=7)
     axis.legend(fontsize=6)
-    finish(figure, [axis], "THD against level, balanced load", f"{run}, {netlist}", output)
+
+    sources = {source for source, _x, _thd in chosen.values()}
+    caption = []
+    if "model" in sources:
+        caption.append(f"model: {runs['model']}")
+    if "transistors" in sources:
+        caption.append(f"transistors: {runs['transistors']}")
+    caption = "; ".join(caption) + f"\nmodel where {' and '.join(kind['rows'])} at most {AGREEMENT_LIMIT_DB} dB " \
+        f"in {runs['agreement']}"
+    finish(figure, [axis], kind["title"], caption, output)
 
 
 # clip waveform
@@ -249,8 +373,8 @@ def finish(figure, axes, title, caption, output):
         axis.tick_params(labelsize=6)
         axis.grid(True, linewidth=0.3, color="0.8")
     figure.suptitle(title, fontsize=9)
-    figure.text(0.5, 0.01, caption, ha="center", fontsize=6)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04 * (caption.count("\n") + 1), 1, 1))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=100, pil_kwargs={"optimize": True})
@@ -276,10 +400,22 @@ def main(argv=None):
     common.add_argument("--light-netlist", default="schematic")
     common.add_argument("--output", default=f"{PLOTS}/common_mode_mismatch.png")
 
-    thd = plots.add_parser("thd-level", help="THD against level")
-    thd.add_argument("--input", default=THD_LEVEL, help=f"level_db,thd_db,corner CSV (default {THD_LEVEL})")
-    thd.add_argument("--netlist", default="model")
+    thd = plots.add_parser("thd-level", help="THD against level, model or transistors per corner")
+    thd.add_argument("--input", default=THD_LEVEL, help=f"level_db,thd_db,corner CSV of the model (default {THD_LEVEL})")
     thd.add_argument("--output", default=f"{PLOTS}/thd_level.png")
+
+    spectrum = plots.add_parser("thd-frequency", help="THD against frequency, model or transistors per corner")
+    spectrum.add_argument("--input", default=THD_FREQUENCY,
+                          help=f"frequency_hz,thd_db,corner CSV of the model (default {THD_FREQUENCY})")
+    spectrum.add_argument("--output", default=f"{PLOTS}/thd_frequency.png")
+
+    for each in (thd, spectrum):
+        each.add_argument("--transistors", default=THD_TRANSISTORS,
+                          help=f"table of make thd-level (default {THD_TRANSISTORS})")
+        each.add_argument("--values", default=VALUES, help=f"values.csv with the model_thd agreement rows (default {VALUES})")
+        each.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+        each.add_argument("--transistor-run", required=True, help="the run of the transistor table, for the caption")
+        each.add_argument("--agreement-run", required=True, help="the run of the values.csv, for the caption")
 
     clip = plots.add_parser("clip-waveform", help="common-mode current while clipping, transistors against the model")
     clip.add_argument("--transistor", default=CLIP_TRANSISTOR, help=f"default {CLIP_TRANSISTOR}")
@@ -289,7 +425,7 @@ def main(argv=None):
     clip.add_argument("--netlist", default="extracted core")
     clip.add_argument("--output", default=f"{PLOTS}/clip_waveform.png")
 
-    for each in (loop, common, thd, clip):
+    for each in (loop, common, thd, spectrum, clip):
         each.add_argument("--run", required=True, help="the run that made the input, for the caption")
     args = parser.parse_args(argv)
 
@@ -302,8 +438,10 @@ def main(argv=None):
                 args.values, args.light_values, args.run, args.light_run,
                 args.netlist, args.light_netlist, args.output,
             )
-        elif args.plot == "thd-level":
-            plot_thd_level(args.input, args.run, args.netlist, args.output)
+        elif args.plot in THD_PLOTS:
+            corners = [corner for corner in args.corners.split(",") if corner]
+            runs = {"model": args.run, "transistors": args.transistor_run, "agreement": args.agreement_run}
+            plot_thd(args.plot, args.input, args.transistors, args.values, corners, runs, args.output)
         else:
             plot_clip_wave(args.transistor, args.model, args.start, args.stop, args.run, args.netlist, args.output)
     except (PlotError, DatasheetError) as error:

@@ -105,6 +105,79 @@ class ThdLevel(unittest.TestCase):
             plots.read_thd_level(CASES / "absent.csv")
 
 
+class ThdChoice(unittest.TestCase):
+
+    CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+    def choice(self, plot, agreement, corners=None):
+        model = CASES / ("thd_model_level.csv" if plot == "thd-level" else "thd_model_frequency.csv")
+        return plots.thd_choice(plot, model, CASES / "thd_transistors.csv", CASES / agreement,
+                                corners or self.CORNERS)
+
+    def sources(self, chosen):
+        return [chosen[corner][0] for corner in self.CORNERS]
+
+    def test_level_met_then_missed(self):
+        chosen = self.choice("thd-level", "thd_agreement_a.csv")
+        self.assertEqual(self.sources(chosen), ["model", "transistors", "model"])
+        _source, level, thd = chosen["tt"]
+        self.assertEqual(list(level), [-40, -20, 0, 3])
+        self.assertEqual(list(thd), [-150, -140, -120, -110])
+        _source, level, thd = chosen["ss_cold"]
+        self.assertEqual(list(level), [-20, -6, 0, 3])
+        self.assertEqual(list(thd), [-115, -108, -100, -90])
+
+    def test_level_missed_then_met(self):
+        chosen = self.choice("thd-level", "thd_agreement_b.csv")
+        self.assertEqual(self.sources(chosen), ["transistors", "model", "transistors"])
+        self.assertEqual(list(chosen["tt"][2]), [-125, -118, -110, -100])
+        self.assertEqual(list(chosen["ss_cold"][2]), [-145, -135, -115, -105])
+
+    def test_frequency_needs_both_rows(self):
+        chosen = self.choice("thd-frequency", "thd_agreement_a.csv")
+        self.assertEqual(self.sources(chosen), ["model", "transistors", "transistors"])
+        _source, frequency, thd = chosen["tt"]
+        self.assertEqual(list(frequency), [20, 1000, 20000])
+        self.assertEqual(list(thd), [-125, -120, -100])
+        _source, frequency, thd = chosen["ff_hot"]
+        self.assertEqual(list(frequency), [1000, 5000, 10000, 20000])
+        self.assertEqual(list(thd), [-105, -91, -85, -75])
+
+    def test_frequency_missed_then_met(self):
+        chosen = self.choice("thd-frequency", "thd_agreement_b.csv")
+        self.assertEqual(self.sources(chosen), ["transistors", "model", "transistors"])
+        self.assertEqual(list(chosen["tt"][2]), [-110, -96, -90, -80])
+        self.assertEqual(list(chosen["ss_cold"][2]), [-120, -115, -95])
+
+    def test_missing_agreement_row_fails(self):
+        self.assertEqual(self.sources(self.choice("thd-level", "thd_agreement_missing.csv")), ["model"] * 3)
+        with self.assertRaisesRegex(PlotError, "model_thd_agreement_20k has no value at ff_hot"):
+            self.choice("thd-frequency", "thd_agreement_missing.csv")
+
+    def test_corner_without_agreement_rows_fails(self):
+        with self.assertRaisesRegex(PlotError, "no value at ss_cold_high"):
+            self.choice("thd-level", "thd_agreement_a.csv", ["tt", "ss_cold_high"])
+
+    def test_transistor_point_missing_fails(self):
+        with self.assertRaisesRegex(PlotError, "ss_cold at \\+0 dB at 20000 Hz"):
+            plots.thd_choice("thd-frequency", CASES / "thd_model_frequency.csv", CASES / "thd_transistors_short.csv",
+                             CASES / "thd_agreement_a.csv", self.CORNERS)
+
+    def test_model_corner_missing_fails(self):
+        with self.assertRaisesRegex(PlotError, "no curve at ff_hot"):
+            plots.thd_choice("thd-level", CASES / "thd_level.csv", CASES / "thd_transistors.csv",
+                             CASES / "thd_agreement_a.csv", self.CORNERS)
+
+    def test_garbled_transistors_fail(self):
+        with self.assertRaisesRegex(PlotError, "thd_transistors_garbled.csv:6"):
+            plots.read_thd_transistors(CASES / "thd_transistors_garbled.csv")
+
+    def test_garbled_model_fails_even_where_unused(self):
+        with self.assertRaisesRegex(PlotError, "thd_level_garbled.csv:3"):
+            plots.thd_choice("thd-level", CASES / "thd_level_garbled.csv", CASES / "thd_transistors.csv",
+                             CASES / "thd_agreement_b.csv", ["tt", "ff_hot"])
+
+
 class ClipWave(unittest.TestCase):
 
     def test_peak_inside_the_window(self):
@@ -153,15 +226,32 @@ class Pictures(unittest.TestCase):
         self.check("common_mode_mismatch.png", "common-mode", "--values", str(CASES / "values.csv"),
                    "--light-values", str(CASES / "light_load.csv"), "--light-run", "light test case")
 
+    def thd_arguments(self, agreement):
+        return ["--transistors", str(CASES / "thd_transistors.csv"), "--values", str(CASES / agreement),
+                "--corners", "tt,ss_cold,ff_hot", "--transistor-run", "transistor test case",
+                "--agreement-run", "agreement test case"]
+
     def test_thd_level(self):
-        self.check("thd_level.png", "thd-level", "--input", str(CASES / "thd_level.csv"))
+        self.check("thd_level.png", "thd-level", "--input", str(CASES / "thd_model_level.csv"),
+                   *self.thd_arguments("thd_agreement_a.csv"))
+
+    def test_thd_frequency(self):
+        self.check("thd_frequency.png", "thd-frequency", "--input", str(CASES / "thd_model_frequency.csv"),
+                   *self.thd_arguments("thd_agreement_b.csv"))
+
+    def test_thd_missing_agreement_row_fails(self):
+        run = draw("thd-frequency", "--input", str(CASES / "thd_model_frequency.csv"),
+                   *self.thd_arguments("thd_agreement_missing.csv"), "--output", "/nonexistent/thd.png")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("plots: row model_thd_agreement_20k has no value at ff_hot", run.stderr)
 
     def test_clip_waveform(self):
         self.check("clip_waveform.png", "clip-waveform", "--transistor", str(CASES / "clip_wave_transistor.txt"),
                    "--model", str(CASES / "clip_wave_model.txt"))
 
     def test_garbled_input_fails(self):
-        run = draw("thd-level", "--input", str(CASES / "thd_level_garbled.csv"), "--output", "/nonexistent/thd.png")
+        run = draw("thd-level", "--input", str(CASES / "thd_level_garbled.csv"),
+                   *self.thd_arguments("thd_agreement_a.csv"), "--output", "/nonexistent/thd.png")
         self.assertNotEqual(run.returncode, 0)
         self.assertIn("plots:", run.stderr)
 
