@@ -75,20 +75,20 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md and model/thd_level.csv. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load` and `make model-records`. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
+Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Both take `JOBS=3` to cap the cores of their run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
-| model/ | the Verilog-A model of the driver (renflo.va), the block simulations and fits that give it its parameters (extract.py, fit.py), its command benches (bench.py) and its long records (records.py, records.toml, records.md, thd_level.csv) |
+| model/ | the Verilog-A model of the driver (renflo.va), the block simulations and fits that give it its parameters (extract.py, fit.py), its command benches (bench.py) and its long records (records.py, records.toml, records.md, thd_level.csv, thd_frequency.csv) |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI (crossings, light loads, records on the drawn core), their written tables, and runs/attempts/ with the records of the attempts on the open rows |
+| runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core), their written tables, the THD table's generator (thd_level.py), and runs/attempts/ with the records of the attempts on the open rows |
 | tools/ | set-up check |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
 | tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
-| tests/ | unit tests of the margin scan, the model's fits, the datasheet table and the plots |
+| tests/ | unit tests of the margin scan, the model's fits and records, the THD table, the datasheet table and the plots |
 | doc/ | datasheet (with its generated table and doc/plots/), the generators of both (datasheet_table.py, plots.py), design description, design review and design notes |
