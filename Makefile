@@ -22,7 +22,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
 .PHONY: setup function bench layout layout-plot model test crossings light-load records \
-  model-records datasheet clean
+  thd-level model-records datasheet clean
 
 setup:
 	bash tools/setup.sh
@@ -82,16 +82,26 @@ records: setup $(GDS)
 	{ echo "Written by make records from signoff run runs/records.toml (extracted core, the five corners)."; \
 	  echo; cat build/signoff/renflo-records/spec/table.md; } > runs/records.md
 
-# long records on the model at the five corners, outside CI: THD against level and
-# the 20 ms clip records with OUT- at VSS and at AGND
-model-records: setup $(GDS) $(OSDI)
-	-signoff run model/records.toml
-	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
-	  model/thd_level.csv model/records.md
+# THD of the drawn core at the five corners, outside CI: -20 to +3 dB at 1 kHz and
+# full scale up to 20 kHz; JOBS=3 caps the run's cores
+THD_VALUES := build/signoff/renflo-thd-level/spec/values.csv
+thd-level: setup $(GDS)
+	-signoff run runs/thd_level.toml $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) runs/thd_level.py --values $(THD_VALUES) --csv runs/thd_level.csv --markdown runs/thd_level.md \
+	  --run "signoff run runs/thd_level.toml, $$(date -u -r $(THD_VALUES) +%F)"
 
-# the datasheet's table and curves from the last sign-off run, make light-load and
-# make model-records
+# long records on the model at the five corners, outside CI: THD against level and
+# frequency, and the 20 ms clip records with OUT- at VSS and at AGND
+model-records: setup $(GDS) $(OSDI)
+	-signoff run model/records.toml $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
+	  model/thd_level.csv model/records.md model/thd_frequency.csv
+
+# the datasheet's table and curves from the last sign-off run, make light-load,
+# make model-records and make thd-level
 RUN_DATE = $$(date -u -r build/signoff/renflo/spec/values.csv +%F)
+MODEL_RUN = make model-records, $$(date -u -r model/thd_level.csv +%F)
+THD_RUN = make thd-level, $$(date -u -r runs/thd_level.csv +%F)
 datasheet: setup
 	$(PYTHON) doc/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
 	mkdir -p build/model
@@ -100,7 +110,10 @@ datasheet: setup
 	$(PYTHON) doc/plots.py loop-gain --run "signoff run $(CONFIG), $(RUN_DATE)"
 	$(PYTHON) doc/plots.py common-mode --run "signoff run $(CONFIG), $(RUN_DATE)" \
 	  --light-run "make light-load, $$(date -u -r build/signoff/renflo-light-load/spec/values.csv +%F)"
-	$(PYTHON) doc/plots.py thd-level --run "make model-records, $$(date -u -r model/thd_level.csv +%F)"
+	$(PYTHON) doc/plots.py thd-level --run "$(MODEL_RUN)" --transistor-run "$(THD_RUN)" \
+	  --agreement-run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/plots.py thd-frequency --run "$(MODEL_RUN)" --transistor-run "$(THD_RUN)" \
+	  --agreement-run "signoff run $(CONFIG), $(RUN_DATE)"
 	$(PYTHON) doc/plots.py clip-waveform --run "model_agreement bench of signoff run $(CONFIG), $(RUN_DATE)"
 
 clean:
