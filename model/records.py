@@ -17,7 +17,6 @@ from fit import FitError, require
 
 LEVELS_DB = (-40, -30, -20, -12, -9, -6, -3, -2, -1, 0, 1, 2, 3)
 FREQUENCIES_HZ = (20, 50, 100, 200, 500, 1000, 2000, 5000, 10000, 20000)
-THD_BENCH = ROOT / "bench" / "thd.spice"
 
 
 def level_name(level):
@@ -28,22 +27,6 @@ def frequency_name(frequency):
     if frequency >= 1000 and frequency % 1000 == 0:
         return f"thd_f{frequency // 1000}khz"
     return f"thd_f{frequency}hz"
-
-
-def thd_deck(cell_text, level_db, frequency=1000):
-    """bench/thd.spice around the cell with the source at level_db of full scale and the given frequency.
-
-    The run lasts three periods with the step a 2000th of one, and fourier takes the last.
-    """
-    amplitude = 10 ** (level_db / 20)
-    period = 1 / frequency
-    return bench.rewrite(THD_BENCH, [
-        (bench.TOP_INCLUDE, cell_text),
-        (bench.SUPPLY_INCLUDE, f".include {ROOT / 'bench' / 'supply.spice'}"),
-        ("vemf EMF AGND dc 0 sin(0 1 1k)", f"vemf EMF AGND dc 0 sin(0 {amplitude:.6g} {frequency:g})"),
-        ("tran 0.5u 3m 0 0.5u", f"tran {period / 2000:.6g} {3 * period:.6g} 0 {period / 2000:.6g}"),
-        ("fourier 1k vod", f"fourier {frequency:g} vod"),
-    ])
 
 
 def tables(values_path):
@@ -128,12 +111,12 @@ def main():
         parameters = bench.parameters_for(folder, header, netlist, vdd)
         cell = bench.model_text(parameters, vdd)
         for level in LEVELS_DB:
-            values, _ = run_deck(folder / "thd", level_name(level), thd_deck(cell, level), osdi=bench.OSDI)
+            values, _ = run_deck(folder / "thd", level_name(level), bench.thd_deck(cell, level), osdi=bench.OSDI)
             require("thd_db" in values, f"THD at {level} dB: no figure")
             print(f"{level_name(level)} = {values['thd_db']:.4g}")
         for frequency in FREQUENCIES_HZ:
             name = frequency_name(frequency)
-            values, _ = run_deck(folder / "thd", name, thd_deck(cell, 0, frequency), osdi=bench.OSDI)
+            values, _ = run_deck(folder / "thd", name, bench.thd_deck(cell, 0, frequency), osdi=bench.OSDI)
             require("thd_db" in values, f"THD at {frequency} Hz: no figure")
             print(f"{name} = {values['thd_db']:.4g}")
         for held_at, name in (("VSS", "clip_record_vss_ua"), ("AGND", "clip_record_agnd_ua")):

@@ -32,12 +32,6 @@ class Tables(unittest.TestCase):
         self.assertEqual([model_records.frequency_name(hertz) for hertz in (20, 500, 1000, 20000)],
                          ["thd_f20hz", "thd_f500hz", "thd_f1khz", "thd_f20khz"])
 
-    def test_deck_at_20khz(self):
-        deck = model_records.thd_deck("* cell", -6, 20000)
-        self.assertIn("vemf EMF AGND dc 0 sin(0 0.501187 20000)", deck)
-        self.assertIn("tran 2.5e-08 0.00015 0 2.5e-08", deck)
-        self.assertIn("fourier 20000 vod", deck)
-
     def test_written_csv_and_markdown(self):
         with tempfile.TemporaryDirectory() as folder:
             csv_path = pathlib.Path(folder) / "thd.csv"
