@@ -22,7 +22,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
 .PHONY: setup function bench layout layout-plot model test crossings light-load records \
-  model-records datasheet clean
+  model-records thd-mechanisms datasheet clean
 
 setup:
 	bash tools/setup.sh
@@ -88,6 +88,12 @@ model-records: setup $(GDS) $(OSDI)
 	-signoff run model/records.toml
 	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
 	  model/thd_level.csv model/records.md
+
+# the THD mechanism study on the schematic at the five corners, outside CI; four
+# ngspice runs at a time, since the machine is shared
+thd-mechanisms: setup
+	-signoff run -j 4 runs/thd_mechanisms.toml
+	$(PYTHON) runs/thd_mechanisms.py build/signoff/renflo-thd-mechanisms/spec/values.csv runs/thd_mechanisms.md
 
 # the datasheet's table and curves from the last sign-off run, make light-load and
 # make model-records
