@@ -2,7 +2,7 @@
 
 The driver's THD at 1 kHz is set by the input common mode acting on Gm1's PMOS input pair, which gives H2, and by the output legs, which give most of H3. This note reads the figures of runs/thd_mechanisms.md (`make thd-mechanisms`, schematic, 2026-12-25). Every figure below is taken from that table.
 
-The single-ended source drives INP while INN sits at AGND, so both summing nodes carry part of the EMF as common mode. The input pair's body is on VDD, so that common mode moves the pair's threshold and its transconductance. The base copy gives H2 of -110.7, -100.2, -110.6, -99.5 and -106.9 dB at tt, ss_cold, ff_hot, ss_cold_high and ff_hot_low, which is the figure of the earlier scratch runs, and H3 of -114.5 to -124.8 dB.
+The single-ended source drives INP while INN sits at AGND, so both summing nodes carry part of the EMF as common mode. The input pair's body is on VDD, so that common mode moves the pair's threshold and its transconductance. The base copy gives H2 of -110.7, -100.2, -110.6, -99.5 and -106.9 dB at tt, ss_cold, ff_hot, ss_cold_high and ff_hot_low, as the earlier scratch runs found, and H3 of -114.5 to -124.8 dB.
 
 ## How a share is read
 
