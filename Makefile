@@ -22,7 +22,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
 .PHONY: setup function bench layout layout-plot model test crossings light-load records \
-  thd-level model-records datasheet clean
+  thd-level thd-mechanisms model-records datasheet clean
 
 setup:
 	bash tools/setup.sh
@@ -89,6 +89,11 @@ thd-level: setup $(GDS)
 	-signoff run runs/thd_level.toml $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) runs/thd_level.py --values $(THD_VALUES) --csv runs/thd_level.csv --markdown runs/thd_level.md \
 	  --run "signoff run runs/thd_level.toml, $$(date -u -r $(THD_VALUES) +%F)"
+
+# the THD mechanism study on the schematic at the five corners, outside CI
+thd-mechanisms: setup
+	-signoff run runs/thd_mechanisms.toml $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) runs/thd_mechanisms.py build/signoff/renflo-thd-mechanisms/spec/values.csv runs/thd_mechanisms.md
 
 # long records on the model at the five corners, outside CI: THD against level and
 # frequency, and the 20 ms clip records with OUT- at VSS and at AGND
