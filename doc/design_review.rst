@@ -103,6 +103,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - the fixes of R17 and R20; recorded, not gated
      - ``make records`` (runs/records.md), clip at 2.5 V peak at every corner: 250 to 307 uA, still over 300 uA at ss_cold_high
+   * - R19
+     - The model's THD at full scale was 18 and 24 dB better than the transistors' at ss_cold and ss_cold_high, and the datasheet's THD plot was drawn from it
+     - high
+     - the model now carries what sets the transistors' THD, each measured by block simulation: the output legs' lead branches and gate-drain capacitances as stage-to-gate networks (which set the loop gain across the audio band), Gm1's transconductance against its input common mode (H2 from the single-ended source), and the output leg's current and the gate clamps' subthreshold current near rest (H3). The THD plots draw the model only where its THD agreement is met
+     - own rows model_thd_agreement, model_thd_agreement_over and model_thd_agreement_20k (model_thd bench, model against the extracted core at every corner, within 3 dB); the mechanism study ``make thd-mechanisms`` and the transistor records ``make thd-level``
    * - R20
      - The grounded and clipped margins fall with the supply and with a light load on the live leg (34.5 deg grounded at ss_cold_high; 12.5 deg clipped with 100 kOhm)
      - high

@@ -24,6 +24,7 @@ COPIES = {
     "buildout_ideal": "the build-out's model: an ideal resistor of the kit's value",
     "legs_linear": "the output pairs: linear devices at their operating point",
     "folding_ideal": "Gm1's cascodes: ideal current buffers at their operating point",
+    "clamps_off": "the gate-drive clamps: both diode stacks of each output leg left out",
 }
 
 

@@ -14,6 +14,7 @@ Each copy of the THD bench (1 kHz, single-ended source on INP, 20 kOhm || 100 pF
 | buildout_ideal | the build-out's model: an ideal resistor of the kit's value |
 | legs_linear | the output pairs: linear devices at their operating point |
 | folding_ideal | Gm1's cascodes: ideal current buffers at their operating point |
+| clamps_off | the gate-drive clamps: both diode stacks of each output leg left out |
 
 ## Share of the harmonic power
 
@@ -35,6 +36,8 @@ The share of a copy is 1 - P(copy) / P(base), with P the power of H2 plus H3 aga
 | legs_linear | +3 dB | 18.5 % | 1.7 % | 44.6 % | 1.1 % | 36.7 % |
 | folding_ideal | full scale | -1.5 % | 2.8 % | 1.8 % | 2.7 % | 1.5 % |
 | folding_ideal | +3 dB | -0.7 % | 2.8 % | 6.2 % | 2.7 % | 5.4 % |
+| clamps_off | full scale | 0.4 % | 0.0 % | 19.3 % | 0.0 % | 13.0 % |
+| clamps_off | +3 dB | 0.7 % | 0.0 % | 32.8 % | 0.0 % | 25.5 % |
 
 ## Harmonics
 
@@ -88,3 +91,9 @@ The share of a copy is 1 - P(copy) / P(base), with P the power of H2 plus H3 aga
 | folding_ideal | +3 dB | THD | -106.8 dB | -97.3 dB | -105.5 dB | -96.6 dB | -102.3 dB |
 | folding_ideal | +3 dB | H2 | -107.5 dB | -97.3 dB | -107.4 dB | -96.6 dB | -103.8 dB |
 | folding_ideal | +3 dB | H3 | -115.1 dB | -115.7 dB | -110.0 dB | -117.8 dB | -107.6 dB |
+| clamps_off | full scale | THD | -110.4 dB | -100.2 dB | -110.5 dB | -99.5 dB | -106.8 dB |
+| clamps_off | full scale | H2 | -110.7 dB | -100.2 dB | -110.8 dB | -99.5 dB | -107.1 dB |
+| clamps_off | full scale | H3 | -122.5 dB | -123.3 dB | -122.0 dB | -124.9 dB | -119.5 dB |
+| clamps_off | +3 dB | THD | -106.9 dB | -97.2 dB | -107.0 dB | -96.5 dB | -103.3 dB |
+| clamps_off | +3 dB | H2 | -107.6 dB | -97.2 dB | -107.8 dB | -96.5 dB | -104.0 dB |
+| clamps_off | +3 dB | H3 | -115.0 dB | -115.6 dB | -114.9 dB | -117.7 dB | -111.7 dB |
