@@ -106,9 +106,30 @@ offset_common_mode         Output common mode from AGND with the input at AGND, 
 zcm_real_10hz              Real part of the common-mode output impedance at 10 Hz
 clip_overrange_current     As clip_current, with a 2 V peak input (6 dB over full scale)
 clip_overrange_swing       Peak of OUTP with OUTN grounded and a 2 V peak input
+model_thd_agreement        Distance between the model's THD and the transistors', 1 kHz at full scale,
+                           each raised to -110 dB first; _over at 3 dB over full scale, _20k at 20 kHz
 =========================  ===========================================================================
 
 A row with the suffix _typical or _mismatch repeats a measurement at the typical corner only or over the mismatch run.
+
+Distortion
+----------
+
+With the standard load ``make thd-level`` reads these on the extracted core (runs/thd_level.md, signoff run runs/thd_level.toml, 2026-12-25):
+
+=============================  ==========  ==========  ==========  ============  ==========
+THD of Vod                     tt          ss_cold     ff_hot      ss_cold_high  ff_hot_low
+=============================  ==========  ==========  ==========  ============  ==========
+1 kHz, -20 dB of full scale    -130.6 dB   -120.2 dB   -130.6 dB   -119.5 dB     -126.9 dB
+1 kHz, -6 dB                   -116.6 dB   -106.2 dB   -116.4 dB   -105.5 dB     -112.8 dB
+1 kHz, full scale              -110.3 dB   -100.2 dB   -109.5 dB   -99.5 dB      -106.2 dB
+1 kHz, +3 dB                   -106.8 dB   -97.1 dB    -105.3 dB   -96.4 dB      -102.0 dB
+5 kHz, full scale              -96.6 dB    -86.3 dB    -96.6 dB    -85.6 dB      -92.9 dB
+10 kHz, full scale             -90.6 dB    -80.4 dB    -90.8 dB    -79.7 dB      -87.1 dB
+20 kHz, full scale             -80.4 dB    -74.2 dB    -82.1 dB    -73.8 dB      -79.7 dB
+=============================  ==========  ==========  ==========  ============  ==========
+
+H2 dominates. The single-ended source swings both summing nodes in common mode, and Gm1's input pair, whose well is at VDD, changes its transconductance with it. The H2 this leaves grows with the error voltage at the pair's input, so it rises with level and with frequency as the loop gain falls, by about 20 dB per decade. The slow corners are worst because there the pair's transconductance moves most with its common mode. A balanced source (half the EMF into each input) takes 80 to 99.8 % of the harmonic power out at full scale. H3 comes from the output legs and, at the fast corners, from the gate-drive clamps. The kit's resistors and MIM capacitors are linear in ngspice, so their voltage coefficients on silicon add to these figures by an amount the simulation can't show.
 
 Output common mode with lighter loads
 -------------------------------------
@@ -169,7 +190,11 @@ Curves
 
 .. figure:: plots/thd_level.png
 
-   THD at 1 kHz against the input level, from -40 to +3 dB of full scale, into the standard load. The run and the netlist are named under the plot.
+   THD at 1 kHz against the input level, from -40 to +3 dB of full scale, into the standard load. A corner is drawn from the model where its row model_thd_agreement is met, and from the transistor runs at -20, -6, 0 and +3 dB otherwise. The runs are named under the plot.
+
+.. figure:: plots/thd_frequency.png
+
+   THD at full scale against frequency, from 20 Hz to 20 kHz, into the standard load. A corner is drawn from the model where model_thd_agreement and model_thd_agreement_20k are met, and from the transistor runs at 1, 5, 10 and 20 kHz otherwise.
 
 .. figure:: plots/clip_waveform.png
 
@@ -182,14 +207,17 @@ Model
 
 * the feedback network (Rin, Rf and the ground returns) and the summing-node capacitance,
 * Gm1 as a tanh-limited pair with its I1max into two folding nodes, whose cascodes can run out of current,
+* Gm1's transconductance against its input common mode, which sets H2 with the single-ended source,
 * per leg a gate-drive node with the NMOS-side Miller capacitor and gate load, and the PMOS-side ones carried as far as the PMOS gate follows it,
+* the output legs' R-C lead branches and the output devices' gate-drain capacitances from each stage into its gates, which set the loop gain across the audio band,
 * gate-drive clamps and any well current of the floating PMOS into the gate node (none since that PMOS sits in a well on its source), and output devices with EKV laws, a drain-voltage shift and their own triode conductance, so a clipped leg and a grounded leg both reach their real states,
+* the leg's current and the clamps' subthreshold current within about 50 mV of rest, as faded polynomial terms beside the laws above, which set H3,
 * the build-out, the two level shifts with the speed-up capacitors and C3,
 * Gm2 as a sense preamplifier with its own current limits into the PI node (output resistance, Rz, Ci and the node capacitance), and an output transconductor that saturates.
 
 A grounded leg is no integrator in the model either, because its stage node is held by the build-out, and the clip-entry pulse comes from the PI node's slew, not from a fitted peak.
 
-Every parameter is measured by ``model/extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode and capacitances). The model runs the clip testbench unchanged, with Gear integration.
+Every parameter is measured by ``model/extract.py`` at the corner being judged, from block simulations of the netlists that the sign-off run simulates (renflo_core extracted from its layout). The blocks are the whole driver at rest, the feedback and sense networks (operating points and AC), Gm1 with its gate nodes held (a 300 us ramp of the differential input and two of the common mode), Gm2 with its PI node held (preamplifier, output transconductor, PI swing and the PI network's admittance) and one output leg (device currents, clamps, triode, capacitances, the stage-to-gate admittance from 1 kHz to 10 MHz, and fine ramps about rest at seven stage levels). No parameter is fitted to a clip or THD figure. The model runs the clip and THD testbenches unchanged, with Gear integration.
 
 The model_agreement bench of ``signoff run signoff/renflo.toml`` (2026-12-25) runs the clip testbench over 1 to 3 ms on the model and on the extracted core at each corner:
 

@@ -194,3 +194,42 @@ With the new circuit, the first sign-off run failed the gm2_tail fault stage at 
 Negative conductance at a grounded leg's gate node
 --------------------------------------------------
 The grounded-leg margin fell smoothly with the supply, 63 deg at 4.5 V to 36 deg at 5.5 V at ss. In a plain ngspice copy of the loop_faulted deck the common-mode loop was opened at AC by a 1 GH inductor and 1 F in place of each 0 V probe source, and a 1 A ac current was put into the grounded leg's NMOS gate node. The node read -250 kOhm at 1 kHz at ss_cold_high and -5.6 MOhm at ss_cold, a negative conductance, so the open loop had a pole in the right half plane near 160 kHz at 5.5 V. Opening the differential loop and replacing Gm1's tail by an ideal source changed nothing. Ammeters on every device at the node found the missing current in the body of the floating class-AB PMOS: with its well at VDD and 3.1 V from GP to GN, impact ionization took 2.1 of its 27.6 uA into the well, and that share follows the pair's current. The PMOS and its replica in renflo_bias now sit in wells on their sources. With L = 4 um instead, the node also turned positive. Either change alone raised the clip figure at ss_cold, from 166 to 198 uA on the schematic with L = 4 um and from 160 to 264 uA on the extracted core with the well on the source, because the clipped leg let go of its clamp later. The gate clamps at two Vt from the rail took it back to 161 uA (runs/attempts/loop_floating_pmos_well.md).
+
+What sets the THD
+-----------------
+We found the mechanisms behind the thd row by taking them out one at a time in copies of the THD testbench (``make thd-mechanisms``, runs/thd_mechanisms.md, schematic, five corners, 2026-12-25). The schematic reads the same THD as the extracted core within 0.05 dB. H2 sets the THD at every corner. The single-ended source drives INP while INN sits at AGND, so both summing nodes swing about 0.2 V peak in common mode at full scale. Gm1's PMOS pair has its well at VDD, and that common mode moves its threshold and so its transconductance. The product of the transconductance change and the error voltage at the pair's input is H2, which grows with frequency as the error voltage does. H3 comes from the output legs and, at the fast corners, from the gate-drive clamps, whose subthreshold current (46 nA at rest at ff_hot, 0.07 nA at ss_cold) loads the integrators' inputs. That current acts like an input error, so the clamps' H3 does not fall with the loop gain at low frequency.
+
+A copy's share is 1 - P(copy)/P(base), with P the power of H2 plus H3 against the fundamental. The copies overlap, so the shares need not add up to 100 %.
+
+==================================================  ==========  ======  =======  ======  ============  ==========
+Copy                                                Level       tt      ss_cold  ff_hot  ss_cold_high  ff_hot_low
+==================================================  ==========  ======  =======  ======  ============  ==========
+balanced_source (no input common mode)              full scale  95.1 %  99.6 %   79.9 %  99.8 %        86.8 %
+\                                                   +3 dB       87.3 %  98.8 %   61.8 %  99.4 %        69.3 %
+pair_linear (Gm1 pair as a linear transconductor)   full scale  94.9 %  99.5 %   79.3 %  99.7 %        86.4 %
+\                                                   +3 dB       86.8 %  98.4 %   61.6 %  99.1 %        69.1 %
+pair_body (the pair's bodies on its tail)           full scale  62.4 %  99.5 %   50.0 %  99.2 %        68.6 %
+\                                                   +3 dB       57.7 %  98.5 %   36.9 %  98.7 %        53.2 %
+legs_linear (output pairs linear at rest)           full scale  9.1 %   0.6 %    26.7 %  0.5 %         18.5 %
+\                                                   +3 dB       18.5 %  1.7 %    44.6 %  1.1 %         36.7 %
+clamps_off (no gate-drive clamps)                   full scale  0.4 %   0.0 %    19.3 %  0.0 %         13.0 %
+\                                                   +3 dB       0.7 %   0.0 %    32.8 %  0.0 %         25.5 %
+folding_ideal (ideal Gm1 cascodes)                  full scale  -1.5 %  2.8 %    1.8 %   2.7 %         1.5 %
+\                                                   +3 dB       -0.7 %  2.8 %    6.2 %   2.7 %         5.4 %
+feedback_ideal, buildout_ideal (ideal resistors)    both        0.0 %   0.0 %    0.0 %   0.0 %         0.0 %
+==================================================  ==========  ======  =======  ======  ============  ==========
+
+The feedback and build-out copies read exactly the base figures, because the kit's res_high_po and res_generic_po are linear resistors in ngspice (the voltage-coefficient cards of res_high_po are commented out in the kit) and its MIM capacitors are linear too. This is a limit of the simulation: the resistors' voltage coefficient on silicon is not covered. The folding and branch cascodes stay under 7 %, so the integrators' swing does not matter. The body effect is nearly all of H2 at the slow corners. At tt and the fast corners the pair's other responses to its common mode make up the rest, which the linear pair removes and the body copy keeps.
+
+The copies that linearize devices run an unchanged driver at rest beside the copy, take its devices' operating point after an op, write it into the copy with alterparam and run the transient after a reset. They print nothing unless the copy starts within 50 mV of the reference. The linear legs first found a second operating point with the stages tens of volts below VSS, and two rail diodes with no capacitance on each stage removed it.
+
+Model: THD 10 to 50 dB below the transistors'
+---------------------------------------------
+The model read -123 to -151 dB at full scale where the transistors read -99.5 to -110 dB. Four things were missing, and each is now measured by a block simulation at the corner being judged (model/extract.py).
+
+* Loop gain across the audio band. The output legs' R-C lead branches (8 pF with 280 kOhm, 1.5 pF with 40 kOhm) had been lumped into gate-to-ground capacitances measured at 1 MHz, where they are mostly resistive. Below their zeros they are Miller capacitance, 9.5 pF beside the 4 pF MIM capacitors, so the model's loop gain was about 10 dB high at 1 and 20 kHz. Its closed-loop phase at 1 kHz was -0.044 deg against the transistors' -0.138 deg. Each gate's network from the stage is now fitted to the AC admittance of a leg with both gates held (a direct capacitance beside an R-C branch), and the model's phase reads -0.138 deg.
+* Gm1's transconductance against its input common mode, from two ramps of the common mode with a small differential step of either sign: -1.2 %/V at tt and ff_hot, -1.9 %/V at ff_hot_low, and +4.6 and +5.5 %/V at the ss corners.
+* The output leg's current near rest. The device laws are fitted from rail to rail for the clip records, and near rest their third-order term came out 2.4 to 2.8 times the transistors'. Faded polynomial terms in the gate voltage and the stage voltage now carry the difference over 50 mV about rest and the full-scale stage swing. A first fit over 100 mV left 24 uA rms of the difference, and the 50 mV span leaves 1.3 uA.
+* The gate-drive clamps' subthreshold current near rest, from a ramp up and down 60 mV about rest whose mean takes out the capacitive current.
+
+With the first two alone H2 agreed within 0.5 dB, but H3 at the fast corners was 12 dB low, and the mechanism copies above pointed at the legs and the clamps. The model_thd bench now reads within 1 dB at full scale, 3 dB over it and 20 kHz at every corner, and ``make model-records`` agrees with ``make thd-level`` within 0.4 dB at -20 and -6 dB of full scale and at 5 and 10 kHz. The clip agreement moved from 3 to 20 % to 10 to 14 % of its allowance.

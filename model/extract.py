@@ -215,14 +215,7 @@ vinp INP AGND dc 0 ac 0
 vinn INN AGND dc 0
 vfbp FBP AGND dc 0
 vfbn FBN AGND dc 0
-vmp MILLP AGND 0
-vmn MILLN AGND 0
-vsp STAGEP AGND 0
-vsn STAGEN AGND 0
-vop OUTP AGND 0
-von OUTN AGND 0
-iicp VDD ICMP {state['icm_p']}
-iicn VDD ICMN {state['icm_n']}
+{held_outputs(state, "vfbp", "vfbn")}
 .control
 alter vinp dc = 1
 alter vinn dc = -1
@@ -323,21 +316,25 @@ wrdata pin_ac.txt hor hoi
             "ro_top": ro_top, "ro_bot": ro_bot, "c3": c3}
 
 
+HELD_OUTPUTS = {"vfbp": "FBP", "vfbn": "FBN", "vmp": "MILLP", "vmn": "MILLN",
+                "vsp": "STAGEP", "vsn": "STAGEN", "vop": "OUTP", "von": "OUTN"}
+
+
+def held_outputs(state, *own):
+    """Gm1's blocks with every stage-side port at AGND and Gm2's rest current into the
+    folding nodes, less the sources a deck names as its own."""
+    lines = [f"{name} {port} AGND 0" for name, port in HELD_OUTPUTS.items() if name not in own]
+    lines += [f"iicp VDD ICMP {state['icm_p']}", f"iicn VDD ICMN {state['icm_n']}"]
+    return "\n".join(lines)
+
+
 def gm1(context, state):
     """Gm1's transfer into the held gate-drive nodes, and the Miller capacitance."""
     body = f"""
 vinp INP AGND {ramp(-1.5, 1.5)}
 vinn INN AGND dc 0
-vfbp FBP AGND 0
-vfbn FBN AGND 0
 vmp MILLP AGND dc 0 ac 0
-vmn MILLN AGND 0
-vsp STAGEP AGND 0
-vsn STAGEN AGND 0
-vop OUTP AGND 0
-von OUTN AGND 0
-iicp VDD ICMP {state['icm_p']}
-iicn VDD ICMN {state['icm_n']}
+{held_outputs(state, "vmp")}
 .control
 {TRAN}
 let vid = v(xcore.sump) - v(xcore.sumn)
@@ -390,16 +387,7 @@ def gm1_common_mode(context, state):
 vcm CMX AGND {ramp(-1.25, 1.25)}
 vdp INP CMX dc {GM1_STEP}
 vdn INN CMX dc {-GM1_STEP}
-vfbp FBP AGND 0
-vfbn FBN AGND 0
-vmp MILLP AGND 0
-vmn MILLN AGND 0
-vsp STAGEP AGND 0
-vsn STAGEN AGND 0
-vop OUTP AGND 0
-von OUTN AGND 0
-iicp VDD ICMP {state['icm_p']}
-iicn VDD ICMN {state['icm_n']}
+{held_outputs(state)}
 .control
 {TRAN}
 let vic = (v(xcore.sump) + v(xcore.sumn)) / 2 - v(agnd)

@@ -7,8 +7,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+from datasheet_table import DatasheetError, read_values  # noqa: E402
+
 VALUES = "build/signoff/renflo-thd-level/spec/values.csv"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_high", "ff_hot_low"]
 
 # (level in dB of full scale, frequency in Hz), in the order of the table
@@ -38,7 +41,7 @@ def point_of(row):
     return sign * int(match.group(2)), int(match.group(3)) * 1000
 
 
-def settings_of(path, line, where):
+def settings_of(path, row, where):
     """Corner and the deck's level and freq from a where field such as 'tt freq=1k level=-20'."""
     corner, *words = where.split()
     settings = {}
@@ -47,51 +50,34 @@ def settings_of(path, line, where):
         try:
             settings[name] = spice_number(text)
         except ValueError:
-            raise TableError(f"{path}:{line}: can't read {word!r} in {where!r}") from None
+            raise TableError(f"{path}: row {row}: can't read {word!r} in {where!r}") from None
         if not equals:
-            raise TableError(f"{path}:{line}: can't read {word!r} in {where!r}")
+            raise TableError(f"{path}: row {row}: can't read {word!r} in {where!r}")
     if set(settings) != {"level", "freq"}:
-        raise TableError(f"{path}:{line}: {where!r} does not set exactly level and freq")
+        raise TableError(f"{path}: row {row}: {where!r} does not set exactly level and freq")
     return corner, settings["level"], settings["freq"]
 
 
 def read_points(path):
     """{(corner, level_db, frequency_hz): thd_db} from a values.csv of runs/thd_level.toml."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
+    try:
+        values = read_values(path)
+    except DatasheetError as error:
+        raise TableError(str(error)) from None
 
     points = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        first = next(reader, None)
-        if first != HEADER:
-            raise TableError(f"{path}:1: header {first!r}, expected {','.join(HEADER)}")
-        for fields in reader:
-            line = reader.line_num
-            if not fields:
-                continue
-            if len(fields) != len(HEADER):
-                raise TableError(f"{path}:{line}: can't parse {','.join(fields)!r}")
-            row, where, text, unit, _netlist = fields
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{path}:{line}: value {text!r} of row {row} is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{line}: value {text!r} of row {row} is not finite")
-            if unit != "dB":
-                raise TableError(f"{path}:{line}: row {row} is in {unit!r}, expected 'dB'")
-
-            level, frequency = point_of(row)
-            corner, run_level, run_frequency = settings_of(path, line, where)
-            # The row's name and the deck parameters it ran at must agree, so a slip in
-            # the configuration's `at` can't file a figure under another point.
-            if not (math.isclose(run_level, level) and math.isclose(run_frequency, frequency)):
-                raise TableError(f"{path}:{line}: row {row} ran at {where!r}")
-            if (corner, level, frequency) in points:
-                raise TableError(f"{path}:{line}: row {row} at {corner} appears twice")
-            points[corner, level, frequency] = value
+    for row, where, value, unit in values:
+        if unit != "dB":
+            raise TableError(f"{path}: row {row} at {where!r} is in {unit!r}, expected 'dB'")
+        level, frequency = point_of(row)
+        corner, run_level, run_frequency = settings_of(path, row, where)
+        # The row's name and the deck parameters it ran at must agree, so a slip in
+        # the configuration's `at` can't file a figure under another point.
+        if not (math.isclose(run_level, level) and math.isclose(run_frequency, frequency)):
+            raise TableError(f"{path}: row {row} ran at {where!r}")
+        if (corner, level, frequency) in points:
+            raise TableError(f"{path}: row {row} at {corner} appears twice")
+        points[corner, level, frequency] = value
     if not points:
         raise TableError(f"{path}: no rows")
     return points
