@@ -165,28 +165,31 @@ def plot_common_mode(values_path, light_path, run, light_run, netlist, light_net
 
 # THD against level and frequency
 
-def read_thd_level(path, first="level_db"):
-    """{corner: (level_db or frequency_hz, thd_db)} of the model, sorted by the first column."""
+def table_rows(path, header):
+    """(line, fields) of a csv table with the given header, each row complete to its last field."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
-
-    found = {}
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != [first, "thd_db", "corner"]:
-            raise PlotError(f"{path}:1: header {header!r}, expected {first},thd_db,corner")
-        for fields in reader:
-            line = reader.line_num
-            if not fields:
-                continue
-            if len(fields) != 3 or not fields[2]:
-                raise PlotError(f"{path}:{line}: can't parse {','.join(fields)!r}")
-            level, thd = number(path, line, fields[0]), number(path, line, fields[1])
-            found.setdefault(fields[2], []).append((level, thd))
-    if not found:
+        first = next(reader, None)
+        if first != header:
+            raise PlotError(f"{path}:1: header {first!r}, expected {','.join(header)}")
+        rows = [(reader.line_num, fields) for fields in reader if fields]
+    for line, fields in rows:
+        if len(fields) != len(header) or not fields[-1]:
+            raise PlotError(f"{path}:{line}: can't parse {','.join(fields)!r}")
+    if not rows:
         raise PlotError(f"{path}: no rows")
+    return rows
+
+
+def read_thd_level(path, first="level_db"):
+    """{corner: (level_db or frequency_hz, thd_db)} of the model, sorted by the first column."""
+    found = {}
+    for line, fields in table_rows(path, [first, "thd_db", "corner"]):
+        level, thd = number(path, line, fields[0]), number(path, line, fields[1])
+        found.setdefault(fields[2], []).append((level, thd))
 
     curves = {}
     for corner, points in found.items():
@@ -197,28 +200,12 @@ def read_thd_level(path, first="level_db"):
 
 def read_thd_transistors(path):
     """{(corner, level_db, frequency_hz): thd_db} from the table of make thd-level."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != ["level_db", "frequency_hz", "thd_db", "corner"]:
-            raise PlotError(f"{path}:1: header {header!r}, expected level_db,frequency_hz,thd_db,corner")
-        for fields in reader:
-            line = reader.line_num
-            if not fields:
-                continue
-            if len(fields) != 4 or not fields[3]:
-                raise PlotError(f"{path}:{line}: can't parse {','.join(fields)!r}")
-            key = (fields[3], number(path, line, fields[0]), number(path, line, fields[1]))
-            if key in found:
-                raise PlotError(f"{path}:{line}: {key[0]} at {fields[0]} dB and {fields[1]} Hz appears twice")
-            found[key] = number(path, line, fields[2])
-    if not found:
-        raise PlotError(f"{path}: no rows")
+    for line, fields in table_rows(path, ["level_db", "frequency_hz", "thd_db", "corner"]):
+        key = (fields[3], number(path, line, fields[0]), number(path, line, fields[1]))
+        if key in found:
+            raise PlotError(f"{path}:{line}: {key[0]} at {fields[0]} dB and {fields[1]} Hz appears twice")
+        found[key] = number(path, line, fields[2])
     return found
 
 
