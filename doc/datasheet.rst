@@ -224,16 +224,31 @@ The model_agreement bench of ``signoff run signoff/renflo.toml`` (2026-12-25) ru
 =============  =============  ===================  ============================
 Corner         Model (uA)     Transistors (uA)     Error, share of allowance
 =============  =============  ===================  ============================
-tt             136.7          140.8                13.8 %
-ss_cold        156.7          150.7                19.9 %
-ff_hot         135.6          139.6                13.4 %
-ss_cold_high   163.2          164.2                3.1 %
-ff_hot_low     127.0          131.3                14.3 %
+tt             137.3          140.8                11.8 %
+ss_cold        146.5          150.7                13.9 %
+ff_hot         136.3          139.6                11.1 %
+ss_cold_high   159.5          164.2                14.3 %
+ff_hot_low     128.3          131.3                10.0 %
 =============  =============  ===================  ============================
 
-The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner. The model does not carry the output legs' lead branches, which move the transistors' clip figure by a few microamperes.
+The allowance is the larger of 20 % of the transistor figure and 30 uA, and the model meets it at every corner.
 
-The model's long records are made by ``make model-records`` (``model/records.md``). Over 20 ms with OUTN at VSS the model peaks at 127.0 to 163.2 uA over the corners, and with OUTN at AGND at 19.6 to 24.2 uA, both within 300 uA. Its THD against level is plotted above. The model carries the large-signal limits of the driver and not the small nonlinearities of its devices, so it reads far lower THD (-123.2 to -150.6 dB at full scale) than the transistors' thd row (-99.5 dB worst). The model has been checked against the transistors on the clip testbench only, so we use it for clipping and common-mode current and take distortion, noise, margins and start-up from the transistor rows.
+The model_thd bench of the same run runs the THD testbench on the model and on the extracted core at full scale and at 3 dB over it at 1 kHz, and at full scale at 20 kHz:
+
+=============  ===================  ===================  ===================
+Corner         1 kHz, full scale    1 kHz, +3 dB         20 kHz, full scale
+               model / transistors  model / transistors  model / transistors
+=============  ===================  ===================  ===================
+tt             -110.2 / -110.3 dB   -107.1 / -106.8 dB   -79.5 / -80.4 dB
+ss_cold        -100.3 / -100.2 dB   -97.3 / -97.1 dB     -74.2 / -74.2 dB
+ff_hot         -109.0 / -109.5 dB   -105.3 / -105.3 dB   -81.5 / -82.1 dB
+ss_cold_high   -99.5 / -99.5 dB     -96.5 / -96.4 dB     -73.7 / -73.8 dB
+ff_hot_low     -105.6 / -106.2 dB   -102.2 / -102.0 dB   -79.4 / -79.7 dB
+=============  ===================  ===================  ===================
+
+The rows model_thd_agreement, model_thd_agreement_over and model_thd_agreement_20k hold the distance to 3 dB, each side raised to -110 dB first, 40 dB inside the specification's limit. The worst distance is 0.98 dB (20 kHz at tt).
+
+The model's long records are made by ``make model-records`` (``model/records.md``). Over 20 ms with OUTN at VSS the model peaks at 128.3 to 159.6 uA over the corners, and with OUTN at AGND at 19.4 to 24.1 uA, both within 300 uA. Its THD against level and frequency is plotted above. At -20 and -6 dB of full scale and at 5 and 10 kHz it agrees with the transistor runs of ``make thd-level`` within 0.4 dB. We use the model for clipping, common-mode current and distortion, and take noise, margins and start-up from the transistor rows.
 
 Limits of use
 -------------
@@ -253,4 +268,7 @@ Over-range input with a grounded leg
    With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.18 to 3.00 V against the own goal of 3.9 V. The common-mode current stays at 212 to 264 uA, within 300 uA. At 8 dB over full scale it reaches 307 uA at ss_cold_high (``make records``).
 
 Model
-   The model is fitted and checked on the clip behaviour. It meets the agreement limit at every corner. Its THD is far below the transistors' and must not be used for distortion.
+   The model is checked against the transistors on the clip testbench and on the THD testbench at full scale, 3 dB over it and 20 kHz, with the standard load and a single-ended source. Its near-rest terms are measured about the standard load's rest point, so with other loads or a balanced source its distortion has not been compared with the transistors'.
+
+Distortion of the passives
+   The kit's poly resistors and MIM capacitors are linear in ngspice, so no THD figure here includes their voltage coefficients.

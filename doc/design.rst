@@ -57,6 +57,8 @@ Rf is built as two 20 kOhm units per side, with Rg = 20 kOhm from each summing n
 
 Capacitors in the core total about 117 pF of MIM (about 58,700 um2): four Miller capacitors of 2 pF, two stage-side speed-up capacitors and C3 of 1.8 pF each, and the 104 pF PI capacitor, which is most of the area.
 
+Distortion is set by the single-ended source. It swings both summing nodes by about 0.2 V peak in common mode at full scale, and Gm1's PMOS pair, whose well is at VDD, changes its transconductance with that common mode by -1.9 to +5.5 %/V over the corners (the model's extraction in ``signoff run signoff/renflo.toml``, extracted core). Times the error voltage at the pair's input this gives H2, which is the whole THD at the slow corners (-100 and -99.5 dB at 1 kHz and full scale, thd row of the same run) and rises by 20 dB per decade of frequency. H3 comes from the output legs and, at the fast corners, from the gate clamps' subthreshold current. The design notes give each mechanism's share (``make thd-mechanisms``). The pair in a well on its tail would take H2 at the slow corners down by 20 dB or more (pair_body copy, schematic), at the cost of the well's capacitance on the tail node.
+
 Layout
 ------
 

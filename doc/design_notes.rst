@@ -197,7 +197,7 @@ The grounded-leg margin fell smoothly with the supply, 63 deg at 4.5 V to 36 deg
 
 What sets the THD
 -----------------
-We found the mechanisms behind the thd row by taking them out one at a time in copies of the THD testbench (``make thd-mechanisms``, runs/thd_mechanisms.md, schematic, five corners, 2026-12-25). The schematic reads the same THD as the extracted core within 0.05 dB. H2 sets the THD at every corner. The single-ended source drives INP while INN sits at AGND, so both summing nodes swing about 0.2 V peak in common mode at full scale. Gm1's PMOS pair has its well at VDD, and that common mode moves its threshold and so its transconductance. The product of the transconductance change and the error voltage at the pair's input is H2, which grows with frequency as the error voltage does. H3 comes from the output legs and, at the fast corners, from the gate-drive clamps, whose subthreshold current (46 nA at rest at ff_hot, 0.07 nA at ss_cold) loads the integrators' inputs. That current acts like an input error, so the clamps' H3 does not fall with the loop gain at low frequency.
+We found the mechanisms behind the thd row by taking them out one at a time in copies of the THD testbench (``make thd-mechanisms``, runs/thd_mechanisms.md, schematic, five corners, 2026-12-25). The schematic reads the same THD as the extracted core within 0.05 dB. H2 sets the THD at every corner. The single-ended source drives INP while INN sits at AGND, so both summing nodes swing about 0.2 V peak in common mode at full scale. Gm1's PMOS pair has its well at VDD, and that common mode moves its threshold and so its transconductance. The product of the transconductance change and the error voltage at the pair's input is H2, which grows with frequency as the error voltage does. H3 comes from the output legs and, at the fast corners, from the gate-drive clamps, whose subthreshold current (46 nA at rest at ff_hot and 0.07 nA at ss_cold, from an operating point of the schematic) loads the integrators' inputs. That current acts like an input error, so the clamps' H3 does not fall with the loop gain at low frequency.
 
 A copy's share is 1 - P(copy)/P(base), with P the power of H2 plus H3 against the fundamental. The copies overlap, so the shares need not add up to 100 %.
 
@@ -225,11 +225,11 @@ The copies that linearize devices run an unchanged driver at rest beside the cop
 
 Model: THD 10 to 50 dB below the transistors'
 ---------------------------------------------
-The model read -123 to -151 dB at full scale where the transistors read -99.5 to -110 dB. Four things were missing, and each is now measured by a block simulation at the corner being judged (model/extract.py).
+The model read -123 to -151 dB at full scale (``make model-records`` of the previous release) where the thd row read -99.5 to -110 dB on the extracted core. Four things were missing, and each is now measured by a block simulation at the corner being judged (model/extract.py).
 
-* Loop gain across the audio band. The output legs' R-C lead branches (8 pF with 280 kOhm, 1.5 pF with 40 kOhm) had been lumped into gate-to-ground capacitances measured at 1 MHz, where they are mostly resistive. Below their zeros they are Miller capacitance, 9.5 pF beside the 4 pF MIM capacitors, so the model's loop gain was about 10 dB high at 1 and 20 kHz. Its closed-loop phase at 1 kHz was -0.044 deg against the transistors' -0.138 deg. Each gate's network from the stage is now fitted to the AC admittance of a leg with both gates held (a direct capacitance beside an R-C branch), and the model's phase reads -0.138 deg.
-* Gm1's transconductance against its input common mode, from two ramps of the common mode with a small differential step of either sign: -1.2 %/V at tt and ff_hot, -1.9 %/V at ff_hot_low, and +4.6 and +5.5 %/V at the ss corners.
-* The output leg's current near rest. The device laws are fitted from rail to rail for the clip records, and near rest their third-order term came out 2.4 to 2.8 times the transistors'. Faded polynomial terms in the gate voltage and the stage voltage now carry the difference over 50 mV about rest and the full-scale stage swing. A first fit over 100 mV left 24 uA rms of the difference, and the 50 mV span leaves 1.3 uA.
+* Loop gain across the audio band. The output legs' R-C lead branches (8 pF with 280 kOhm, 1.5 pF with 40 kOhm) had been lumped into gate-to-ground capacitances measured at 1 MHz, where they are mostly resistive. Below their zeros they are Miller capacitance, 9.5 pF beside the 4 pF MIM capacitors, so the model's loop gain was about 10 dB high at 1 and 20 kHz. Its closed-loop phase at 1 kHz was -0.044 deg against the transistors' -0.138 deg (plain ngspice copies of the THD testbench at tt, model against the schematic). Each gate's network from the stage is now fitted to the AC admittance of a leg with both gates held (a direct capacitance beside an R-C branch), and the model's phase reads -0.138 deg.
+* Gm1's transconductance against its input common mode, from two ramps of the common mode with a small differential step of either sign (model_thd bench of ``signoff run signoff/renflo.toml``, extracted core): -1.2 %/V at tt and ff_hot, -1.9 %/V at ff_hot_low, and +4.6 and +5.5 %/V at the ss corners.
+* The output leg's current near rest. The device laws are fitted from rail to rail for the clip records, and near rest their third-order term came out 2.4 to 2.8 times the transistors' (leg ramps at tt and ff_hot on the extracted core's parameters). Faded polynomial terms in the gate voltage and the stage voltage now carry the difference over 50 mV about rest and the full-scale stage swing. A first fit over 100 mV left 24 uA rms of the difference, and the 50 mV span leaves 1.3 uA.
 * The gate-drive clamps' subthreshold current near rest, from a ramp up and down 60 mV about rest whose mean takes out the capacitive current.
 
-With the first two alone H2 agreed within 0.5 dB, but H3 at the fast corners was 12 dB low, and the mechanism copies above pointed at the legs and the clamps. The model_thd bench now reads within 1 dB at full scale, 3 dB over it and 20 kHz at every corner, and ``make model-records`` agrees with ``make thd-level`` within 0.4 dB at -20 and -6 dB of full scale and at 5 and 10 kHz. The clip agreement moved from 3 to 20 % to 10 to 14 % of its allowance.
+With the first two alone H2 agreed within 0.5 dB, but H3 at the fast corners was 12 dB low (the same plain ngspice copies at the five corners), and the mechanism copies above pointed at the legs and the clamps. The model_thd bench of ``signoff run signoff/renflo.toml`` (2026-12-25) now reads within 1 dB at full scale, 3 dB over it and 20 kHz at every corner, and ``make model-records`` agrees with ``make thd-level`` within 0.4 dB at -20 and -6 dB of full scale and at 5 and 10 kHz. The clip agreement moved from 3 to 20 % to 10 to 14 % of its allowance in the same run.

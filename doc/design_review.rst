@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With a plain Gm2, a clipped Gm1 is cancelled only by a standing sense voltage, which is 4 to 9 mA of common-mode current
      - high
      - integrating Gm2 (sense preamplifier, PI node, output pair), Gm1 tail 20 uA, alpha 3/4
-     - clip bench at every corner, 131 to 164 uA; the model's 20 ms clip record (model_clip, 127 to 163 uA); planted fault gm2_tail, under which model_clip reads tens of milliamperes
+     - clip bench at every corner, 131 to 164 uA; the model's 20 ms clip record (model_clip, 128 to 160 uA); planted fault gm2_tail, under which model_clip reads tens of milliamperes
    * - R3
      - The output common mode has no firm DC level: a Gm2 offset of 1 mV moves it by about 0.5 V with the standard load, and a sample can reach a rail
      - high
@@ -107,7 +107,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The model's THD at full scale was 18 and 24 dB better than the transistors' at ss_cold and ss_cold_high, and the datasheet's THD plot was drawn from it
      - high
      - the model now carries what sets the transistors' THD, each measured by block simulation: the output legs' lead branches and gate-drain capacitances as stage-to-gate networks (which set the loop gain across the audio band), Gm1's transconductance against its input common mode (H2 from the single-ended source), and the output leg's current and the gate clamps' subthreshold current near rest (H3). The THD plots draw the model only where its THD agreement is met
-     - own rows model_thd_agreement, model_thd_agreement_over and model_thd_agreement_20k (model_thd bench, model against the extracted core at every corner, within 3 dB); the mechanism study ``make thd-mechanisms`` and the transistor records ``make thd-level``
+     - own rows model_thd_agreement (0 to 0.63 dB), model_thd_agreement_over (0.07 to 0.26 dB) and model_thd_agreement_20k (0.03 to 0.98 dB), model against the extracted core at every corner, limit 3 dB; planted fault model_common_mode_reference, which fails model_thd_agreement; the mechanism study ``make thd-mechanisms`` (schematic) and the transistor records ``make thd-level``, which the model follows within 0.4 dB at -20 and -6 dB and at 5 and 10 kHz
    * - R20
      - The grounded and clipped margins fall with the supply and with a light load on the live leg (34.5 deg grounded at ss_cold_high; 12.5 deg clipped with 100 kOhm)
      - high

@@ -71,8 +71,8 @@ def thd_deck(cell_text, level_db=0.0, frequency=1e3):
 # the model_thd cases: full scale and 3 dB over at 1 kHz, full scale at 20 kHz
 THD_CASES = (("", 0.0, 1e3), ("_over", 3.0, 1e3), ("_20k", 0.0, 20e3))
 
-# below this both sides count as equal, where the Fourier floor of a 2000-point period
-# and the transistors' own numerical noise are a few dB away
+# below this both sides count as equal: 40 dB inside the specification's limit, a
+# difference no longer changes what the datasheet tells a user
 THD_FLOOR_DB = -110.0
 
 

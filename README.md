@@ -37,8 +37,11 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | startup | at most 100 us | 31.7 us | 25.1 us | 23.0 us | 31.1 us | 24.1 us | extracted core |
 | thd | at most -70 dB | -110 dB | -100 dB | -110 dB | -99.5 dB | -106 dB | extracted core |
 | iq | at most 2.0 mA | 1.23 mA | | | | | extracted core |
-| model_clip, 20 ms record | at most 300 uA | 137 uA | 157 uA | 136 uA | 163 uA | 127 uA | model, parameters from the extracted core |
-| model_agreement | at most 100 % | 13.8 % | 19.9 % | 13.4 % | 3.1 % | 14.3 % | model against extracted core |
+| model_clip, 20 ms record | at most 300 uA | 137 uA | 147 uA | 136 uA | 160 uA | 128 uA | model, parameters from the extracted core |
+| model_agreement | at most 100 % | 11.9 % | 13.8 % | 11.2 % | 14.3 % | 10.0 % | model against extracted core |
+| model_thd_agreement (own row), 1 kHz at full scale, each side raised to -110 dB | at most 3 dB | 0 dB | 0.14 dB | 0.55 dB | 0.08 dB | 0.63 dB | model against extracted core |
+| model_thd_agreement_over (own row), 1 kHz at +3 dB | at most 3 dB | 0.26 dB | 0.17 dB | 0.07 dB | 0.09 dB | 0.11 dB | model against extracted core |
+| model_thd_agreement_20k (own row), 20 kHz at full scale | at most 3 dB | 0.98 dB | 0.03 dB | 0.66 dB | 0.07 dB | 0.27 dB | model against extracted core |
 | noise (stretch) | at most 60 nV/rtHz | 291 | 237 | 309 | 223 | 316 | extracted core, .noise |
 | clip_agnd_current (own row) | at most 300 uA | 110 uA | 138 uA | 88.7 uA | 111 uA | 113 uA | extracted core |
 | clip_vdd_current (own row) | at most 300 uA | 108 uA | 112 uA | 124 uA | 121 uA | 107 uA | extracted core |
@@ -53,7 +56,7 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
-The model's clip figure against the transistors', at 3 ms on the clip bench, is 136.7 / 156.7 / 135.6 / 163.2 / 127.0 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 30 to 37 mA. `make model-records` writes model/records.md: the 20 ms clip records with OUT- at VSS (127.0 to 163.2 uA) and at AGND (19.6 to 24.2 uA), and THD against level from -40 to +3 dB of full scale on the model (-123.2 to -150.6 dB at full scale, far below the transistors', since the model carries the large-signal limits only). `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
+The model's clip figure against the transistors', at 3 ms on the clip bench, is 137.3 / 146.5 / 136.3 / 159.5 / 128.3 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 27 to 37 mA. The model also carries what sets the THD (doc/design_notes.rst, "What sets the THD"), and its THD is within 1 dB of the transistors' at full scale, 3 dB over it and 20 kHz at every corner (model_thd bench): -110.2 / -100.3 / -109.0 / -99.5 / -105.6 dB on the model against -110.3 / -100.2 / -109.5 / -99.5 / -106.2 dB at 1 kHz and full scale, -79.5 / -74.2 / -81.5 / -73.7 / -79.4 dB against -80.4 / -74.2 / -82.1 / -73.8 / -79.7 dB at 20 kHz. `make model-records` writes model/records.md: the 20 ms clip records with OUT- at VSS (128.3 to 159.6 uA) and at AGND (19.4 to 24.1 uA), THD against level from -40 to +3 dB of full scale, and THD at full scale from 20 Hz to 20 kHz, on the model. At -20 and -6 dB and at 5 and 10 kHz it agrees with the transistor runs of `make thd-level` (runs/thd_level.md, extracted core) within 0.4 dB. `make thd-mechanisms` (runs/thd_mechanisms.md, schematic) takes the mechanisms out one at a time: H2 comes from the input common mode on Gm1's input pair, H3 from the output legs and the gate clamps. `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
 
 Three own rows stay unmet after their recorded attempts (runs/attempts/, doc/design_notes.rst) and stand in `signoff/pending` with their figures: the grounded and clipped common-mode margins at the lightest and heaviest live-leg loads, and the over-range swing. CI prints that list.
 
@@ -61,7 +64,7 @@ Three own rows stay unmet after their recorded attempts (runs/attempts/, doc/des
 
 The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-`signoff run` on each configuration (2026-12-25): renflo_core ends in SIGNOFF PASS. renflo ends in SIGNOFF OPEN: every locked row of the driver is met at the five corners and over the mismatch run, and the open items are the trim logic and flow rows and the receiver rows, which are not built yet, the three out-of-reach own rows, the noise stretch row, the light-load common-mode range and the sign-off table's netlist label. A `--release` run stays closed while the trim and receiver rows are open.
+`signoff run` on each configuration (2026-12-25, from a clean clone by `.ci/run` in 13 minutes on 8 cores): renflo_core ends in SIGNOFF PASS. renflo ends in SIGNOFF OPEN: every locked row of the driver is met at the five corners and over the mismatch run, and so are the model's three THD agreement rows. The three planted faults are caught: gm2_tail by model_clip, c3_stage_side by pm_common_mode, and model_common_mode_reference (the model's common mode taken from VSS) by model_thd_agreement, at 3.7 to 9.6 dB. The open items are the trim logic and flow rows and the receiver rows, which are not built yet, the three out-of-reach own rows, the noise stretch row, the light-load common-mode range and the sign-off table's netlist label. A `--release` run stays closed while the trim and receiver rows are open.
 
 While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
 
@@ -75,7 +78,7 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Both take `JOBS=3` to cap the cores of their run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
+Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make thd-mechanisms` runs runs/thd_mechanisms.toml, copies of the THD bench that each take one mechanism out, on the schematic at the five corners at full scale and 3 dB over, and writes runs/thd_mechanisms.md. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Each of the three takes `JOBS=N` to cap the cores of its run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
 
 ## Layout of the tree
 
@@ -86,9 +89,9 @@ Every target that runs a bench draws the core first when build/gds/renflo_core.g
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core), their written tables, the THD table's generator (thd_level.py), and runs/attempts/ with the records of the attempts on the open rows |
+| runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core, the THD mechanism study with its testbench copies in runs/thd_mechanisms/), their written tables, the generators of the THD tables (thd_level.py, thd_mechanisms.py), and runs/attempts/ with the records of the attempts on the open rows |
 | tools/ | set-up check |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
 | tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
-| tests/ | unit tests of the margin scan, the model's fits and records, the THD table, the datasheet table and the plots |
+| tests/ | unit tests of the margin scan, the model's fits, benches and records, the THD tables, the datasheet table and the plots |
 | doc/ | datasheet (with its generated table and doc/plots/), the generators of both (datasheet_table.py, plots.py), design description, design review and design notes |
