@@ -144,13 +144,13 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         end
     endfunction
 
-    // leg current near rest: x is the gate-drive node from rest, u the stage from mid-supply
-    analog function real near_leg;
+    // faded terms near rest: x is the gate-drive node from rest, u the stage from mid-supply
+    analog function real near_rest;
         input x, u, w, b, l01, l02, l03, l10, l11, l12, l20, l21, l30;
         real x, u, w, b, l01, l02, l03, l10, l11, l12, l20, l21, l30, s;
         begin
             s = b * tanh(u / b);
-            near_leg = exp(-(x / w) * (x / w)) * (s * (l01 + s * (l02 + s * l03)) + x * (l10 + s * (l11 + s * l12))
+            near_rest = exp(-(x / w) * (x / w)) * (s * (l01 + s * (l02 + s * l03)) + x * (l10 + s * (l11 + s * l12))
                 + x * x * (l20 + s * l21) + x * x * x * l30);
         end
     endfunction
@@ -235,8 +235,8 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(gn, VSS) <+ -i_leak * 0.5 * (tanh((V(gn, VSS) - v_rise) / w_rise) - tanh((V(gn, VSS) - v_leak) / w_leak));
 
         // gate-drive clamps near rest, where their subthreshold current loads the integrators
-        I(gp, VSS) <+ near_leg(V(gp, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
-        I(gn, VSS) <+ near_leg(V(gn, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
+        I(gp, VSS) <+ near_rest(V(gp, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
+        I(gn, VSS) <+ near_rest(V(gn, VSS) - v_rest, 0.0, w_rest, u_stage, 0, 0, 0, gate_1, 0, 0, gate_2, 0, gate_3);
 
         // class-AB legs: each device's saturation current against the gate-drive node,
         // from weak to strong inversion; the floating pair turns the PMOS off as it rises.
@@ -257,9 +257,9 @@ module renflo(VDD, VSS, AGND, IREF, INP, INN, OUTP, OUTN);
         I(VDD, stp) <+ ipp_sat * tanh(V(VDD, stp) / vspp);
         I(stn, VSS) <+ inn_sat * tanh(V(stn, VSS) / vsnn);
         I(VDD, stn) <+ ipn_sat * tanh(V(VDD, stn) / vspn);
-        I(stp, VSS) <+ near_leg(V(gp, VSS) - v_rest, V(stp, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
+        I(stp, VSS) <+ near_rest(V(gp, VSS) - v_rest, V(stp, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
             leg_01, leg_02, leg_03, leg_10, leg_11, leg_12, leg_20, leg_21, leg_30);
-        I(stn, VSS) <+ near_leg(V(gn, VSS) - v_rest, V(stn, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
+        I(stn, VSS) <+ near_rest(V(gn, VSS) - v_rest, V(stn, VSS) - 0.5 * V(VDD, VSS), w_rest, u_stage,
             leg_01, leg_02, leg_03, leg_10, leg_11, leg_12, leg_20, leg_21, leg_30);
         I(stp, VSS) <+ c_st * ddt(V(stp, VSS));
         I(stn, VSS) <+ c_st * ddt(V(stn, VSS));
