@@ -728,11 +728,7 @@ wrdata near_rest.txt {saved} v(gn) i(vgn)
     up = gate[rising]
     mean = (into_gate[rising] + np.interp(up, gate[falling][::-1], into_gate[falling][::-1])) / 2
     leaving = i_branch - mean
-    law_n = (leg["is_cn"], leg["vt_cn"], leg["vk_cn"], leg["a_cn"], 0.0, 1)
-    law_p = (leg["is_cp"], leg["vt_cp"], leg["vk_cp"], leg["a_cp"], 0.0, -1)
-    modelled = fit.device_current(up, law_n) - fit.device_current(up, law_p) \
-        + fit.leak_current(up, leg["i_leak"], leg["v_rise"], leg["w_rise"], leg["v_leak"], leg["w_leak"])
-    gate_terms = fit.fit_rest_terms(up - rest, np.zeros(len(up)), leaving - modelled,
+    gate_terms = fit.fit_rest_terms(up - rest, np.zeros(len(up)), leaving - fit.gate_node_current(up, leg),
                                     fit.GATE_TERMS, REST_WIDTH, STAGE_BOUND, NEAR_REST_SPAN)
 
     terms = {"v_rest": rest, "w_rest": REST_WIDTH, "u_stage": STAGE_BOUND}
@@ -764,14 +760,13 @@ let ygpr = real(i(vgp))
 let ygpi = imag(i(vgp))
 let ygnr = real(i(vgn))
 let ygni = imag(i(vgn))
-let ystr = real(-i(vst) - i(vout) - i(vgp) - i(vgn))
 let ysti = imag(-i(vst) - i(vout) - i(vgp) - i(vgn))
-wrdata stage_gates.txt ygpr ygpi ygnr ygni ystr ysti
+wrdata stage_gates.txt ygpr ygpi ygnr ygni ysti
 .endc
 .end
 """
     run_deck(context["folder"], "stage_gates", deck)
-    frequency, gpr, gpi, gnr, gni, str_, sti = read_columns(context["folder"] / "stage_gates.txt", 6)
+    frequency, gpr, gpi, gnr, gni, sti = read_columns(context["folder"] / "stage_gates.txt", 5)
     result = {"gp": fit.fit_stage_gate(frequency, gpr + 1j * gpi), "gn": fit.fit_stage_gate(frequency, gnr + 1j * gni)}
     at = int(np.argmin(abs(frequency - 1e6)))
     result["c_stage"] = max(0.0, float(sti[at]) / (2 * math.pi * frequency[at]))
@@ -835,11 +830,7 @@ def balanced_fold(parameters, state):
     drive = (state["vdd"] - state["pi"] - p["v_t2"]) / p["v_k2"]
     raw = p["v_k2"] / p["r_deg2"] * (drive if drive > 30 else math.log1p(math.exp(drive)))
     i_cm = min(raw, p["icm_max"])
-    gate = (state["gnp"] + state["gnn"]) / 2
-    clamp_n = (p["is_cn"], p["vt_cn"], p["vk_cn"], p["a_cn"], 0.0, 1)
-    clamp_p = (p["is_cp"], p["vt_cp"], p["vk_cp"], p["a_cp"], 0.0, -1)
-    leaving = float(fit.device_current(gate, clamp_n) - fit.device_current(gate, clamp_p))
-    leaving += float(fit.leak_current(gate, p["i_leak"], p["v_rise"], p["w_rise"], p["v_leak"], p["w_leak"]))
+    leaving = float(fit.gate_node_current((state["gnp"] + state["gnn"]) / 2, p))
     return p["i_branch"] + p["i1max"] + i_cm - leaving
 
 

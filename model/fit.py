@@ -423,3 +423,11 @@ def leg_current(gate, stage, vdd, p):
     n_knee = n_sat / (p["gs_n"] * softplus((gate - p["gt_n"]) / p["gk_n"]) ** p["ga_n"] + 1e-12)
     p_knee = p_sat / (p["gs_p"] * softplus((p["gt_p"] - gate) / p["gk_p"]) ** p["ga_p"] + p["gfloor_p"])
     return n_sat * np.tanh(stage / n_knee) - p_sat * np.tanh((vdd - stage) / p_knee)
+
+
+def gate_node_current(gate, p):
+    """The model's clamp and well current out of a gate-drive node, as in model/renflo.va."""
+    clamp_n = (p["is_cn"], p["vt_cn"], p["vk_cn"], p["a_cn"], 0.0, 1)
+    clamp_p = (p["is_cp"], p["vt_cp"], p["vk_cp"], p["a_cp"], 0.0, -1)
+    return device_current(gate, clamp_n) - device_current(gate, clamp_p) \
+        + leak_current(gate, p["i_leak"], p["v_rise"], p["w_rise"], p["v_leak"], p["w_leak"])

@@ -808,5 +808,24 @@ class LegCurrent(Close):
         self.assertGreater(currents[-1], 0)
 
 
+class GateNodeCurrent(Close):
+
+    law = {"is_cn": 2.4e-5, "vt_cn": 1.9, "vk_cn": 0.14, "a_cn": 1.4,
+           "is_cp": 2.5e-6, "vt_cp": 0.73, "vk_cp": 0.02, "a_cp": 1.0,
+           "i_leak": 0.0, "v_rise": 0.5, "w_rise": 0.1, "v_leak": 1.7, "w_leak": 0.1}
+
+    def test_each_clamp_and_its_sign(self):
+        high = float(model_fit.gate_node_current(2.2, self.law))
+        self.assert_close(high, 2.4e-5 * math.log1p(math.exp(0.3 / 0.14)) ** 1.4, 1e-3)
+        low = float(model_fit.gate_node_current(0.5, self.law))
+        self.assert_close(low, -2.5e-6 * math.log1p(math.exp(0.23 / 0.02)), 1e-3)
+
+    def test_well_current_enters_the_node(self):
+        law = dict(self.law, i_leak=1e-6)
+        with_leak = float(model_fit.gate_node_current(1.1, law))
+        without = float(model_fit.gate_node_current(1.1, self.law))
+        self.assert_close(without - with_leak, 1e-6, 1e-3)
+
+
 if __name__ == "__main__":
     unittest.main()
