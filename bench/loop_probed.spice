@@ -9,7 +9,7 @@
 
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN FBP FBN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
 

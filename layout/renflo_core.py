@@ -371,14 +371,14 @@ def build():
         DUMMY,
         ("xrsp1", "STAGEP rsp"),
         ("xrop1", "OUTP rop"),
-        ("xrop2", "rop SNSO"),
+        ("xrop2", "rop SENSE"),
         ("xrsp2", "rsp SNSS"),
         ("xrsn1", "STAGEN rsn"),
         ("xron1", "OUTN ron"),
-        ("xron2", "ron SNSO"),
+        ("xron2", "ron SENSE"),
         ("xrsn2", "rsn SNSS"),
         ("xrsb1", "SNSS rsb1"),
-        ("xrob1", "SNSO rob1"),
+        ("xrob1", "SENSE rob1"),
         ("xrob2", "rob1 rob2"),
         ("xrsb2", "rsb1 rsb2"),
         ("xrsb3", "rsb2 AGND"),
@@ -410,23 +410,23 @@ def build():
     # Gm2 NMOS: folding sources as a 2 x 4 common centroid, cascodes, cascode-gate replica
     gm2_n = row()
     mos_group(gm2_n, "n", "ABBA", {
-        "A": ("xmfo", "fo NBIAS VSS"),
-        "B": ("xmfd", "fd NBIAS VSS"),
+        "A": ("xmfo", "TRIMA NBIAS VSS"),
+        "B": ("xmfd", "TRIMB NBIAS VSS"),
     }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     mos_group(gm2_n, "n", "AB", {
-        "A": ("xmco", "PI NCASC fo"),
-        "B": ("xmcd", "dm NCASC fd"),
+        "A": ("xmco", "PI NCASC TRIMA"),
+        "B": ("xmcd", "dm NCASC TRIMB"),
     }, "VSS", finger=10)
 
     # NMOS sense pair, 2 x 4 like the folding sources
     mos_group(gm2_n, "n", "ABBA", {
         "A": ("xmns", "ns SNSS nt"),
-        "B": ("xmno", "no SNSO nt"),
+        "B": ("xmno", "no SENSE nt"),
     }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     gm2_n = row()
     mos_group(gm2_n, "n", "BAAB", {
-        "A": ("xmfo", "fo NBIAS VSS"),
-        "B": ("xmfd", "fd NBIAS VSS"),
+        "A": ("xmfo", "TRIMA NBIAS VSS"),
+        "B": ("xmfd", "TRIMB NBIAS VSS"),
     }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     mos_group(gm2_n, "n", "A", {
         "A": ("xmcgn", "lcg NBIAS VSS"),
@@ -435,7 +435,7 @@ def build():
     # NMOS sense pair, second row, then the switch diode and the NMOS tail
     mos_group(gm2_n, "n", "BAAB", {
         "A": ("xmns", "ns SNSS nt"),
-        "B": ("xmno", "no SNSO nt"),
+        "B": ("xmno", "no SENSE nt"),
     }, "VSS", finger=25, pieces={"A": 4, "B": 4})
     mos_group(gm2_n, "n", "ABBA", {
         "A": ("xmnsd", "nsw nsw VSS"),
@@ -448,8 +448,8 @@ def build():
     # pair row and give the pair pieces matching neighbours.
     gm2_p = row()
     mos_group(gm2_p, "p", "CABBAC", {
-        "A": ("xmss", "fo SNSS pt"),
-        "B": ("xmso", "fd SNSO pt"),
+        "A": ("xmss", "TRIMA SNSS pt"),
+        "B": ("xmso", "TRIMB SENSE pt"),
         "C": ("xmsw", "nsw swg pt"),
     }, "pt", finger=25, pieces={"A": 4, "B": 4, "C": 4})
     mos_group(gm2_p, "p", "ABC", {
@@ -464,8 +464,8 @@ def build():
     }, "VDD", finger=10)
     gm2_p = row()
     mos_group(gm2_p, "p", "CBAABC", {
-        "A": ("xmss", "fo SNSS pt"),
-        "B": ("xmso", "fd SNSO pt"),
+        "A": ("xmss", "TRIMA SNSS pt"),
+        "B": ("xmso", "TRIMB SENSE pt"),
         "C": ("xmsw", "nsw swg pt"),
     }, "pt", finger=25, pieces={"A": 4, "B": 4, "C": 4})
     mos_group(gm2_p, "p", "ABBA", {
@@ -476,8 +476,8 @@ def build():
     # NMOS pair mirrors, each diode beside its own mirror
     mos_group(gm2_p, "p", "ABCDDCBA", {
         "A": ("xmpds", "ns ns VDD"),
-        "B": ("xmpms", "fd ns VDD"),
-        "C": ("xmpmo", "fo no VDD"),
+        "B": ("xmpms", "TRIMB ns VDD"),
+        "C": ("xmpmo", "TRIMA no VDD"),
         "D": ("xmpdo", "no no VDD"),
     }, "VDD", finger=20)
 
@@ -491,7 +491,7 @@ def build():
     gm2_c = row()
     capacitor(gm2_c, "xcap", "STAGEP SNSS")
     capacitor(gm2_c, "xcan", "STAGEN SNSS")
-    capacitor(gm2_c, "xc3", "SNSO AGND")
+    capacitor(gm2_c, "xc3", "SENSE AGND")
     capacitor(gm2_c, "xci", "pz VDD", columns=12, rows=6)
     gm2_c.close()
 

@@ -163,7 +163,7 @@ def rest(context):
     figures = {name: expression.format(pi=context["pi"]) for name, expression in REST.items()}
     deck = header(context).replace("{title}", "renflo model extraction: operating point") + f"""
 xcore VDD 0 AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 vcmp CMOP ICMP 0
 vcmn CMON ICMN 0
 xoutp VDD 0 GPP GNP ABP ABN STAGEP OUTP renflo_output
@@ -202,7 +202,7 @@ vcmon CMON 0 {state['icmn']}
     pi = "" if "vpi PI" in body else f"vpi PI 0 {state['pi']}\n"
     return header(context).replace("{title}", title) + f"""{context['netlist_info'].probe}
 xcore VDD 0 AGND INP INN STAGEP STAGEN FBP FBN MILLP MILLN OUTP OUTN
-+ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC PI renflo_core_probe
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE PI renflo_core_probe
 {held}{cm}{pi}{body}
 .end
 """
@@ -797,7 +797,7 @@ def extract(folder, header_path, netlist_path, vdd):
     context = {
         "folder": Path(folder), "header": header_path, "netlist": netlist_path, "vdd": vdd,
         "netlist_info": netlist, "pi": netlist.net("xcore", "pi"),
-        "snss": netlist.net("xcore", "snss"), "snso": netlist.net("xcore", "snso"),
+        "snss": netlist.net("xcore", "snss"), "snso": "SENSE",
     }
     state = rest(context)
     state["vdd"] = vdd

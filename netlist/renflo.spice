@@ -9,7 +9,7 @@ xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 
 * feedback, Miller and Gm2 outputs are tied here; the loop bench breaks them apart
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output

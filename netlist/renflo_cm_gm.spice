@@ -1,6 +1,7 @@
 * renflo_cm_gm: Gm2, build-out sense, preamplifier, PI node and output transconductor
 
 .subckt renflo_cm_gm VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC
++ TRIMA TRIMB SENSE
 
 * stage-side level shift, alpha = 75k / (75k + 50k || 50k) = 3/4
 * Units of 5 x 380 um (1900 um2) match to about 0.05% at one sigma, five times better
@@ -22,10 +23,10 @@ xrsb3 rsb2 AGND VSS sky130_fd_pr__res_high_po w=5 l=380.9
 
 * pin-side level shift, same units
 xrop1 OUTP rop VSS sky130_fd_pr__res_high_po w=5 l=380
-xrop2 rop SNSO VSS sky130_fd_pr__res_high_po w=5 l=380
+xrop2 rop SENSE VSS sky130_fd_pr__res_high_po w=5 l=380
 xron1 OUTN ron VSS sky130_fd_pr__res_high_po w=5 l=380
-xron2 ron SNSO VSS sky130_fd_pr__res_high_po w=5 l=380
-xrob1 SNSO rob1 VSS sky130_fd_pr__res_high_po w=5 l=380
+xron2 ron SENSE VSS sky130_fd_pr__res_high_po w=5 l=380
+xrob1 SENSE rob1 VSS sky130_fd_pr__res_high_po w=5 l=380
 xrob2 rob1 rob2 VSS sky130_fd_pr__res_high_po w=5 l=380
 xrob3 rob2 AGND VSS sky130_fd_pr__res_high_po w=5 l=380
 
@@ -39,7 +40,7 @@ xcan STAGEN SNSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * C3 on the pin-side sense node
 * With the sense pair's gate it puts the pin-side corner near 1.5 MHz.
-xc3 SNSO AGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 SENSE AGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * preamplifier tail, 80 uA
 xmpt ptc PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=96 as=96 pd=321.2 ps=321.2
@@ -48,8 +49,8 @@ xmptc pt PCASC ptc VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=96 as=96 pd=321
 * sense pair, 4800 um2 each for about 0.25 mV sigma
 * Body tied to the tail, so the gate capacitance hangs between the two sense nodes
 * and follows the common mode instead of loading both to VDD.
-xmss fo SNSS pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.2 ps=1201.2
-xmso fd SNSO pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.2 ps=1201.2
+xmss TRIMA SNSS pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.2 ps=1201.2
+xmso TRIMB SENSE pt pt sky130_fd_pr__pfet_g5v0d10v5 w=600 l=8 ad=360 as=360 pd=1201.2 ps=1201.2
 
 * current switch into the NMOS pair
 * Above the PMOS pair's input range the tail node rises and this device takes the
@@ -69,26 +70,26 @@ xmnt nt nsw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 ad=48 as=48 pd=161.2 p
 * Each drain feeds a PMOS mirror into the opposite folding node, so a rising
 * stage-side node pulls PI down as it does through the PMOS pair.
 xmns ns SNSS nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 ad=180 as=180 pd=601.2 ps=601.2
-xmno no SNSO nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 ad=180 as=180 pd=601.2 ps=601.2
+xmno no SENSE nt VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 ad=180 as=180 pd=601.2 ps=601.2
 
 * mirrors into the folding nodes, 3/4
 * At 1:1 the mirrors' output conductance at 5.5 V and -40 C fed the folding nodes
 * more than their 60 uA and starved both cascodes, which left the loop 30 dB short
 * with a leg held at VDD. At 3/4 the cascodes keep 30 uA.
 xmpds ns ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
-xmpms fd ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
+xmpms TRIMB ns VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
 xmpdo no no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=48 as=48 pd=161.2 ps=161.2
-xmpmo fo no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
+xmpmo TRIMA no VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 ad=36 as=36 pd=121.2 ps=121.2
 
 * folding sources, 60 uA
 * Their mismatch reaches the input through gm_fold / gm_pair, which is near one here,
 * so they get 6000 um2 each. L = 20 um is the longest the model bins allow.
-xmfo fo NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=20 ad=180 as=180 pd=601.2 ps=601.2
-xmfd fd NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=20 ad=180 as=180 pd=601.2 ps=601.2
+xmfo TRIMA NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=20 ad=180 as=180 pd=601.2 ps=601.2
+xmfd TRIMB NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=20 ad=180 as=180 pd=601.2 ps=601.2
 
 * NMOS cascodes
-xmco PI NCASC fo VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xmcd dm NCASC fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xmco PI NCASC TRIMA VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xmcd dm NCASC TRIMB VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
 * cascode gate for the mirror load, a replica of its 0.6 V degeneration drop plus
 * one high-Vov diode

@@ -47,7 +47,7 @@ cw5 leadn VSS 20f
 .subckt renflo_buildout_ideal VDD VSS AGND IREF INP INN OUTP OUTN
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output_buildout_ideal
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output_buildout_ideal
 cw1 STAGEP VSS 50f

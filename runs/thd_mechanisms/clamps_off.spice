@@ -39,7 +39,7 @@ cw5 leadn VSS 20f
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output_clamps_off
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output_clamps_off

@@ -30,16 +30,17 @@ rgn SUMN AGND {r_unit}
 .ends renflo_feedback_ideal
 
 .subckt renflo_core_feedback_ideal VDD VSS AGND INP INN STAGEP STAGEN FBP FBN MILLP MILLN OUTP OUTN
-+ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE
 xgm1 VDD VSS SUMP SUMN GPP GNP GPN GNN MILLP MILLN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_ota
-xgm2 VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC renflo_cm_gm
+xgm2 VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE
++ renflo_cm_gm
 xfb VSS AGND INP INN SUMP SUMN FBP FBN renflo_feedback_ideal
 .ends renflo_core_feedback_ideal
 
 .subckt renflo_feedback_ideal_top VDD VSS AGND IREF INP INN OUTP OUTN
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core_feedback_ideal
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core_feedback_ideal
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
 cw1 STAGEP VSS 50f

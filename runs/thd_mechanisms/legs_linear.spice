@@ -85,7 +85,7 @@ cw5 leadn VSS 20f
 .subckt renflo_legs_linear VDD VSS AGND IREF INP INN OUTP OUTN
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output_linear
 + pmos_id={outp_pmos_id} pmos_gm={outp_pmos_gm} pmos_gds={outp_pmos_gds} pmos_vgs={outp_pmos_vgs}
 + pmos_vds={outp_pmos_vds} pmos_cgg={outp_pmos_cgg} pmos_capbd={outp_pmos_capbd}

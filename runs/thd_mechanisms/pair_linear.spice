@@ -43,16 +43,17 @@ xcmnn MILLN GNN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=35.35
 .ends renflo_ota_pair_linear
 
 .subckt renflo_core_pair_linear VDD VSS AGND INP INN STAGEP STAGEN FBP FBN MILLP MILLN OUTP OUTN
-+ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC
++ GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE
 xgm1 VDD VSS SUMP SUMN GPP GNP GPN GNN MILLP MILLN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_ota_pair_linear
-xgm2 VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC renflo_cm_gm
+xgm2 VDD VSS AGND STAGEP STAGEN OUTP OUTN CMOP CMON NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE
++ renflo_cm_gm
 xfb VSS AGND INP INN SUMP SUMN FBP FBN renflo_feedback
 .ends renflo_core_pair_linear
 
 .subckt renflo_pair_linear VDD VSS AGND IREF INP INN OUTP OUTN
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN STAGEP STAGEN STAGEP STAGEN OUTP OUTN
-+ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC renflo_core_pair_linear
++ GPP GNP GPN GNN ICMP ICMN ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core_pair_linear
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
 cw1 STAGEP VSS 50f
