@@ -13,7 +13,7 @@ for tool in iverilog vvp; do
   fi
 done
 
-iverilog -g2012 -Wall -Wno-timescale -s trim_logic_tb -o "$run_dir/trim_logic.vvp" \
+iverilog -g2012 -Wall -s trim_logic_tb -o "$run_dir/trim_logic.vvp" \
   rtl/renflo_trim.sv bench/trim_logic.sv
 
 vvp -n "$run_dir/trim_logic.vvp" > "$run_dir/trim_logic.log" 2>&1 || {

@@ -233,3 +233,22 @@ The model read -123 to -151 dB at full scale (``make model-records`` of the prev
 * The gate-drive clamps' subthreshold current near rest, from a ramp up and down 60 mV about rest whose mean takes out the capacitive current.
 
 With the first two alone H2 agreed within 0.5 dB, but H3 at the fast corners was 12 dB low (the same plain ngspice copies at the five corners), and the mechanism copies above pointed at the legs and the clamps. The model_thd bench of ``signoff run signoff/renflo.toml`` (2026-12-25) now reads within 1 dB at full scale, 3 dB over it and 20 kHz at every corner, and ``make model-records`` agrees with ``make thd-level`` within 0.4 dB at -20 and -6 dB of full scale and at 5 and 10 kHz. The clip agreement moved from 3 to 20 % to 10 to 14 % of its allowance in the same run.
+
+Trim controller
+---------------
+
+Outputs that never moved under d_cosim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first smoke deck ran renflo_trim in ngspice through d_cosim and Icarus, and every output stayed at its initial value, even for a module that only copied its input to its output. The RTL had no timescale, so Icarus took its default unit of 1 s. With ```timescale 1ns / 1ps`` at the top of rtl/renflo_trim.sv the copy follows its input within a nanosecond and the search ends at the expected code.
+
+Per-corner slack in the final report
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Our final-report hook first asked ``report_worst_slack -corner``, which the installed OpenROAD refuses (STA-0562), since its timer names corners as scenes. The hook now writes ``report_checks -scenes CORNER -format slack_only`` for setup and hold at each corner, and flow/trim_flow.py takes the worst group of each.
+
+A failed step that make took as done
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+After the hook failed, a second ``make`` in the same work folder returned 0 without running the report again, because the failed step had left its log behind. flow/trim_flow.py therefore empties its work folder before every run, and fails on any report or log it can't find or read.
+
+The SDC is read from the flow's results
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flow copies the SDC into its results folder and reads that copy, so a ``source`` of a file beside the SDC stopped the flow at synth_odb. The derates are written in the SDC itself, and the flow's own write_sdc carries them into every later step (6_1_fill.sdc has them, and the report reader checks that).

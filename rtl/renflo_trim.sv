@@ -4,6 +4,10 @@
 // clocks, and strobes the comparator at the end of each trial to keep or clear the bit.
 // Between searches the code can be written from code_in, so a code found at test can
 // be restored at power-up.
+
+// Under d_cosim, Icarus's default unit of 1 s left every output at its initial value.
+`timescale 1ns / 1ps
+
 module renflo_trim_sar #(
     parameter int TRIAL_CLOCKS = 256
 ) (
