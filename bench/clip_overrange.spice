@@ -13,7 +13,7 @@ vemf EMF AGND dc 0 sin(0 {amplitude} 1k)
 rsource EMF INP 100
 vinn INN AGND 0
 
-xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+xdut VDD VSS AGND IREF INP INN OUTP OUTN VCCD VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo
 
 * OUTP loaded as usual, OUTN shorted to VSS, both through ammeters
 vsensep OUTP loadp 0

@@ -9,7 +9,7 @@ vemf EMF AGND dc 0 sin(0 1 1k)
 rsource EMF INP 100
 vinn INN AGND 0
 
-xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+xdut VDD VSS AGND IREF INP INN OUTP OUTN VCCD VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo
 
 * balanced load
 rloadp OUTP AGND 20k

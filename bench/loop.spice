@@ -13,6 +13,7 @@ Renflo loop bench: differential and common-mode loop gain
 
 * supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
+vccd VCCD 0 {vccd}
 vagnd agsrc 0 {vdd/2}
 
 * standard load
@@ -20,7 +21,7 @@ xag1 agsrc agnd1 agnd_reference
 xref1 VDD iref1 reference
 vemf1 emf1 agnd1 0
 rs1 emf1 inp1 100
-xdut1 VDD 0 agnd1 iref1 inp1 agnd1 outp1 outn1 renflo_probed
+xdut1 VDD 0 agnd1 iref1 inp1 agnd1 outp1 outn1 VCCD renflo_probed
 rlp1 outp1 agnd1 20k
 clp1 outp1 agnd1 {cload}
 rln1 outn1 agnd1 20k
@@ -31,7 +32,7 @@ xag2 agsrc agnd2 agnd_reference
 xref2 VDD iref2 reference
 vemf2 emf2 agnd2 0
 rs2 emf2 inp2 100
-xdut2 VDD 0 agnd2 iref2 inp2 agnd2 outp2 outn2 renflo_probed
+xdut2 VDD 0 agnd2 iref2 inp2 agnd2 outp2 outn2 VCCD renflo_probed
 vhp2 outp2 agnd2 0
 vhn2 outn2 agnd2 0
 
@@ -40,7 +41,7 @@ xag3 agsrc agnd3 agnd_reference
 xref3 VDD iref3 reference
 vemf3 emf3 agnd3 0
 rs3 emf3 inp3 100
-xdut3 VDD 0 agnd3 iref3 inp3 agnd3 outp3 outn3 renflo_probed
+xdut3 VDD 0 agnd3 iref3 inp3 agnd3 outp3 outn3 VCCD renflo_probed
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ Renflo loop bench with a grounded leg: common-mode loop gain
 
 * supply and the AGND source; each driver gets its own AGND network and IREF
 vdd VDD 0 {vdd}
+vccd VCCD 0 {vccd}
 vagnd agsrc 0 {vdd/2}
 
 * OUT- grounded, OUT+ loaded and 1 V above it (at 20 kOhm)
@@ -14,7 +15,7 @@ xag4 agsrc agnd4 agnd_reference
 xref4 VDD iref4 reference
 vemf4 emf4 agnd4 0.5
 rs4 emf4 inp4 100
-xdut4 VDD 0 agnd4 iref4 inp4 agnd4 outp4 outn4 renflo_probed
+xdut4 VDD 0 agnd4 iref4 inp4 agnd4 outp4 outn4 VCCD renflo_probed
 rlp4 outp4 agnd4 {rlive}
 clp4 outp4 agnd4 100p
 vgn4 outn4 0 0
@@ -24,7 +25,7 @@ xag5 agsrc agnd5 agnd_reference
 xref5 VDD iref5 reference
 vemf5 emf5 agnd5 -1
 rs5 emf5 inp5 100
-xdut5 VDD 0 agnd5 iref5 inp5 agnd5 outp5 outn5 renflo_probed
+xdut5 VDD 0 agnd5 iref5 inp5 agnd5 outp5 outn5 VCCD renflo_probed
 rlp5 outp5 agnd5 {rlive}
 clp5 outp5 agnd5 100p
 vgn5 outn5 0 0

@@ -5,13 +5,17 @@
 * The common-mode probe sits between Gm2's outputs and the folding nodes, where a
 * high-impedance drain drives a low-impedance source. Neither probe opens the Miller
 * loops or the sense taps, so both the stage and the pin terms stay closed.
-.subckt renflo_probed VDD VSS AGND IREF INP INN OUTP OUTN
+.subckt renflo_probed VDD VSS AGND IREF INP INN OUTP OUTN VCCD
 
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 xcore VDD VSS AGND INP INN STAGEP STAGEN FBP FBN STAGEP STAGEN OUTP OUTN
 + GPP GNP GPN GNN CMOP CMON ICMP ICMN NBIAS NCASC PBIAS PCASC TRIMA TRIMB SENSE renflo_core
 xoutp VDD VSS GPP GNP ABP ABN STAGEP OUTP renflo_output
 xoutn VDD VSS GPN GNN ABP ABN STAGEN OUTN renflo_output
+
+* trim, all inputs low
+xtrim VDD VSS VCCD AGND NBIAS PBIAS PCASC OUTP OUTN SENSE TRIMA TRIMB
++ VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo_trim_analog
 
 * differential probe
 vdmp FBP STAGEP dc 0 ac 0

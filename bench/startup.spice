@@ -1,13 +1,20 @@
 Renflo startup: idle outputs after a 20 us supply ramp
 .include netlist/renflo.spice
 
-* ramped supply and references
-vdd VDD 0 pwl(0 0 20u {vdd})
+* ramped supplies and references
+* The 1.8 V logic supply may come up well after VDD or well before it, which
+* vccd_delay sets (negative for VCCD first). Until VCCD is up the trim pins read low.
+.param vccd_delay=0
+.param vdd_start={max(0, -vccd_delay)}
+.param vccd_start={max(0, vccd_delay)}
+.csparam stop_time={max(vdd_start, vccd_start) + 300u}
+vdd VDD 0 pwl(0 0 {vdd_start+1n} 0 {vdd_start+20u} {vdd})
 vss VSS 0 0
+vccd VCCD 0 pwl(0 0 {vccd_start+1n} 0 {vccd_start+20u} {vccd})
 eagnd agnd_ref 0 VDD 0 0.5
 ragnd agnd_ref AGND 10
 cagnd AGND VSS 1u
-vrefsupply ref_supply 0 pwl(0 0 20u {vdd})
+vrefsupply ref_supply 0 pwl(0 0 {vdd_start+1n} 0 {vdd_start+20u} {vdd})
 iref ref_supply IREF 10u
 rref ref_supply IREF 10meg
 
@@ -16,7 +23,7 @@ vemf EMF AGND 0
 rsource EMF INP 100
 vinn INN AGND 0
 
-xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+xdut VDD VSS AGND IREF INP INN OUTP OUTN VCCD VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo
 
 * balanced load
 rloadp OUTP AGND 20k
@@ -26,7 +33,7 @@ cloadn OUTN AGND 100p
 
 .control
 set num_threads=1
-tran 0.5u 300u 0 0.5u
+tran 0.5u $&stop_time 0 0.5u
 
 let vod = abs(v(outp) - v(outn))
 let common = abs((v(outp) + v(outn))/2 - v(agnd))

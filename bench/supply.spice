@@ -3,6 +3,7 @@
 * IREF has its own source so that the VDD current is the driver's alone.
 vdd VDD 0 {vdd}
 vss VSS 0 0
+vccd VCCD 0 {vccd}
 eagnd agnd_ref 0 VDD 0 0.5
 ragnd agnd_ref AGND 10
 cagnd AGND VSS 1u

@@ -5,6 +5,7 @@ Renflo supply_rejection: 1 V ac on VDD with the input at AGND and a clean AGND
 * the outputs came through the driver.
 vdd VDD 0 dc {vdd} ac 1
 vss VSS 0 0
+vccd VCCD 0 {vccd}
 vagnd agnd_ref 0 {vdd/2}
 ragnd agnd_ref AGND 10
 cagnd AGND VSS 1u
@@ -17,7 +18,7 @@ vemf EMF AGND 0
 rsource EMF INP 100
 vinn INN AGND 0
 
-xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+xdut VDD VSS AGND IREF INP INN OUTP OUTN VCCD VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo
 
 * balanced load
 rloadp OUTP AGND 20k

@@ -104,8 +104,8 @@ def settled(columns):
 
 
 def top_cell():
-    """The top cell's text without its .include lines, for the cells in the netlist."""
-    text = (ROOT / "netlist" / "renflo.spice").read_text()
+    """The levels above the leaf cells without their .include lines, for the cells in the netlist."""
+    text = "\n".join((ROOT / "netlist" / name).read_text() for name in ("renflo_trim_analog.spice", "renflo.spice"))
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
@@ -838,7 +838,8 @@ def model_cell(parameters, osdi_module="renflo"):
     """A renflo subcircuit around the compiled model, for the same benches as the transistors."""
     fields = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
     return f""".model renflo_va {osdi_module} {fields}
-.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN
+.subckt renflo VDD VSS AGND IREF INP INN OUTP OUTN VCCD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM_EN TRIM_CLK CMP
 nmodel VDD VSS AGND IREF INP INN OUTP OUTN renflo_va
 .ends renflo
 """

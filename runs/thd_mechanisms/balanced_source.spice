@@ -14,7 +14,7 @@ rsourcep EMFP INP 100
 vemfn EMFN AGND dc 0 sin(0 {-pwr(10, level/20)/2} 1k)
 rsourcen EMFN INN 100
 
-xdut VDD VSS AGND IREF INP INN OUTP OUTN renflo
+xdut VDD VSS AGND IREF INP INN OUTP OUTN VCCD VSS VSS VSS VSS VSS VSS VSS VSS CMP renflo
 
 * balanced load
 rloadp OUTP AGND 20k

@@ -74,7 +74,7 @@ cagndref agndref VSS 1u
 irefref ref_supply irefref 10u
 rrefref ref_supply irefref 10meg
 rsourceref agndref inpref 100
-xref VDD VSS agndref irefref inpref agndref outpref outnref renflo
+xref VDD VSS agndref irefref inpref agndref outpref outnref VCCD VSS VSS VSS VSS VSS VSS VSS VSS cmpref renflo
 rloadpref outpref agndref 20k
 cloadpref outpref agndref 100p
 rloadnref outnref agndref 20k

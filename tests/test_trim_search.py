@@ -1,0 +1,124 @@
+"""Unit tests of the trim search bench's readings (bench/trim_search.py)."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "bench" / "trim_search.py"
+
+spec = importlib.util.spec_from_file_location("trim_search", SCRIPT)
+trim_search = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim_search)
+Error = trim_search.SimulationError
+
+HIGH = 1.8
+
+
+def pins(bits):
+    return [HIGH if bit == "1" else 0.0 for bit in bits]
+
+
+class Code(unittest.TestCase):
+
+    def test_known_codes(self):
+        # two's complement, TRIM5 first
+        self.assertEqual(trim_search.code_from_pins(pins("000000"), HIGH), 0)
+        self.assertEqual(trim_search.code_from_pins(pins("000001"), HIGH), 1)
+        self.assertEqual(trim_search.code_from_pins(pins("000010"), HIGH), 2)
+        self.assertEqual(trim_search.code_from_pins(pins("111111"), HIGH), -1)
+        self.assertEqual(trim_search.code_from_pins(pins("100000"), HIGH), -32)
+        self.assertEqual(trim_search.code_from_pins(pins("011111"), HIGH), 31)
+        self.assertEqual(trim_search.code_from_pins(pins("110110"), HIGH), -10)
+
+    def test_levels_at_a_lower_supply(self):
+        self.assertEqual(trim_search.code_from_pins([1.55, 0.05, 0, 0, 0, 1.5], 1.62), -31)
+
+    def test_round_trip(self):
+        for code in range(-32, 32):
+            bits = "".join(str(bit) for bit in trim_search.pin_levels(code))
+            self.assertEqual(trim_search.code_from_pins(pins(bits), HIGH), code)
+
+    def test_code_out_of_range_fails(self):
+        for code in (-33, 32):
+            with self.assertRaises(Error):
+                trim_search.pin_levels(code)
+
+    def test_pin_between_levels_fails(self):
+        with self.assertRaises(Error):
+            trim_search.code_from_pins([0, 0, 0.9, 0, 0, 0], HIGH)
+
+    def test_missing_or_garbled_pins_fail(self):
+        with self.assertRaises(Error):
+            trim_search.code_from_pins(pins("00000"), HIGH)
+        with self.assertRaises(Error):
+            trim_search.code_from_pins([0, 0, float("nan"), 0, 0, 0], HIGH)
+
+
+class Worst(unittest.TestCase):
+
+    def test_largest_magnitude_with_its_sign(self):
+        self.assertEqual(trim_search.worst([0.1, -0.3, 0.2]), -0.3)
+        self.assertEqual(trim_search.worst([-0.3, 0.1, 0.2]), -0.3)
+        self.assertEqual(trim_search.worst([0.05, 0.4]), 0.4)
+        self.assertEqual(trim_search.worst([0.4, 0.05]), 0.4)
+
+    def test_empty_or_garbled_fails(self):
+        with self.assertRaises(Error):
+            trim_search.worst([])
+        with self.assertRaises(Error):
+            trim_search.worst([0.1, float("nan")])
+
+
+class Names(unittest.TestCase):
+
+    def test_temperature_suffixes(self):
+        self.assertEqual(trim_search.temperature_name(-40), "m40")
+        self.assertEqual(trim_search.temperature_name(27), "27")
+        self.assertEqual(trim_search.temperature_name(85), "85")
+
+
+class Deck(unittest.TestCase):
+
+    def test_search_and_read_decks(self):
+        search = trim_search.deck("h.spice", "n.spice", 1.8, "search", "light", "100p", 1e6, 27)
+        self.assertIn("rloadp OUTP AGND 1meg", search)
+        self.assertIn("vstart start_a 0 pwl(0 0 2e-05 0 2.001e-05 1.8)", search)
+        self.assertIn("vload load_a 0 0\n", search)
+        self.assertIn("option temp=27", search)
+        self.assertIn("t_done", search)
+        read = trim_search.deck("h.spice", "n.spice", 1.8, "read", "standard", "1n", 5e5, -40, code=-3)
+        self.assertIn("rloadp OUTP AGND 20k", read)
+        self.assertIn("cloadp OUTP AGND 1n", read)
+        self.assertIn("vstart start_a 0 pwl(0 0 2e-05 0 2.001e-05 0)", read)
+        self.assertIn("option temp=-40", read)
+        self.assertNotIn("t_done", read)
+        # -3 is 111101
+        for bit, level in zip(range(5, -1, -1), ("1.8", "1.8", "1.8", "1.8", "0", "1.8")):
+            self.assertIn(f"vcode{bit} code_a{bit} 0 {level}\n", read)
+
+    def test_search_lasts_seven_trials(self):
+        search = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 1e6, 27)
+        stop = 20e-6 + 7 * 256e-6 + 1.8e-3 + 2e-6
+        self.assertIn(f"tran 1u {stop:.9g} 0 1u", search)
+        slow = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 5e5, 27)
+        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 1.8e-3 + 2e-6:.9g} 0 1u", slow)
+
+
+class Command(unittest.TestCase):
+
+    def test_fails_outside_signoff(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        with tempfile.TemporaryDirectory() as folder:
+            run = subprocess.run([sys.executable, str(SCRIPT)], cwd=folder, env=environment,
+                                 capture_output=True, text=True, check=False)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn(" = ", run.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
