@@ -5,8 +5,9 @@ Renflo startup: idle outputs after a 20 us supply ramp
 * The 1.8 V logic supply may come up well after VDD or well before it, which
 * vccd_delay sets (negative for VCCD first). Until VCCD is up the trim pins read low.
 .param vccd_delay=0
-.param vdd_start={max(0, -vccd_delay)}
-.param vccd_start={max(0, vccd_delay)}
+.param shift={vccd_delay}
+.param vdd_start={max(0, -shift)}
+.param vccd_start={max(0, shift)}
 .csparam stop_time={max(vdd_start, vccd_start) + 300u}
 vdd VDD 0 pwl(0 0 {vdd_start+1n} 0 {vdd_start+20u} {vdd})
 vss VSS 0 0
