@@ -39,7 +39,7 @@ fi
 
 # The sign-off command, the simulators, the layout tools and the SKY130 kit are
 # part of the machine image and can't be installed from a registry.
-for tool in signoff ngspice openvaf magic netgen klayout; do
+for tool in signoff ngspice openvaf magic netgen klayout iverilog vvp yosys openroad; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not on PATH" >&2
     status=1
@@ -47,6 +47,14 @@ for tool in signoff ngspice openvaf magic netgen klayout; do
 done
 if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
   echo "setup: the SKY130 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
+  status=1
+fi
+if [ ! -f /usr/local/lib/ngspice/ivlng.so ]; then
+  echo "setup: ngspice has no Icarus co-simulation library (ivlng.so)" >&2
+  status=1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+  echo "setup: the OpenROAD flow is not at ${FLOW_HOME:-/opt/orfs/flow}" >&2
   status=1
 fi
 exit $status
