@@ -252,3 +252,22 @@ After the hook failed, a second ``make`` in the same work folder returned 0 with
 The SDC is read from the flow's results
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The flow copies the SDC into its results folder and reads that copy, so a ``source`` of a file beside the SDC stopped the flow at synth_odb. The derates are written in the SDC itself, and the flow's own write_sdc carries them into every later step (6_1_fill.sdc has them, and the report reader checks that).
+
+Trim search
+-----------
+
+A comparator that never reached the controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first search on transistors ended at code +31 with the output common mode at +1.96 V. The comparator decided correctly, but CMP stayed near 1 mV. ngspice keeps event nodes and analog nodes in one namespace without regard to case, so the bridge's digital node ``cmp`` was the pin ``CMP`` itself. Every event node of bench/trim_search.py now starts with ``d_``, and the search at tt ends at code 0 with the light load's common mode at -28 mV (``signoff sim signoff/renflo.toml trim_search --corner tt``).
+
+d_cosim survives one analysis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A second ``tran`` in the same ngspice process, with or without ``reset``, leaves d_cosim with no Icarus ports (a warning of 0 inputs and 0 outputs), and the controller's outputs stay low. We therefore run each analysis in its own process from the same deck. The devices and their order are the same and the seed is the run's, so every process draws the same mismatch. The bench runs the read at 27 C both at the end of the search and in a process of its own, and fails if the two differ by more than 2 mV.
+
+Node names that differ only in case
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The DAC testbench put ammeters between TRIMA and a node ``trima``, which ngspice reads as the same node, and every run stopped on a shorted source. The DAC's side of each ammeter is now ``dac_a`` and ``dac_b``.
+
+The model's decks and the VCCD supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file.

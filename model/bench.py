@@ -11,6 +11,7 @@ and SIGNOFF_VDD for the corner, and both exit non-zero when a simulation fails.
 import argparse
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -97,8 +98,10 @@ def peak(values):
 
 def model_text(parameters, vdd):
     require(OSDI.is_file(), f"{OSDI} is missing: run make model")
-    # Gear integration: trapezoidal steps ring on the model's stiff PI and gate nodes
-    return f".param vdd={vdd}\n.options method=gear\n" + extract.model_cell(parameters)
+    # Gear integration: trapezoidal steps ring on the model's stiff PI and gate nodes.
+    # The model leaves the trim pins open, so VCCD only needs a value for the supply file.
+    vccd = os.environ.get("SIGNOFF_VCCD", "1.8")
+    return f".param vdd={vdd} vccd={vccd}\n.options method=gear\n" + extract.model_cell(parameters)
 
 
 def model_run(folder, parameters, stop_ms, vdd, held_at="VSS"):
