@@ -25,7 +25,7 @@ module trim_logic_tb;
   localparam real NULL_MARGIN_CODES = 0.25;
 
   localparam int OFFSET_COUNT = 73;
-  localparam int FIXED_CASES = 11;
+  localparam int FIXED_CASES = 17;
   localparam int EXPECTED_CASES = OFFSET_COUNT + FIXED_CASES;
 
   logic       clk = 1'b0;
@@ -149,6 +149,26 @@ module trim_logic_tb;
     code_in = ~value;
   endtask
 
+  // After a write the register holds the code while the search load is on for 2T
+  // clocks, then done rises. poke_clock > 0 pulses start at that clock of the phase.
+  task automatic check_settle(input string name, input logic signed [5:0] value,
+                              input int poke_clock = 0);
+    string error = "";
+    for (int k = 1; k <= 2 * TRIAL_CLOCKS + 8 && error == ""; k++) begin
+      if (k == poke_clock) start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      if (code !== value || strobe !== 1'b0)
+        error = $sformatf("code %0d strobe %b at clock %0d after writing %0d", code, strobe, k, value);
+      else if (k < 2 * TRIAL_CLOCKS && (busy !== 1'b1 || enable !== 1'b1 || done !== 1'b0))
+        error = $sformatf("busy %b, enable %b, done %b at clock %0d of the settling phase", busy, enable, done, k);
+      else if (k >= 2 * TRIAL_CLOCKS && (busy !== 1'b0 || enable !== 1'b0 || done !== 1'b1))
+        error = $sformatf("busy %b, enable %b, done %b at clock %0d, after the settling phase", busy, enable, done, k);
+    end
+    cases_run++;
+    if (error != "") fail($sformatf("%s: %s", name, error));
+  endtask
+
   // A trial ends after clock 2T for the MSB, then every T clocks
   function automatic bit is_trial_end(input int k);
     return k == 2 * TRIAL_CLOCKS ||
@@ -242,25 +262,23 @@ module trim_logic_tb;
     end
 
     // load when idle, then over a searched code
-    begin
-      values = '{-6'sd17, 6'sd31, -6'sd32, 6'sd0, 6'sd5};
-      error = "";
-      foreach (values[i]) begin
-        write_code(values[i]);
-        idle_clocks(5);
-        if (code !== values[i] || done !== 1'b0 || busy !== 1'b0 || enable !== 1'b0)
-          error = $sformatf("code %0d done %b busy %b after writing %0d", code, done, busy, values[i]);
-      end
-      cases_run++;
-      if (error != "") fail($sformatf("load when idle: %s", error));
+    values = '{-6'sd17, 6'sd31, -6'sd32, 6'sd0, 6'sd5};
+    foreach (values[i]) begin
+      write_code(values[i]);
+      check_settle($sformatf("load of %0d when idle", values[i]), values[i]);
     end
 
     run_search("search before override", 23.0, "", 0, result);
     write_code(6'sd9);
-    idle_clocks(5);
+    check_settle("load over a searched code", 6'sd9);
+
+    // start while the written code settles is ignored
+    write_code(-6'sd3);
+    check_settle("start while settling", -6'sd3, 100);
+    idle_clocks(3 * TRIAL_CLOCKS);
     cases_run++;
-    if (code !== 6'sd9 || done !== 1'b0)
-      fail($sformatf("load over a searched code: code %0d done %b, expected 9 and low", code, done));
+    if (code !== -6'sd3 || busy !== 1'b0 || done !== 1'b1)
+      fail($sformatf("start while settling: code %0d busy %b done %b later, expected -3, low, high", code, busy, done));
 
     // start and load while busy are ignored
     run_search("reference search", -37.0, "", 0, first);

@@ -14,9 +14,9 @@ fed by bridges with 2 ns edges through 200 ohm into the TRIM pins.
 d_cosim loses its Icarus ports on a second analysis in the same ngspice process
 (a `reset` or a second `tran` leaves it with 0 inputs and 0 outputs), so each analysis
 is its own process from the same deck: the same devices in the same order under the same
-seed, and so the same mismatch. The read at 27 C with the light load is run both ways
-(at the end of the search's own transient, and in a process of its own that loads the
-code), and the bench fails unless the two agree within AGREEMENT_V.
+seed, and so the same mismatch. The read at 27 C with the light load starts from the
+search's operating point, and the bench fails unless the two untrimmed common modes there
+agree within AGREEMENT_V.
 
 Run under signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
 SIGNOFF_VCCD are the corner's. Prints "name = value" figures; exits non-zero when any
@@ -47,12 +47,12 @@ T_START = 20e-6                 # start (search) or load (read) rises
 T_PULSE = 5e-6                  # load's width in a read
 SOURCE_OHMS = 200               # between each bridge and its pin
 
-# after the search, or after the load, the common mode settles for this long with the
-# light load (time constant about 130 us on the extracted core) and the standard one
-SETTLE = {"light": 1.8e-3, "standard": 0.4e-3}
+# After a written code's settling phase the common mode settles for this long. With the
+# light load the slowest sample's time constant is about 460 us at -40 C.
+SETTLE = {"light": 2.0e-3, "standard": 0.4e-3}
 LOADS = {"light": "1meg", "standard": "20k"}
-WINDOW = 0.2e-3                 # the average at the end of a transient
-AGREEMENT_V = 2e-3              # search's own read against the separate read at 27 C
+WINDOW = 0.1e-3                 # the average at the end of a transient
+AGREEMENT_V = 1e-3              # untrimmed common mode, search against the read at 27 C
 TEMPERATURES = (-40, 27, 85)
 MEASURED = ("vcm_untrimmed", "vcm_end", "vcm_before", "busy_end", "done_end",
             "pin5", "pin4", "pin3", "pin2", "pin1", "pin0", "enable_end")
@@ -106,8 +106,8 @@ def deck(header, netlist, vccd, mode, load, cload, clock_hz, temp, code=0):
     """One analysis: a search (mode "search") or a loaded code held (mode "read")."""
     search = mode == "search"
     trial = TRIAL_CLOCKS / clock_hz
-    busy_time = (TRIALS * trial) if search else 0.0
-    stop = T_START + busy_time + SETTLE[load] + 2e-6
+    busy_time = TRIALS * trial if search else 2 * trial
+    stop = T_START + busy_time + (2 * WINDOW if search else SETTLE[load]) + 2e-6
     high = f"{vccd:.6g}"
     start_level = high if search else "0"
     load_wave = (f"pwl(0 0 {T_START:g} 0 {T_START + 10e-9:g} {high} {T_START + T_PULSE:g} {high} "
@@ -187,9 +187,9 @@ meas tran enable_end find v(trim_en) at={stop:.9g}
 """
 
 
-def simulate(folder, name, text, vccd, temp):
+def simulate(folder, name, text, vccd, temp, transient_op=False):
     """Runs one deck; returns its values, after checking the temperature it ran at."""
-    values, log = run_deck(folder, name, text)
+    values, log = run_deck(folder, name, text, transient_op=transient_op)
     wanted = f"TEMP = {temp:.6f}"
     if wanted not in log:
         raise SimulationError(f"{name}: the log has no analysis at {temp:g} C")
@@ -198,6 +198,8 @@ def simulate(folder, name, text, vccd, temp):
     extract.need(values, *MEASURED)
     if values["busy_end"] > 0.3 * vccd or values["enable_end"] > 0.3 * vccd:
         raise SimulationError(f"{name}: the controller is still busy at the end")
+    if values["done_end"] < 0.7 * vccd:
+        raise SimulationError(f"{name}: done is low at the end")
     return values
 
 
@@ -234,21 +236,22 @@ def main():
     found = simulate(folder, "search", deck(header, netlist, vccd, "search", "light", args.cload, clock_hz, 27),
                      vccd, 27)
     code = code_from_pins([found[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
-    if found["done_end"] < 0.7 * vccd or "t_done" not in found:
+    if "t_done" not in found:
         raise SimulationError("search: done never rose")
     figures = {
         "code": code,
         "search_us": (found["t_done"] - T_START) * 1e6,
         "vcm_untrimmed_v": found["vcm_untrimmed"],
-        "vcm_search_27_v": found["vcm_end"],
     }
-    drifts = [found["vcm_end"] - found["vcm_before"]]
+    drifts = []
     for load in reads:
         read = {}
         for temp in TEMPERATURES:
             name = f"read_{load}_{temperature_name(temp)}"
+            # The written code and its settling phase set the state that is read, so an
+            # operating point that needed ngspice's transient fallback is only a start.
             values = simulate(folder, name, deck(header, netlist, vccd, "read", load, args.cload, clock_hz, temp, code),
-                              vccd, temp)
+                              vccd, temp, transient_op=True)
             held = code_from_pins([values[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
             if held != code:
                 raise SimulationError(f"{name}: the register holds {held}, not the loaded {code}")
@@ -256,9 +259,9 @@ def main():
             drifts.append(values["vcm_end"] - values["vcm_before"])
             figures[f"vcm_{load}_{temperature_name(temp)}_v"] = values["vcm_end"]
         figures[f"vcm_{load}_v"] = abs(worst(list(read.values())))
-        if load == "light" and abs(read[27] - found["vcm_end"]) > AGREEMENT_V:
-            raise SimulationError(f"the read at 27 C ({read[27]:.4f} V) and the search's own "
-                                  f"({found['vcm_end']:.4f} V) differ: the mismatch was not kept")
+            if load == "light" and temp == 27 and abs(values["vcm_untrimmed"] - found["vcm_untrimmed"]) > AGREEMENT_V:
+                raise SimulationError(f"{name}: untrimmed common mode {values['vcm_untrimmed']:.4f} V against the "
+                                      f"search's {found['vcm_untrimmed']:.4f} V: the mismatch was not kept")
     figures["settle_drift_mv"] = abs(worst(drifts)) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -3,7 +3,9 @@
 // on, tries each bit of the offset-binary code from the MSB down for a fixed number of
 // clocks, and strobes the comparator at the end of each trial to keep or clear the bit.
 // Between searches the code can be written from code_in, so a code found at test can
-// be restored at power-up.
+// be restored at power-up. A written code is followed by a settling phase as long as the
+// MSB trial, with the search load on and the comparator idle, because with light loads
+// the driver can otherwise hold an untrimmed common mode from before the write.
 
 // Under d_cosim, Icarus's default unit of 1 s left every output at its initial value.
 `timescale 1ns / 1ps
@@ -34,6 +36,7 @@ module renflo_trim_sar #(
 
   logic                   reset_meta, reset_sync_n;
   logic                   start_last;
+  logic                   settling;
   logic [2:0]             bit_index;
   logic [COUNT_WIDTH-1:0] remaining;
 
@@ -60,6 +63,7 @@ module renflo_trim_sar #(
       done       <= 1'b0;
       strobe     <= 1'b0;
       start_last <= 1'b1;
+      settling   <= 1'b0;
       bit_index  <= '0;
       remaining  <= '0;
     end else begin
@@ -74,8 +78,15 @@ module renflo_trim_sar #(
         bit_index <= 3'd5;
         remaining <= COUNT_WIDTH'(2 * TRIAL_CLOCKS - 1);
       end else if (load && !busy) begin
-        code <= code_in;
-        done <= 1'b0;
+        code      <= code_in;
+        busy      <= 1'b1;
+        done      <= 1'b0;
+        settling  <= 1'b1;
+        remaining <= COUNT_WIDTH'(2 * TRIAL_CLOCKS - 1);
+      end else if (trial_end && settling) begin
+        busy     <= 1'b0;
+        done     <= 1'b1;
+        settling <= 1'b0;
       end else if (trial_end) begin
         // cmp high means the output common mode is above AGND, so the trial bit of
         // the offset-binary code is cleared. The code's MSB is that bit inverted.
@@ -91,7 +102,7 @@ module renflo_trim_sar #(
         end
       end else if (busy) begin
         remaining <= remaining - 1'b1;
-        if (remaining == COUNT_WIDTH'(STROBE_CLOCKS))
+        if (remaining == COUNT_WIDTH'(STROBE_CLOCKS) && !settling)
           strobe <= 1'b1;
       end
     end

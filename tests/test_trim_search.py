@@ -103,10 +103,14 @@ class Deck(unittest.TestCase):
 
     def test_search_lasts_seven_trials(self):
         search = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 1e6, 27)
-        stop = 20e-6 + 7 * 256e-6 + 1.8e-3 + 2e-6
+        stop = 20e-6 + 7 * 256e-6 + 0.2e-3 + 2e-6
         self.assertIn(f"tran 1u {stop:.9g} 0 1u", search)
         slow = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 5e5, 27)
-        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 1.8e-3 + 2e-6:.9g} 0 1u", slow)
+        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 0.2e-3 + 2e-6:.9g} 0 1u", slow)
+
+    def test_read_waits_for_the_settling_phase(self):
+        read = trim_search.deck("h", "n", 1.8, "read", "standard", "100p", 1e6, 85, code=4)
+        self.assertIn(f"tran 1u {20e-6 + 2 * 256e-6 + 0.4e-3 + 2e-6:.9g} 0 1u", read)
 
 
 class Command(unittest.TestCase):
