@@ -258,10 +258,10 @@ def main():
             read[temp] = values["vcm_end"]
             drifts.append(values["vcm_end"] - values["vcm_before"])
             figures[f"vcm_{load}_{temperature_name(temp)}_v"] = values["vcm_end"]
-        figures[f"vcm_{load}_v"] = abs(worst(list(read.values())))
             if load == "light" and temp == 27 and abs(values["vcm_untrimmed"] - found["vcm_untrimmed"]) > AGREEMENT_V:
                 raise SimulationError(f"{name}: untrimmed common mode {values['vcm_untrimmed']:.4f} V against the "
                                       f"search's {found['vcm_untrimmed']:.4f} V: the mismatch was not kept")
+        figures[f"vcm_{load}_v"] = abs(worst(list(read.values())))
     figures["settle_drift_mv"] = abs(worst(drifts)) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
