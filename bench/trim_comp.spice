@@ -1,4 +1,4 @@
-Renflo trim_comp: SENSE behind 19 kOhm and 1.8 pF against AGND, offset by bisection, decisions at 1 mV to 0.4 V, kickback, enabled and disabled current
+Renflo trim_comp: SENSE behind 19 kOhm and 1.8 pF against AGND, input capacitance enabled and disabled, offset by bisection, decisions 1 mV to 0.4 V beside the offset, kickback, enabled and disabled current
 .include netlist/renflo_bias.spice
 .include netlist/renflo_trim_comp.spice
 
@@ -7,10 +7,13 @@ Renflo trim_comp: SENSE behind 19 kOhm and 1.8 pF against AGND, offset by bisect
 xbias VDD VSS IREF NBIAS NCASC PBIAS PCASC ABP ABN renflo_bias
 
 * sense node as in the core: AGND plus a step source and a bisection offset
-* The steps come a microsecond before each rising clock edge from 8 us on.
+* The steps come a microsecond before each rising clock edge from 8 us on. The
+* last one, 1 mV after -0.4 V, comes 3.5 us before its edge and shows that the
+* preamplifier recovers from overload well inside a trial's settling time (about
+* 256 us); with its 1 MOhm source resistors it takes longer than 1 us.
 vbisect bisect AGND dc 0 ac 1
 vstep sdrive bisect pwl(0 0 7u 0 7.01u 1m 11u 1m 11.01u -1m 15u -1m 15.01u 2m
-+ 19u 2m 19.01u -2m 23u -2m 23.01u 0.4 27u 0.4 27.01u -0.4 31u -0.4 31.01u 0)
++ 19u 2m 19.01u -2m 23u -2m 23.01u 0.4 27u 0.4 27.01u -0.4 28.5u -0.4 28.51u 1m)
 rsense sdrive SENSE 19k
 csense SENSE AGND 1.8p
 vkick SENSE INP 0
@@ -35,24 +38,30 @@ set num_threads=1
 * Figures that must outlive a plot are kept in variables, since each analysis
 * starts a new plot.
 
-* input capacitance, enabled with the clock low
+* input capacitance at 100 kHz, enabled with the clock low, then disabled
 op
 let level = v(VDD)/2
 set half = $&level
+let level = v(VDD)
+set vsup = $&level
 ac lin 1 100k 100k
 let cap = 1e15*imag(i(vkick)/v(INP))/(2*3.14159265*1e5)
-echo "cap_in_ff = $&cap"
-op
-let d0 = v(xdut.dp) - v(xdut.dm)
-set d0 = $&d0
-alter vbisect dc = 0.001
-op
-let pre = 1e3*$d0/(v(xdut.dp) - v(xdut.dm) - $d0)*1e-3
-echo "preamp_mv = $&pre"
-let lat = v(xdut.dp) - v(xdut.dm)
-alter vbisect dc = 0
+set cap_enabled = $&cap
+alter @ven[pwl] = [ 0 0 1 0 ]
+ac lin 1 100k 100k
+let cap = 1e15*imag(i(vkick)/v(INP))/(2*3.14159265*1e5)
+set cap_disabled = $&cap
+alter @ven[pwl] = [ 0 $vsup 35e-6 $vsup 35.005e-6 0 ]
+let cap_in_ff = max($cap_enabled, $cap_disabled)
+let cap_in_disabled_ff = $cap_disabled
+echo "cap_in_ff = $&cap_in_ff"
+echo "cap_in_disabled_ff = $&cap_in_disabled_ff"
 
-* offset: 14 halvings of +-20 mV, one decision at 4 us each
+* offset: 14 halvings of +-20 mV, one decision each on a clock edge at 0.2 us
+* The latch resolves a small imbalance in about a nanosecond, and with ngspice's
+* default steps its own error decided, by up to 16 mV at ss_cold. Every decision
+* here runs with steps of at most 0.2 ns.
+alter @vclk[pulse] = [ 0 $vsup 0.2e-6 5e-9 5e-9 2e-6 4e-6 ]
 set low = -0.02
 set high = 0.02
 set valid = 1
@@ -60,9 +69,9 @@ repeat 14
   let middle = ($low + $high)/2
   set middle = $&middle
   alter vbisect dc = $middle
-  tran 5n 5.5u
+  tran 0.2n 0.5u 0 0.2n
   let out_level = -1
-  meas tran out_level find v(OUT) at=5.5u
+  meas tran out_level find v(OUT) at=0.5u
   if out_level lt -0.5
     set valid = 0
   end
@@ -72,14 +81,17 @@ repeat 14
     set low = $middle
   end
 end
+let centre = ($low + $high)/2
+set centre = $&centre
 if $valid eq 1
-  let offset_mv = 1e3*($low + $high)/2
+  let offset_mv = 1e3*$centre
   echo "offset_mv = $&offset_mv"
 end
-alter vbisect dc = 0
 
-* decisions, kickback and current
-tran 1n 44u
+* decisions, kickback and current, with the steps taken from the offset
+alter vbisect dc = $centre
+alter @vclk[pulse] = [ 0 $vsup 4e-6 5e-9 5e-9 2e-6 4e-6 ]
+tran 0.2n 44u 0 0.2n
 let half = $half
 let decided = v(OUT) + v(xdut.outb)
 
@@ -89,7 +101,7 @@ set delay_weak = 0
 set resolved = 0
 set wrong = 0
 set edge = 8
-foreach expect 1 0 1 0 1 0 0
+foreach expect 1 0 1 0 1 0 1
   let start = ($edge - 0.5)*1e-6
   let sample = ($edge + 1.5)*1e-6
   let delay = -1
@@ -106,15 +118,13 @@ foreach expect 1 0 1 0 1 0 0
       set delay_weak = $&worst
     end
   end
-  if $edge ge 16 and $edge le 28
-    if out_level gt $half and $expect eq 0
-      let count = $wrong + 1
-      set wrong = $&count
-    end
-    if out_level lt $half and $expect eq 1
-      let count = $wrong + 1
-      set wrong = $&count
-    end
+  if out_level gt $half and $expect eq 0
+    let count = $wrong + 1
+    set wrong = $&count
+  end
+  if out_level lt $half and $expect eq 1
+    let count = $wrong + 1
+    set wrong = $&count
   end
   let next = $edge + 4
   set edge = $&next

@@ -14,23 +14,49 @@ xmnc2 nc eni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 xmpc3 clki clkb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmnc3 clki clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* preamplifier tail, 2 uA from NBIAS, switched at its source
-xmpt pt NBIAS pts VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmps pts eni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* preamplifier bias, 1 uA from NBIAS into a PMOS diode, and the 2 uA tail from it
+xmbn pg NBIAS pgs VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmbs pgs eni VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmbp pg pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmpt ptc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmps pt enb ptc VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* input pair in weak inversion, 80 um2 each for the offset
-xmip dp INP pt VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
-xmim dm INM pt VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
+* input switches
+* Open while disabled, so that the sense node sees a few femtofarads instead of the
+* pair's gates, which then sit at INM. The INM side copies the INP side, so that
+* both gates take the latch's kick through equal paths.
+xmtpn INP eni gp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtpp INP enb gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmhp gp enb INM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtmn INM eni gm VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtmp INM enb gm VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmhm gm enb INM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* diode loads at high Vov, for a gain near 15
-xmlp dp dp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmlm dm dm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* input pair, 288 um2 each for the offset, each body on its own source
+* With 0.33 V across each degeneration resistor the sources follow the gates to
+* within a tenth, so the gate capacitance seen at INP is a tenth of the pair's.
+* An NMOS pair with its body at VSS follows only to about three quarters.
+xmip dp gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=28.8 as=28.8 pd=97.2 ps=97.2
+xmim dm gm sm sm sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=28.8 as=28.8 pd=97.2 ps=97.2
+xrdp pt sp VSS sky130_fd_pr__res_high_po w=1 l=1000
+xrdm pt sm VSS sky130_fd_pr__res_high_po w=1 l=1000
+
+* load resistors, 2 MOhm for a gain near 5
+xrlp dp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrlm dm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+
+* neutralization
+* Each drain swings about 2.5 times the input, so the gate-drain overlap of the pair
+* would count three and a half times at INP. A capacitor from each gate to the other
+* drain takes that charge back.
+xcnp gp dm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcnm gm dp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * StrongARM latch
 * DM is the higher preamplifier output when INP > INM, so XA falls then.
 xmlt lt clki VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmla pa dm lt VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmlb pb dp lt VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmla pa dm lt VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xmlb pb dp lt VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xmxa xa xb pa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmxb xb xa pb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmya xa xb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -55,6 +81,9 @@ cw2 eni VSS 20f
 cw3 clkb VSS 20f
 cw4 clki VSS 20f
 cw5 pt VSS 20f
+cw13 pg VSS 20f
+cw14 gp VSS 5f
+cw15 gm VSS 5f
 cw6 dp VSS 20f
 cw7 dm VSS 20f
 cw8 pa VSS 20f
