@@ -22,7 +22,7 @@ LAYOUT_NETLISTS := netlist/renflo_core.spice netlist/renflo_ota.spice netlist/re
 BENCH_NEEDS := $(GDS) $(if $(filter model_%,$(BENCH)),$(OSDI))
 
 .PHONY: setup function bench layout layout-plot model test crossings light-load records \
-  thd-level thd-mechanisms model-records datasheet clean
+  thd-level thd-mechanisms model-records trim-records trim-record datasheet clean
 
 setup:
 	bash tools/setup.sh
@@ -101,6 +101,21 @@ model-records: setup $(GDS) $(OSDI)
 	-signoff run model/records.toml $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) model/records.py --tables build/signoff/renflo-model-records/spec/values.csv \
 	  model/thd_level.csv model/records.md model/thd_frequency.csv
+
+# the trim search over the mismatch run with 10 m of cable at 1 MHz and at 500 kHz, outside
+# CI, and its record; the 100 pF row of the record comes from TRIM_MAIN when that folder
+# holds a run of the trim_search bench. make trim-record rewrites the record alone.
+TRIM_OUT ?= build/signoff/renflo-trim-search
+TRIM_MAIN ?= build/signoff/renflo
+TRIM_MAIN_RUN ?= signoff run $(CONFIG)
+trim-records: setup $(GDS)
+	-signoff run runs/trim_search.toml -j $(or $(JOBS),3) --out $(TRIM_OUT)
+	$(MAKE) trim-record
+
+trim-record:
+	$(PYTHON) runs/trim_records.py --markdown runs/trim_search.md \
+	  --run $(TRIM_OUT)/spec "signoff run runs/trim_search.toml" \
+	  $(if $(wildcard $(TRIM_MAIN)/spec/values.csv),--run $(TRIM_MAIN)/spec "$(TRIM_MAIN_RUN)")
 
 # the datasheet's table and curves from the last sign-off run, make light-load,
 # make model-records and make thd-level

@@ -1,0 +1,1 @@
+* extracted renflo_core stands here
