@@ -46,6 +46,7 @@ class Run:
     folder: Path
     date: str
     extracted: list
+    schematic: list
     statuses: dict = dataclasses.field(default_factory=dict)
     samples: dict = dataclasses.field(default_factory=dict)
     failed: dict = dataclasses.field(default_factory=dict)
@@ -95,7 +96,17 @@ def read_table(path):
 
 
 def status_of(table, row, values, path):
-    """The table's line for a row with a lone max, found by its worst, place and least."""
+    """The table's line for a row with a lone max.
+
+    A row with values is found by its worst, place and least. A row without any has an
+    empty line, told from the others only by its words, so it takes the status that all
+    the empty lines share.
+    """
+    if not values:
+        statuses = {line.get("Status") for line in table if not line.get("Worst")}
+        if len(statuses) != 1:
+            raise RecordError(f"{path}: no single status for row {row}, which has no values")
+        return {"Status": statuses.pop()}
     worst = f"{max(value for _, value in values):.5g}"
     least = f"{min(value for _, value in values):.5g}"
     places = {where for where, value in values if f"{value:.5g}" == worst}
@@ -105,22 +116,25 @@ def status_of(table, row, values, path):
     raise RecordError(f"{path}: no line for row {row}")
 
 
-def read_figures(path):
-    """The "name = value" figures that the bench printed into a sample's command.log."""
+def read_sample(path):
+    """The bench's figures from a sample's command.log, or None and the bench's last words."""
     if not path.is_file():
         raise RecordError(f"{path}: not found")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+    for line in lines:
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
         if match and match.group(1) in FIGURES:
             figures[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
+    if not figures:
+        return None, lines[-1] if lines else "an empty log"
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
     if figures["code"] != int(figures["code"]) or not -32 <= figures["code"] <= 31:
         raise RecordError(f"{path}: code {figures['code']:g} is no 6-bit code")
     figures["code"] = int(figures["code"])
-    return figures
+    return figures, ""
 
 
 def sample_number(where):
@@ -135,6 +149,33 @@ def folder_of(where):
     return re.sub(r"[^\w.+-]", "_", where)
 
 
+def read_netlists(folder):
+    """Cells extracted and cells from schematics, from the netlists that the run used."""
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: not found")
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("*.spice")):
+        name, _, kind = path.name.removesuffix(".spice").partition(".")
+        (schematic if kind == "schematic" else extracted).append(name)
+    return extracted, schematic
+
+
+def read_bench(folder):
+    """{where: figures} of the samples that ran and {number: last words} of those that failed."""
+    samples, failed = {}, {}
+    for sample in folder.iterdir():
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", sample.name)
+        if not sample.is_dir() or not match:
+            continue
+        figures, words = read_sample(sample / "command.log")
+        if figures is None:
+            failed[int(match.group(2))] = words
+        else:
+            samples[f"{match.group(1)} sample {match.group(2)}"] = figures
+    ordered = dict(sorted(samples.items(), key=lambda item: sample_number(item[0])))
+    return ordered, dict(sorted(failed.items()))
+
+
 def read_run(spec, command):
     """The configurations that one run's spec folder holds."""
     spec = Path(spec)
@@ -143,41 +184,31 @@ def read_run(spec, command):
     table = read_table(spec / "table.md")
     stamp = values_path.stat().st_mtime
     date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
-    cells = spec.parent / "cells"
-    extracted = sorted(folder.name for folder in cells.iterdir() if (folder / "flat.spice").is_file()) \
-        if cells.is_dir() else []
-    run = Run(command, spec, date, extracted)
+    run = Run(command, spec, date, *read_netlists(spec.parent / "netlists"))
 
     for configuration in CONFIGURATIONS:
-        present = {load: values[row] for load, row in configuration.rows.items() if row in values}
-        if not present:
+        folder = spec / configuration.bench
+        if not folder.is_dir():
             continue
-        if len(present) != len(configuration.rows):
-            raise RecordError(f"{values_path}: {configuration.bench} has only the {', '.join(present)} row")
-        samples = {}
-        for load, pairs in present.items():
-            row = configuration.rows[load]
-            run.statuses[row] = status_of(table, row, pairs, spec / "table.md")
-            for where, value in pairs:
-                log = spec / configuration.bench / folder_of(where) / "command.log"
-                figures = samples.get(where) or read_figures(log)
-                if not math.isclose(figures[f"vcm_{load}_v"], value, rel_tol=1e-5, abs_tol=1e-9):
-                    raise RecordError(f"{log}: vcm_{load}_v is {figures[f'vcm_{load}_v']:g}, "
-                                      f"values.csv has {value:g} for row {row}")
-                samples[where] = figures
-        if set(samples) != {where for where, _ in present["light"]} \
-                or set(samples) != {where for where, _ in present["standard"]}:
-            raise RecordError(f"{values_path}: the rows of {configuration.bench} hold different samples")
-        run.samples[configuration.bench] = dict(sorted(samples.items(), key=lambda item: sample_number(item[0])))
+        samples, failed = read_bench(folder)
+        if not samples and not failed:
+            raise RecordError(f"{folder}: no samples")
 
-        # a sample whose bench failed has a folder and no values
-        bench_folder = spec / configuration.bench
-        names = {folder_of(where) for where in samples}
-        failed = [folder.name for folder in bench_folder.iterdir()
-                  if folder.is_dir() and re.fullmatch(r"\w+_sample_\d+", folder.name) and folder.name not in names]
-        run.failed[configuration.bench] = sorted(int(name.rsplit("_", 1)[1]) for name in failed)
+        # values.csv holds the rows only when every sample ran
+        for load, row in configuration.rows.items():
+            pairs = values.get(row, [])
+            run.statuses[row] = status_of(table, row, pairs, spec / "table.md")
+            if pairs and {where for where, _ in pairs} != set(samples):
+                raise RecordError(f"{values_path}: row {row} holds other samples than {folder}")
+            for where, value in pairs:
+                printed = samples[where][f"vcm_{load}_v"]
+                if not math.isclose(printed, value, rel_tol=1e-5, abs_tol=1e-9):
+                    raise RecordError(f"{folder / folder_of(where)}: vcm_{load}_v is {printed:g}, "
+                                      f"values.csv has {value:g} for row {row}")
+        run.samples[configuration.bench] = samples
+        run.failed[configuration.bench] = failed
     if not run.samples:
-        raise RecordError(f"{values_path}: no row of the trim search")
+        raise RecordError(f"{spec}: no bench of the trim search")
     return run
 
 
@@ -208,18 +239,21 @@ def millivolts(value):
     return f"{1e3 * value:.1f}"
 
 
+def escaped(text):
+    return text.replace("|", "\\|")
+
+
 def sample_name(where):
     return str(sample_number(where))
 
 
-def netlist_of(run, row):
-    status = run.statuses[row].get("Status", "")
-    words = re.search(r"\bon the (\w+)", status)
-    said = f"on the {words.group(1)}" if words else f"as {status!r}"
-    text = f"The run's table gives its rows {said}"
+def netlists_of(run):
+    parts = []
     if run.extracted:
-        text += f", and {', '.join(run.extracted)} was extracted from its layout"
-    return text + "."
+        parts.append(f"{', '.join(run.extracted)} extracted from the layout")
+    if run.schematic:
+        parts.append(f"{', '.join(run.schematic)} from their schematics")
+    return " and ".join(parts)
 
 
 def section(configuration, run):
@@ -227,25 +261,32 @@ def section(configuration, run):
     if run is None:
         return lines + ["No run of this configuration was given when this record was written.", ""]
     samples = run.samples[configuration.bench]
-    light = configuration.rows["light"]
-    lines += [
-        f"Bench {configuration.bench}, {len(samples)} samples, from `{run.command}` of {run.date}. "
-        f"{netlist_of(run, light)}",
-        "",
-    ]
     failed = run.failed[configuration.bench]
-    if failed:
-        names = ", ".join(str(number) for number in failed)
-        lines += [f"The bench failed on sample {names}, which the figures below leave out.", ""]
+    lines += [
+        f"Bench {configuration.bench}, from `{run.command}` of {run.date}, with {netlists_of(run)}. "
+        f"{len(samples)} of {len(samples) + len(failed)} samples ran.",
+        "",
+        "| Row | Worst of the samples that ran | Status in the run's table |",
+        "|---|---|---|",
+    ]
+    for load, row in configuration.rows.items():
+        worst = f"{millivolts(max(figures[f'vcm_{load}_v'] for figures in samples.values()))} mV" if samples else "none"
+        lines.append(f"| {row} | {worst} | {run.statuses[row].get('Status', '')} |")
+    lines.append("")
 
-    lines += ["| Row | Limit | Worst | Status |", "|---|---|---|---|"]
-    for load in LOADS:
-        line = run.statuses[configuration.rows[load]]
-        lines.append(f"| {configuration.rows[load]} | {line.get('Limit', '')} {line.get('Unit', '')} | "
-                     f"{line.get('Worst', '')} {line.get('Unit', '')} | {line.get('Status', '')} |")
+    if failed:
+        lines += [
+            "The bench stopped on these samples, and the figures below leave them out:",
+            "",
+            "| Sample | The bench's last words |",
+            "|---|---|",
+        ]
+        lines += [f"| {number} | {escaped(words)} |" for number, words in failed.items()]
+        lines.append("")
+    if not samples:
+        return lines
 
     lines += [
-        "",
         "Trimmed Vcm - AGND, in mV, with the code found at 27 C held:",
         "",
         "| Load per leg | Temperature | Worst | Sample | Least | Greatest | Sigma |",
@@ -254,8 +295,9 @@ def section(configuration, run):
     for load, resistance in LOADS.items():
         for suffix, temperature in TEMPERATURES:
             found = spread(samples, f"vcm_{load}_{suffix}_v")
-            lines.append(f"| {resistance} | {temperature} | {millivolts(found['worst'])} | {sample_name(found['where'])} | "
-                         f"{millivolts(found['least'])} | {millivolts(found['greatest'])} | {millivolts(found['sigma'])} |")
+            lines.append(f"| {resistance} | {temperature} | {millivolts(found['worst'])} | "
+                         f"{sample_name(found['where'])} | {millivolts(found['least'])} | "
+                         f"{millivolts(found['greatest'])} | {millivolts(found['sigma'])} |")
 
     search = spread(samples, "search_us")
     untrimmed = spread(samples, "vcm_untrimmed_v")
@@ -267,8 +309,7 @@ def section(configuration, run):
         "",
         f"Codes found, with the number of samples at each: {codes_found(samples)}. {took} "
         f"Untrimmed, averaged over the 19 us before the search starts, the common mode was "
-        f"{millivolts(untrimmed['least'])} to "
-        f"{millivolts(untrimmed['greatest'])} mV.",
+        f"{millivolts(untrimmed['least'])} to {millivolts(untrimmed['greatest'])} mV.",
         "",
         "The five samples with the largest offset, by abs(code) and then by the untrimmed common mode "
         "(mV):",

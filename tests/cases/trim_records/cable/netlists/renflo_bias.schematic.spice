@@ -1,0 +1,1 @@
+* renflo_bias from its schematic

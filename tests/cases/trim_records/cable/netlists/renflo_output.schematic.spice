@@ -1,0 +1,1 @@
+* renflo_output from its schematic

@@ -1,0 +1,1 @@
+* renflo_core as extracted

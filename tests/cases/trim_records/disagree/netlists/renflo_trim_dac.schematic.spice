@@ -1,0 +1,1 @@
+* renflo_trim_dac from its schematic

@@ -1,1 +1,0 @@
-* extracted renflo_core stands here

@@ -1,0 +1,2 @@
+* trim search, cut short before the bench wrote its log
+.end
