@@ -48,10 +48,15 @@ T_PULSE = 5e-6                  # load's width in a read
 SOURCE_OHMS = 200               # between each bridge and its pin
 
 # After a written code's settling phase the common mode settles for this long. With the
-# light load the slowest sample's time constant is about 460 us at -40 C.
-SETTLE = {"light": 2.0e-3, "standard": 0.4e-3}
+# light load the slowest sample's time constant is about 460 us at -40 C, so 3 ms is six
+# and a half of them.
+SETTLE = {"light": 3.0e-3, "standard": 0.4e-3}
 LOADS = {"light": "1meg", "standard": "20k"}
 WINDOW = 0.1e-3                 # the average at the end of a transient
+CLOCK_SPARE = 10e-6             # a read's clock runs this long past its settling phase
+# Longest step. While the clock runs its edges every half period set the steps; after a
+# read's clock stops the common mode moves with time constants of 20 us and more.
+MAX_STEP = {"search": 1e-6, "read": 5e-6}
 AGREEMENT_V = 1e-3              # untrimmed common mode, search against the read at 27 C
 TEMPERATURES = (-40, 27, 85)
 MEASURED = ("vcm_untrimmed", "vcm_end", "vcm_before", "busy_end", "done_end",
@@ -108,6 +113,10 @@ def deck(header, netlist, vccd, mode, load, cload, clock_hz, temp, code=0):
     trial = TRIAL_CLOCKS / clock_hz
     busy_time = TRIALS * trial if search else 2 * trial
     stop = T_START + busy_time + (2 * WINDOW if search else SETTLE[load]) + 2e-6
+    # A read's clock stops CLOCK_SPARE after its settling phase should have ended; a
+    # controller still busy at the end of the run fails the read.
+    clock_stop = stop if search else T_START + busy_time + CLOCK_SPARE
+    step = MAX_STEP["search" if search else "read"]
     high = f"{vccd:.6g}"
     start_level = high if search else "0"
     load_wave = (f"pwl(0 0 {T_START:g} 0 {T_START + 10e-9:g} {high} {T_START + T_PULSE:g} {high} "
@@ -140,7 +149,13 @@ cloadn OUTN AGND {cload}
 * controller in Icarus; its ports are pins_in[10:0] and pins_out[9:0], MSB first.
 * Event nodes share one namespace with the analog nodes, case aside, so each is d_...
 vclkctl clk_ctl 0 0
-aclk clk_ctl d_clk clock
+aclk clk_ctl d_osc_out clock
+* The clock runs until the search ends or a read's settling phase has ended, then
+* stops, so that the rest of a read takes long steps; the registers hold their state.
+vrun run_a 0 pwl(0 {high} {clock_stop:.9g} {high} {clock_stop + 10e-9:.9g} 0)
+arun [run_a] [d_run] bridge_in
+aclkgate [d_osc_out d_run] d_clk clock_gate
+.model clock_gate d_and(rise_delay=1e-9 fall_delay=1e-9)
 .model clock d_osc(cntl_array=[-1 1] freq_array=[{clock_hz:g} {clock_hz:g}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-9 fall_delay=1e-9)
 vrst rst_a 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 10e-9:g} {high})
@@ -166,7 +181,7 @@ rclk bclk TRIM_CLK {SOURCE_OHMS}
 
 .control
 option temp={temp:g}
-tran 1u {stop:.9g} 0 1u
+tran 1u {stop:.9g} 0 {step:g}
 let common = (v(outp) + v(outn))/2 - v(agnd)
 meas tran vcm_untrimmed avg common from=1u to={T_START - 1e-6:g}
 meas tran vcm_end avg common from={stop - WINDOW:.9g} to={stop:.9g}

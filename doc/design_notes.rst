@@ -262,7 +262,7 @@ The first search on transistors ended at code +31 with the output common mode at
 
 d_cosim survives one analysis
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-A second ``tran`` in the same ngspice process, with or without ``reset``, leaves d_cosim with no Icarus ports (a warning of 0 inputs and 0 outputs), and the controller's outputs stay low. We therefore run each analysis in its own process from the same deck. The devices and their order are the same and the seed is the run's, so every process draws the same mismatch. The bench runs the read at 27 C both at the end of the search and in a process of its own, and fails if the two differ by more than 2 mV.
+A second ``tran`` in the same ngspice process, with or without ``reset``, leaves d_cosim with no Icarus ports (a warning of 0 inputs and 0 outputs), and the controller's outputs stay low. We therefore run each analysis in its own process from the same deck. The devices and their order are the same and the seed is the run's, so every process draws the same mismatch. The untrimmed common mode, read before the search starts or the code is written, is therefore the same in every process, and the bench fails if the search's and the light read's at 27 C differ by more than 1 mV.
 
 Node names that differ only in case
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,3 +271,7 @@ The DAC testbench put ammeters between TRIMA and a node ``trima``, which ngspice
 The model's decks and the VCCD supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file.
+
+Reads paced by a clock they no longer needed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A sample of the 30-sample run took about 6.5 minutes, and the three light-load reads took two thirds of it: the 1 MHz clock kept running through the 2 ms of free settling, and its edges held ngspice's steps to half a microsecond. After a written code's settling phase the registers hold their state, so each read's clock now stops 10 us after that phase (a controller still busy at the end fails the read), and the read's steps may grow to 5 us. A light-load read took 65 s and now takes about 10 s, with the same figures on sample 1 to 0.01 mV (``signoff sim signoff/renflo.toml trim_search --corner tt --samples 2``), and the free settling grew to 3 ms, six and a half of the slowest time constant.

@@ -104,13 +104,25 @@ class Deck(unittest.TestCase):
     def test_search_lasts_seven_trials(self):
         search = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 1e6, 27)
         stop = 20e-6 + 7 * 256e-6 + 0.2e-3 + 2e-6
-        self.assertIn(f"tran 1u {stop:.9g} 0 1u", search)
+        self.assertIn(f"tran 1u {stop:.9g} 0 1e-06", search)
+        # the search's clock runs to the end
+        self.assertIn(f"vrun run_a 0 pwl(0 1.8 {stop:.9g} 1.8 ", search)
         slow = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 5e5, 27)
-        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 0.2e-3 + 2e-6:.9g} 0 1u", slow)
+        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 0.2e-3 + 2e-6:.9g} 0 1e-06", slow)
 
     def test_read_waits_for_the_settling_phase(self):
         read = trim_search.deck("h", "n", 1.8, "read", "standard", "100p", 1e6, 85, code=4)
-        self.assertIn(f"tran 1u {20e-6 + 2 * 256e-6 + 0.4e-3 + 2e-6:.9g} 0 1u", read)
+        self.assertIn(f"tran 1u {20e-6 + 2 * 256e-6 + 0.4e-3 + 2e-6:.9g} 0 5e-06", read)
+        light = trim_search.deck("h", "n", 1.8, "read", "light", "100p", 1e6, 85, code=4)
+        self.assertIn(f"tran 1u {20e-6 + 2 * 256e-6 + 3e-3 + 2e-6:.9g} 0 5e-06", light)
+
+    def test_read_clock_stops_after_the_settling_phase(self):
+        # 512 clocks of 1 us after load at 20 us, and 10 us to spare; at 500 kHz twice as long
+        read = trim_search.deck("h", "n", 1.8, "read", "light", "100p", 1e6, 27, code=4)
+        self.assertIn(f"vrun run_a 0 pwl(0 1.8 {20e-6 + 512e-6 + 10e-6:.9g} 1.8 ", read)
+        slow = trim_search.deck("h", "n", 1.8, "read", "light", "100p", 5e5, 27, code=4)
+        self.assertIn(f"vrun run_a 0 pwl(0 1.8 {20e-6 + 1024e-6 + 10e-6:.9g} 1.8 ", slow)
+        self.assertIn("aclkgate [d_osc_out d_run] d_clk clock_gate", read)
 
 
 class Command(unittest.TestCase):
