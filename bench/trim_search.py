@@ -26,6 +26,7 @@ simulation or reading fails.
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -202,9 +203,43 @@ meas tran enable_end find v(trim_en) at={stop:.9g}
 """
 
 
-def simulate(folder, name, text, vccd, temp, transient_op=False):
+# Icarus under d_cosim can't go back in time. When ngspice cuts a step that Icarus has
+# already run through, the shim prints this and waits until ngspice catches up.
+REVERSAL = re.compile(r"Error: time reversal \(([^()>]*)->([^()]*)\) in Icarus Shim VPI!")
+
+
+def reversal_tolerated(line, period):
+    """True for the shim's time-reversal notice when Icarus ran ahead by less than a clock.
+
+    Within one clock of the cut step Icarus can have seen only the edges that ngspice then
+    gives it again, so the controller at most counts one clock twice; the search time
+    check in main() finds that. A reversal of a clock or more fails, and so does a notice
+    whose times can't be read.
+    """
+    match = REVERSAL.fullmatch(line.strip())
+    if match is None:
+        return False
+    try:
+        ahead, target = float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise SimulationError(f"unreadable time reversal: {line.strip()}") from None
+    if not (math.isfinite(ahead) and math.isfinite(target)) or not 0 < ahead - target < period:
+        raise SimulationError(f"time reversal of a clock period or more: {line.strip()}")
+    return True
+
+
+def simulate(folder, name, text, vccd, temp, period, transient_op=False):
     """Runs one deck; returns its values, after checking the temperature it ran at."""
-    values, log = run_deck(folder, name, text, transient_op=transient_op)
+    reversals = []
+
+    def tolerated(line):
+        if reversal_tolerated(line, period):
+            reversals.append(line)
+            return True
+        return False
+
+    values, log = run_deck(folder, name, text, transient_op=transient_op, tolerated=tolerated)
+    values["reversals"] = len(reversals)
     wanted = f"TEMP = {temp:.6f}"
     if wanted not in log:
         raise SimulationError(f"{name}: the log has no analysis at {temp:g} C")
@@ -216,6 +251,18 @@ def simulate(folder, name, text, vccd, temp, transient_op=False):
     if values["done_end"] < 0.7 * vccd:
         raise SimulationError(f"{name}: done is low at the end")
     return values
+
+
+def check_search_time(seconds, clock_hz):
+    """A search lasts its trials' clocks and up to one more, to the first edge after start.
+
+    One clock counted twice or lost makes it a clock shorter or longer, and fails.
+    """
+    period = 1 / clock_hz
+    expected = TRIALS * TRIAL_CLOCKS * period
+    if not (math.isfinite(seconds) and expected < seconds <= expected + period * (1 + 1e-6)):
+        raise SimulationError(f"search: done rose {seconds * 1e6:.4g} us after start, not within the clock "
+                              f"after {expected * 1e6:.6g} us")
 
 
 def compile_rtl(folder):
@@ -248,14 +295,18 @@ def main():
         raise SimulationError(f"SIGNOFF_VCCD: {error}") from error
     compile_rtl(folder)
 
+    period = 1 / clock_hz
     found = simulate(folder, "search", deck(header, netlist, vccd, "search", "light", args.cload, clock_hz, 27),
-                     vccd, 27)
+                     vccd, 27, period)
     code = code_from_pins([found[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
     if "t_done" not in found:
         raise SimulationError("search: done never rose")
+    search = found["t_done"] - T_START
+    check_search_time(search, clock_hz)
+    reversals = found["reversals"]
     figures = {
         "code": code,
-        "search_us": (found["t_done"] - T_START) * 1e6,
+        "search_us": search * 1e6,
         "vcm_untrimmed_v": found["vcm_untrimmed"],
     }
     drifts = []
@@ -266,7 +317,8 @@ def main():
             # The written code and its settling phase set the state that is read, so an
             # operating point that needed ngspice's transient fallback is only a start.
             values = simulate(folder, name, deck(header, netlist, vccd, "read", load, args.cload, clock_hz, temp, code),
-                              vccd, temp, transient_op=True)
+                              vccd, temp, period, transient_op=True)
+            reversals += values["reversals"]
             held = code_from_pins([values[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
             if held != code:
                 raise SimulationError(f"{name}: the register holds {held}, not the loaded {code}")
@@ -278,6 +330,7 @@ def main():
                                       f"search's {found['vcm_untrimmed']:.4f} V: the mismatch was not kept")
         figures[f"vcm_{load}_v"] = abs(worst(list(read.values())))
     figures["settle_drift_mv"] = abs(worst(drifts)) * 1e3
+    figures["time_reversals"] = reversals
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -33,8 +33,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(folder, name, text, osdi=None, transient_op=False):
-    """Runs one deck in folder on one thread; returns its printed values and log."""
+def run_deck(folder, name, text, osdi=None, transient_op=False, tolerated=None):
+    """Runs one deck in folder on one thread; returns its printed values and log.
+
+    A log line that starts with "error" fails the run, unless tolerated(line) is true;
+    tolerated may itself raise SimulationError for a line it knows but can't accept.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
     (folder / ".spiceinit").write_text(init)
@@ -47,6 +51,8 @@ def run_deck(folder, name, text, osdi=None, transient_op=False):
         raise SimulationError(f"{name}: ngspice exited with {run.returncode}")
     for line in log.splitlines():
         lowered = line.lower()
+        if lowered.startswith("error") and tolerated is not None and tolerated(line):
+            continue
         if lowered.startswith("error") or "simulation interrupted" in lowered or "no such vector" in lowered:
             raise SimulationError(f"{name}: {line.strip()}")
         if not transient_op and ("transient op" in lowered or "transient operating point" in lowered):

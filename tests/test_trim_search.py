@@ -125,6 +125,86 @@ class Deck(unittest.TestCase):
         self.assertIn("aclkgate [d_osc_out d_run] d_clk clock_gate", read)
 
 
+class Reversal(unittest.TestCase):
+
+    def test_less_than_a_clock_is_tolerated(self):
+        # the notices of sample 19 of a 30-sample run at 1 MHz
+        line = "Error: time reversal (0.0018125->0.001811747374) in Icarus Shim VPI!"
+        self.assertTrue(trim_search.reversal_tolerated(line, 1e-6))
+        self.assertTrue(trim_search.reversal_tolerated(line + "\n", 1e-6))
+
+    def test_a_clock_or_more_fails(self):
+        # 1.5 us at 1 MHz fails; the same at 500 kHz is less than a clock
+        line = "Error: time reversal (0.0018125->0.001811) in Icarus Shim VPI!"
+        with self.assertRaises(Error):
+            trim_search.reversal_tolerated(line, 1e-6)
+        self.assertTrue(trim_search.reversal_tolerated(line, 2e-6))
+
+    def test_times_in_the_wrong_order_fail(self):
+        # Icarus behind ngspice is no reversal that the shim prints
+        with self.assertRaises(Error):
+            trim_search.reversal_tolerated("Error: time reversal (0.001811->0.0018125) in Icarus Shim VPI!", 1e-6)
+
+    def test_garbled_times_fail(self):
+        for line in ("Error: time reversal (0.00181x->0.0018) in Icarus Shim VPI!",
+                     "Error: time reversal (nan->0.0018) in Icarus Shim VPI!",
+                     "Error: time reversal (->0.0018) in Icarus Shim VPI!"):
+            with self.assertRaises(Error, msg=line):
+                trim_search.reversal_tolerated(line, 1e-6)
+
+    def test_other_errors_are_not_tolerated(self):
+        self.assertFalse(trim_search.reversal_tolerated("Error: no such vector trim5", 1e-6))
+        self.assertFalse(trim_search.reversal_tolerated("Error: time reversal in something else", 1e-6))
+
+
+class RunDeck(unittest.TestCase):
+    """A deck that prints the shim's notice passes only with the notice tolerated."""
+
+    DECK = """* notice
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+echo "Error: time reversal (2e-06->1.5e-06) in Icarus Shim VPI!"
+echo "value = 1"
+.endc
+.end
+"""
+
+    def test_tolerated_notice(self):
+        with tempfile.TemporaryDirectory() as folder:
+            seen = []
+
+            def tolerated(line):
+                seen.append(line)
+                return trim_search.reversal_tolerated(line, 1e-6)
+
+            values, _ = trim_search.run_deck(Path(folder), "notice", self.DECK, tolerated=tolerated)
+            self.assertEqual(values["value"], 1.0)
+            self.assertEqual(len(seen), 1)
+
+    def test_notice_fails_without_tolerance(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(Error):
+                trim_search.run_deck(Path(folder), "notice", self.DECK)
+            with self.assertRaises(Error):
+                trim_search.run_deck(Path(folder), "notice", self.DECK,
+                                     tolerated=lambda line: trim_search.reversal_tolerated(line, 0.2e-6))
+
+
+class SearchTime(unittest.TestCase):
+
+    def test_search_time_within_the_clock_after_its_trials(self):
+        # 7 x 256 clocks and the first edge half a clock after start, at 1 MHz and 500 kHz
+        trim_search.check_search_time(1792.5e-6 + 2e-9, 1e6)
+        trim_search.check_search_time(3585e-6 + 2e-9, 5e5)
+
+    def test_a_clock_counted_twice_or_lost_fails(self):
+        for seconds in (1791.5e-6, 1793.5e-6, 1792e-6, 896.25e-6, float("nan")):
+            with self.assertRaises(Error, msg=seconds):
+                trim_search.check_search_time(seconds, 1e6)
+
+
 class Command(unittest.TestCase):
 
     def test_fails_outside_signoff(self):
