@@ -55,9 +55,11 @@ SETTLE = {"light": 3.0e-3, "standard": 0.4e-3}
 LOADS = {"light": "1meg", "standard": "20k"}
 WINDOW = 0.1e-3                 # the average at the end of a transient
 CLOCK_SPARE = 10e-6             # a read's clock runs this long past its settling phase
-# Longest step. While the clock runs its edges every half period set the steps; after a
-# read's clock stops the common mode moves with time constants of 20 us and more.
-MAX_STEP = {"search": 1e-6, "read": 5e-6}
+# Longest step. A search's is 0.4 of a clock period, so that no step holds more than one
+# clock edge (see reversal_tolerated). A read's clock only times the settling phase, and
+# after it stops the common mode moves with time constants of 20 us and more.
+SEARCH_STEP = 0.4               # of a clock period
+READ_STEP = 5e-6
 AGREEMENT_V = 1e-3              # untrimmed common mode, search against the read at 27 C
 TEMPERATURES = (-40, 27, 85)
 MEASURED = ("vcm_untrimmed", "vcm_end", "vcm_before", "busy_end", "done_end",
@@ -98,6 +100,11 @@ def pin_levels(code):
     return [(value >> (5 - index)) & 1 for index in range(6)]
 
 
+def max_step(mode, clock_hz):
+    """ngspice's longest step in a search or a read."""
+    return SEARCH_STEP / clock_hz if mode == "search" else READ_STEP
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     if not values:
@@ -117,7 +124,7 @@ def deck(header, netlist, vccd, mode, load, cload, clock_hz, temp, code=0):
     # A read's clock stops CLOCK_SPARE after its settling phase should have ended; a
     # controller still busy at the end of the run fails the read.
     clock_stop = stop if search else T_START + busy_time + CLOCK_SPARE
-    step = MAX_STEP["search" if search else "read"]
+    step = max_step(mode, clock_hz)
     high = f"{vccd:.6g}"
     start_level = high if search else "0"
     load_wave = (f"pwl(0 0 {T_START:g} 0 {T_START + 10e-9:g} {high} {T_START + T_PULSE:g} {high} "
@@ -208,13 +215,15 @@ meas tran enable_end find v(trim_en) at={stop:.9g}
 REVERSAL = re.compile(r"Error: time reversal \(([^()>]*)->([^()]*)\) in Icarus Shim VPI!")
 
 
-def reversal_tolerated(line, period):
-    """True for the shim's time-reversal notice when Icarus ran ahead by less than a clock.
+def reversal_tolerated(line, limit):
+    """True for the shim's time-reversal notice when Icarus ran ahead by less than limit.
 
-    Within one clock of the cut step Icarus can have seen only the edges that ngspice then
-    gives it again, so the controller at most counts one clock twice; the search time
-    check in main() finds that. A reversal of a clock or more fails, and so does a notice
-    whose times can't be read.
+    Icarus runs ahead by at most the step that ngspice cut. In a search the longest step
+    is 0.4 of a clock period, so a cut step held at most one edge, and ngspice gives it
+    again with the same level: the limit there is half a period. A read's clock only
+    times its settling phase, which a clock more or less doesn't change, and the read
+    checks the code held and the controller idle at the end; its limit is its longest
+    step. A longer reversal fails, and so does a notice whose times can't be read.
     """
     match = REVERSAL.fullmatch(line.strip())
     if match is None:
@@ -223,17 +232,20 @@ def reversal_tolerated(line, period):
         ahead, target = float(match.group(1)), float(match.group(2))
     except ValueError:
         raise SimulationError(f"unreadable time reversal: {line.strip()}") from None
-    if not (math.isfinite(ahead) and math.isfinite(target)) or not 0 < ahead - target < period:
-        raise SimulationError(f"time reversal of a clock period or more: {line.strip()}")
+    if not (math.isfinite(ahead) and math.isfinite(target)) or not 0 < ahead - target < limit:
+        raise SimulationError(f"time reversal of {limit * 1e6:.3g} us or more: {line.strip()}")
     return True
 
 
-def simulate(folder, name, text, vccd, temp, period, transient_op=False):
-    """Runs one deck; returns its values, after checking the temperature it ran at."""
+def simulate(folder, name, text, vccd, temp, limit, transient_op=False):
+    """Runs one deck; returns its values, after checking the temperature it ran at.
+
+    limit is the longest time reversal of the Icarus shim that the deck tolerates.
+    """
     reversals = []
 
     def tolerated(line):
-        if reversal_tolerated(line, period):
+        if reversal_tolerated(line, limit):
             reversals.append(line)
             return True
         return False
@@ -297,7 +309,7 @@ def main():
 
     period = 1 / clock_hz
     found = simulate(folder, "search", deck(header, netlist, vccd, "search", "light", args.cload, clock_hz, 27),
-                     vccd, 27, period)
+                     vccd, 27, period / 2)
     code = code_from_pins([found[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
     if "t_done" not in found:
         raise SimulationError("search: done never rose")
@@ -317,7 +329,7 @@ def main():
             # The written code and its settling phase set the state that is read, so an
             # operating point that needed ngspice's transient fallback is only a start.
             values = simulate(folder, name, deck(header, netlist, vccd, "read", load, args.cload, clock_hz, temp, code),
-                              vccd, temp, period, transient_op=True)
+                              vccd, temp, READ_STEP, transient_op=True)
             reversals += values["reversals"]
             held = code_from_pins([values[f"pin{bit}"] for bit in range(5, -1, -1)], vccd)
             if held != code:

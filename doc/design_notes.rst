@@ -275,3 +275,23 @@ The testbenches' supply file gained VCCD, and the model's clip deck stopped on a
 Reads paced by a clock they no longer needed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A sample of the 30-sample run took about 6.5 minutes, and the three light-load reads took two thirds of it: the 1 MHz clock kept running through the 2 ms of free settling, and its edges held ngspice's steps to half a microsecond. After a written code's settling phase the registers hold their state, so each read's clock now stops 10 us after that phase (a controller still busy at the end fails the read), and the read's steps may grow to 5 us. A light-load read took 65 s and now takes about 10 s, with the same figures on sample 1 to 0.01 mV (``signoff sim signoff/renflo.toml trim_search --corner tt --samples 2``), and the free settling grew to 3 ms, six and a half of the slowest time constant.
+
+Icarus ahead of a step that ngspice cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first 30-sample run three samples stopped on "Error: time reversal (A->B) in Icarus Shim VPI!", printed where the controller's outputs switch the search load and the comparator off. ngspice had cut a step that Icarus had already run through, and the shim waits until ngspice catches up. With the reads' steps at 5 us the reversal reached 3.8 us, and with the search's at 1 us 0.75 us, which spans a falling clock edge: ngspice then gives Icarus that edge and the next rising one again, a clock counted twice. An analog pulse as the clock, whose edges are breakpoints, would bound the reversal too, but its 2000 breakpoints a millisecond made a trial search more than five times slower (over 270 s against 45 s for sample 1). The search's steps are now at most 0.4 of a clock period, so a cut step holds at most the one edge that Icarus sees again at the same level, and the bench accepts a reversal shorter than half a period; a search that lasts a clock more or less than its 1792 clocks fails. A read's clock only times its settling phase, so a read accepts a reversal shorter than its 5 us step and checks the code held and the controller idle at the end. Every other line that starts with "Error" still fails the deck.
+
+Trim blocks
+-----------
+
+The comparator's load on the sense node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first comparator had an NMOS pair of 80 um2 a device on the sense node and added 145 fF to it, over the architecture's 0.1 pF. Its pair is now PMOS, 288 um2 a device for the offset, each on its own source behind 1 MOhm, so that the source follows the gate and the pair's gate capacitance counts about a tenth; cross-coupled 3.5 x 3.5 um MIM capacitors from each gate to the other drain take back the Miller charge of the gate-drain overlap, and transmission gates open the input while the comparator is disabled. The trim_comp bench reads 40 to 67 fF enabled and 1.4 to 1.6 fF disabled over the five corners, and an offset of -1.87 to +2.93 mV over 30 mismatch samples at tt, sigma 1.41 mV (``signoff sim signoff/renflo.toml trim_comp``).
+
+Decisions taken by the simulator's steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The comparator bench's offset bisection read up to 16 mV at ss_cold with ngspice's default steps: the latch resolves an imbalance of a few millivolts in about a nanosecond, and the integration error of a long step decided instead. Each decision now runs with steps of at most 0.2 ns, and at every corner the decisions 1 mV either side of the bisected offset come out right.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+With the 1 MOhm source resistors the preamplifier needs more than a microsecond to recover after 0.4 V at its input, and a 1 mV decision 1 us after such an overload came out wrong. In the search the sense node moves with the common-mode loop's tens of microseconds and each trial settles for 256 clocks, so the bench now gives the 1 mV decision after an overload 3.5 us, and every corner decides it right.
+

@@ -104,11 +104,11 @@ class Deck(unittest.TestCase):
     def test_search_lasts_seven_trials(self):
         search = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 1e6, 27)
         stop = 20e-6 + 7 * 256e-6 + 0.2e-3 + 2e-6
-        self.assertIn(f"tran 1u {stop:.9g} 0 1e-06", search)
+        self.assertIn(f"tran 1u {stop:.9g} 0 4e-07", search)
         # the search's clock runs to the end
         self.assertIn(f"vrun run_a 0 pwl(0 1.8 {stop:.9g} 1.8 ", search)
         slow = trim_search.deck("h", "n", 1.8, "search", "light", "100p", 5e5, 27)
-        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 0.2e-3 + 2e-6:.9g} 0 1e-06", slow)
+        self.assertIn(f"tran 1u {20e-6 + 7 * 512e-6 + 0.2e-3 + 2e-6:.9g} 0 8e-07", slow)
 
     def test_read_waits_for_the_settling_phase(self):
         read = trim_search.deck("h", "n", 1.8, "read", "standard", "100p", 1e6, 85, code=4)
@@ -127,18 +127,27 @@ class Deck(unittest.TestCase):
 
 class Reversal(unittest.TestCase):
 
-    def test_less_than_a_clock_is_tolerated(self):
-        # the notices of sample 19 of a 30-sample run at 1 MHz
-        line = "Error: time reversal (0.0018125->0.001811747374) in Icarus Shim VPI!"
-        self.assertTrue(trim_search.reversal_tolerated(line, 1e-6))
-        self.assertTrue(trim_search.reversal_tolerated(line + "\n", 1e-6))
+    def test_less_than_the_limit_is_tolerated(self):
+        # 0.34 us ahead, a notice of sample 26 of a 30-sample run at 1 MHz
+        line = "Error: time reversal (0.0013005->0.001300163579) in Icarus Shim VPI!"
+        self.assertTrue(trim_search.reversal_tolerated(line, 0.5e-6))
+        self.assertTrue(trim_search.reversal_tolerated(line + "\n", 0.5e-6))
 
-    def test_a_clock_or_more_fails(self):
-        # 1.5 us at 1 MHz fails; the same at 500 kHz is less than a clock
-        line = "Error: time reversal (0.0018125->0.001811) in Icarus Shim VPI!"
+    def test_the_limit_or_more_fails(self):
+        # 0.75 us, from sample 19 of the same run with steps of up to 1 us, fails against
+        # half a clock at 1 MHz and passes against half a clock at 500 kHz
+        line = "Error: time reversal (0.0018125->0.00181175) in Icarus Shim VPI!"
         with self.assertRaises(Error):
-            trim_search.reversal_tolerated(line, 1e-6)
-        self.assertTrue(trim_search.reversal_tolerated(line, 2e-6))
+            trim_search.reversal_tolerated(line, 0.5e-6)
+        self.assertTrue(trim_search.reversal_tolerated(line, 1e-6))
+        # 3.8 us in a read, against its longest step of 5 us
+        self.assertTrue(trim_search.reversal_tolerated(
+            "Error: time reversal (0.000532501->0.0005287113729) in Icarus Shim VPI!", 5e-6))
+
+    def test_steps_hold_at_most_one_edge_in_a_search(self):
+        for clock_hz in (1e6, 5e5):
+            self.assertLess(trim_search.max_step("search", clock_hz), 0.5 / clock_hz)
+        self.assertEqual(trim_search.max_step("read", 1e6), 5e-6)
 
     def test_times_in_the_wrong_order_fail(self):
         # Icarus behind ngspice is no reversal that the shim prints
@@ -189,7 +198,7 @@ echo "value = 1"
                 trim_search.run_deck(Path(folder), "notice", self.DECK)
             with self.assertRaises(Error):
                 trim_search.run_deck(Path(folder), "notice", self.DECK,
-                                     tolerated=lambda line: trim_search.reversal_tolerated(line, 0.2e-6))
+                                     tolerated=lambda line: trim_search.reversal_tolerated(line, 0.4e-6))
 
 
 class SearchTime(unittest.TestCase):
