@@ -20,27 +20,39 @@ Block diagram
                          |        |                                         |   +--+--+----+
                          +--------+--[ Gm2: PI node + PMOS output pair ]<---+ level shift, alpha 3/4
                                       sense preamplifier <-- stage taps - pin taps (C3 on pin side)
+                                            ^ TRIMA/TRIMB                          | SENSE
+    1.8 V logic (VCCD)          5 V (VDD)   |                                      v
+    TRIM[5:0] --[ level up x6 ]--[ trim DAC, replica of the sense pair ]   [ comparator ]--[ level down ]-- CMP
+    TRIM_CLK ---[ level up ]--------------------------------------------------> clock ^ enable
+    TRIM_EN ----[ level up ]--+-----------------------------------------------------+
+                              +--[ search load, 20 kOhm from OUTP and OUTN to AGND ]
 
-The bias cell (renflo_bias) derives every bias from the current into IREF. The matched core (renflo_core) holds Gm1, Gm2 and the feedback resistors, and is the only drawn cell in this release. Each output leg (renflo_output) is a class-AB stage with gate-drive clamps, R-C lead branches from its stage into both gates for cable loads, and its 50 ohm build-out resistor. Gm2's sense preamplifier has a PMOS pair and an NMOS pair behind a current switch, so the common-mode loop keeps its hold with either pin at either rail.
+The bias cell (renflo_bias) derives every bias from the current into IREF. The matched core (renflo_core) holds Gm1, Gm2 and the feedback resistors, and is the only drawn cell in this release. Each output leg (renflo_output) is a class-AB stage with gate-drive clamps, R-C lead branches from its stage into both gates for cable loads, and its 50 ohm build-out resistor. Gm2's sense preamplifier has a PMOS pair and an NMOS pair behind a current switch, so the common-mode loop keeps its hold with either pin at either rail. The common-mode trim (below) adds a DAC into the preamplifier's folding nodes, a clocked comparator on the pin-side sense node, a switched search load and the level shifters to the 1.8 V logic, all on the schematic in this release; its successive-approximation controller (rtl/renflo_trim.sv) is 1.8 V standard-cell logic beside the driver.
 
 Pins
 ----
 
 The top cell is ``renflo``. The levels are those of the testbenches.
 
-=====  ============  ==============================================================================
-Pin    Direction     Function and level
-=====  ============  ==============================================================================
-VDD    supply        Positive supply, 4.5 to 5.5 V
-VSS    supply        Ground, 0 V
-AGND   input         Analog reference at half the supply (the testbenches drive it from VDD/2
-                     through 10 ohm, with 1 uF to VSS). The loads return to it.
-IREF   input         Bias current, 10 uA into the pin
-INP    input         Signal input, 1 V peak about AGND at full scale, from a 100 ohm source
-INN    input         Return of the source, tied to AGND in every testbench
-OUTP   output        Positive output, 1 V peak about AGND at full scale, through 50 ohm
-OUTN   output        Negative output, in antiphase with OUTP, through 50 ohm
-=====  ============  ==============================================================================
+=========  ============  ==============================================================================
+Pin        Direction     Function and level
+=========  ============  ==============================================================================
+VDD        supply        Positive supply, 4.5 to 5.5 V
+VSS        supply        Ground, 0 V
+AGND       input         Analog reference at half the supply (the testbenches drive it from VDD/2
+                         through 10 ohm, with 1 uF to VSS). The loads return to it.
+IREF       input         Bias current, 10 uA into the pin
+INP        input         Signal input, 1 V peak about AGND at full scale, from a 100 ohm source
+INN        input         Return of the source, tied to AGND in every testbench
+OUTP       output        Positive output, 1 V peak about AGND at full scale, through 50 ohm
+OUTN       output        Negative output, in antiphase with OUTP, through 50 ohm
+VCCD       supply        1.8 V logic supply of the trim, 1.62 to 1.98 V
+TRIM5..0   input         Trim code in two's complement, TRIM5 the sign; all low is no trim. 1.8 V
+                         levels; the DAC sees every bit low whenever VCCD is absent
+TRIM_EN    input         1.8 V; high switches the comparator and the search load on
+TRIM_CLK   input         1.8 V; the comparator decides on each rising edge and holds while it is high
+CMP        output        1.8 V; high when the output common mode is above AGND
+=========  ============  ==============================================================================
 
 At full scale the differential output is 2 V peak (4 Vpp). With no signal both outputs sit at AGND, within the common-mode window given below.
 
@@ -51,6 +63,7 @@ Operating conditions
 Condition                       Range
 ==============================  ====================================================
 Supply VDD                      4.5 to 5.5 V
+Logic supply VCCD               1.62 to 1.98 V, in either order with VDD
 Temperature                     -40 to 85 C
 Reference current into IREF     10 uA
 Standard load                   20 kOhm || 100 pF from each output to AGND
@@ -78,37 +91,60 @@ For each row the table gives the worst figure over the five corners, or over the
 
 .. include:: datasheet_rows.rst
 
-=========================  ===========================================================================
-Row                        Measurement
-=========================  ===========================================================================
-function                   Largest abs(Vod - 2 Vemf) over the last cycle of a full-scale 1 kHz sine
-clip_current               Peak abs(I(OUTP) + I(OUTN)) with OUTN grounded and OUTP clipping at ground
-                           each cycle, full-scale 1 kHz input
-gain                       Differential gain at 1 kHz from the source EMF
-offset                     Differential output offset, untrimmed
-zcm                        Common-mode output impedance at 1 kHz, both legs driven together
-pm_differential            Phase margin of the differential loop, standard load
-pm_common_mode             Phase margin of the common-mode loop, standard load
-startup                    Time from the supply reaching 90% of its ramp until the outputs settle
-thd                        THD at 1 kHz, 4 Vpp differential, standard load
-iq                         Quiescent supply current, tt at 5.0 V
-noise                      Differential output noise at 1 kHz from .noise (stretch row, gates nothing)
-clip_agnd_current          As clip_current, with OUTN held at AGND and a 1.6 V peak input, so OUTP clips
-                           at both rails
-clip_vdd_current           Peak abs(I(OUTP) + I(OUTN)) with OUTP shorted to VDD, full-scale input
-pm_differential_cable      As pm_differential, with 20 kOhm || 1 nF per leg (10 m of cable)
-pm_common_mode_cable       As pm_common_mode, with 20 kOhm || 1 nF per leg
-pm_common_mode_grounded    Common-mode margin with OUTN at VSS and OUTP 1 V above it, OUTP's load
-                           5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm
-pm_common_mode_clipped     Common-mode margin with OUTN at VSS and OUTP clipped at VSS by the input,
-                           the same four loads
-offset_common_mode         Output common mode from AGND with the input at AGND, standard load
-zcm_real_10hz              Real part of the common-mode output impedance at 10 Hz
-clip_overrange_current     As clip_current, with a 2 V peak input (6 dB over full scale)
-clip_overrange_swing       Peak of OUTP with OUTN grounded and a 2 V peak input
-model_thd_agreement        Distance between the model's THD and the transistors', 1 kHz at full scale,
-                           each raised to -110 dB first; _over at 3 dB over full scale, _20k at 20 kHz
-=========================  ===========================================================================
+============================  ===========================================================================
+Row                           Measurement
+============================  ===========================================================================
+function                      Largest abs(Vod - 2 Vemf) over the last cycle of a full-scale 1 kHz sine
+clip_current                  Peak abs(I(OUTP) + I(OUTN)) with OUTN grounded and OUTP clipping at ground
+                              each cycle, full-scale 1 kHz input
+gain                          Differential gain at 1 kHz from the source EMF
+offset                        Differential output offset, untrimmed
+zcm                           Common-mode output impedance at 1 kHz, both legs driven together
+pm_differential               Phase margin of the differential loop, standard load
+pm_common_mode                Phase margin of the common-mode loop, standard load
+startup                       Time from the supply reaching 90% of its ramp until the outputs settle
+thd                           THD at 1 kHz, 4 Vpp differential, standard load
+iq                            Quiescent supply current, tt at 5.0 V
+noise                         Differential output noise at 1 kHz from .noise (stretch row, gates nothing)
+clip_agnd_current             As clip_current, with OUTN held at AGND and a 1.6 V peak input, so OUTP clips
+                              at both rails
+clip_vdd_current              Peak abs(I(OUTP) + I(OUTN)) with OUTP shorted to VDD, full-scale input
+pm_differential_cable         As pm_differential, with 20 kOhm || 1 nF per leg (10 m of cable)
+pm_common_mode_cable          As pm_common_mode, with 20 kOhm || 1 nF per leg
+pm_common_mode_grounded       Common-mode margin with OUTN at VSS and OUTP 1 V above it, OUTP's load
+                              5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm
+pm_common_mode_clipped        Common-mode margin with OUTN at VSS and OUTP clipped at VSS by the input,
+                              the same four loads
+offset_common_mode            Output common mode from AGND with the input at AGND, standard load
+zcm_real_10hz                 Real part of the common-mode output impedance at 10 Hz
+clip_overrange_current        As clip_current, with a 2 V peak input (6 dB over full scale)
+clip_overrange_swing          Peak of OUTP with OUTN grounded and a 2 V peak input
+model_thd_agreement           Distance between the model's THD and the transistors', 1 kHz at full scale,
+                              each raised to -110 dB first; _over at 3 dB over full scale, _20k at 20 kHz
+trim_logic                    Failures of the controller's self-checking bench in Icarus, around a model of the driver
+trim_reset                    Unknown controller outputs after reset in Icarus
+trim_flow_violations          Violations of the controller routed by the stock flow (DRC, antenna, unrouted)
+trim_setup_slack              Worst setup slack of the routed controller, slow and fast corners, 100 ns clock
+trim_hold_slack               Worst hold slack of the same
+startup_vccd_late             As startup, with VCCD 1 ms after VDD and the trim pins low
+startup_vccd_first            As startup, with VCCD 1 ms before VDD
+trim_dac_monotonic            Smallest of the DAC's 63 steps, in mean steps
+trim_dac_step                 Mean DAC step at the sense preamplifier's input
+trim_dac_current              Largest supply current of the DAC over its codes
+trim_dac_idle_current         Supply current of the DAC at code 0
+trim_comp_cap                 Capacitance the comparator adds to the pin-side sense node, enabled or disabled
+trim_comp_decisions           Wrong comparator decisions at 1 mV to 0.4 V beside its offset
+trim_comp_current             Comparator supply current, enabled and clocked
+trim_comp_disabled_current    Comparator supply current, disabled
+level_up_vccd_absent          Level-up output with VDD up and VCCD absent
+level_up_vccd_lost            Level-up output driven high, after VCCD falls away
+trim_load_leakage_vss         Search load off: leakage at a pin held at 0 V
+trim_load_leakage_vdd         Search load off: leakage at a pin held at VDD
+trim_load_resistance          Search load on, per leg to AGND
+trim_common_mode_light        Trimmed abs(Vcm - AGND) with 1 MOhm || 100 pF per leg, worst of -40, 27 and 85 C,
+                              code found at 27 C, 30 mismatch samples at tt (trim search bench)
+trim_common_mode_standard     The same with the standard load, code found with 1 MOhm || 100 pF
+============================  ===========================================================================
 
 A row with the suffix _typical or _mismatch repeats a measurement at the typical corner only or over the mismatch run.
 
@@ -145,25 +181,80 @@ Load per leg         Output common mode        Within 0.5 V
 1 MOhm || 100 pF     -2.50 to +2.50 V          no
 ===================  ========================  ============
 
-The output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg. With 200 kOhm a sample reaches a rail. A common-mode trim is planned after the specification.
+Untrimmed, the output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg, and with 200 kOhm a sample reaches a rail. The common-mode trim below anchors it with lighter loads.
+
+Common-mode trim
+----------------
+
+The common-mode loop holds the sense preamplifier's input at the preamplifier's own offset, about 0.25 mV at one sigma. At the outputs that is a common-mode current of about 13 uA, and the output common mode sits at that current times the load to AGND. The trim cancels the current once. A 6-bit DAC adds a differential current into the preamplifier's folding nodes, which is an offset of opposite sign at its input. A successive-approximation search sets the code. It clocks a comparator that reads the pin-side sense node against AGND, which gives the sign of the output common mode. With no common-mode current the output common mode sits at AGND whatever the load, so a code found with one load holds with any load that returns to AGND.
+
+The controller (rtl/renflo_trim.sv, sky130_fd_sc_hd at 1.8 V) sits beside the driver and drives TRIM5..0, TRIM_EN and TRIM_CLK. It reads CMP. Its own ports are clk, rst_n, start, load, code_in[5:0] and cmp in, and code[5:0], busy and done out. Reset gives code 0 (no trim) and never starts a search. A rising edge of start runs a search. load writes code_in, so a code found at test can be stored and restored at power-up. busy and done say when the code is valid.
+
+=====================================  ===========  ==========  =========  ==========================================
+Phase                                  Clocks       At 1 MHz    TRIM_EN    TRIM_CLK
+=====================================  ===========  ==========  =========  ==========================================
+Reset release (synchroniser)           2            2 us        low        low
+Rising edge of start seen              1            1 us        low        low
+MSB trial, code 0 (load and            512          512 us      high       high for the trial's last 4 clocks
+comparator switch on with it)
+Trials of bits 4 to 0                  5 x 256      1280 us     high       high for each trial's last 4 clocks
+Search, start seen to done             1792         1.792 ms    low after  low
+load written, settling to done         512          512 us      high       low
+=====================================  ===========  ==========  =========  ==========================================
+
+Each trial holds its code until the output common mode has settled. The loop makes the outputs look like about 4 nF to AGND, so with 1 MOhm per leg the time constant would be hundreds of microseconds. The search load, about 20 kOhm per leg to AGND while TRIM_EN is high, brings it to tens of microseconds. The comparator decides on the rising edge of TRIM_CLK, 4 clocks before the trial ends, and the controller keeps or clears the bit at the trial's last edge. A written code settles for 512 clocks with the search load on before done rises (see Limits of use).
+
+Power-up order is free. With VCCD absent every level-up shifter gives a low output, and all inputs low is code 0, so the driver runs untrimmed. The startup rows startup_vccd_late and startup_vccd_first run the startup bench with VCCD 1 ms after and 1 ms before VDD. Every other testbench ties the trim pins low.
+
+The trim's blocks are on the schematic in this release, with estimated wire loads. ``signoff sim signoff/renflo.toml`` of the benches trim_dac, trim_comp, level_up, level_down and trim_load at the five corners (2026-12-25) reads:
+
+=====================  =======================================================================================
+Block                  Figures over the five corners
+=====================  =======================================================================================
+renflo_trim_dac        Binary sinks mirrored from a unit that a replica of the sense pair sets, at the pair's
+                       current density and with 2 % of AGND between its gates, so the step at the
+                       preamplifier's input follows the pair's gm over temperature. Step 34.1 to 42.7 uV at the
+                       preamplifier's input (budget 37.5 uV), full scale +1.05 to +1.33 mV and -1.10 to
+                       -1.36 mV, smallest step 0.72 of the mean, 4.7 uA at most, 3.3 nA at code 0
+renflo_trim_comp       PMOS preamplifier, each device on its own source behind 1 MOhm, and a StrongARM latch.
+                       40 to 67 fF on the sense node enabled, 1.4 to 1.6 fF disabled. 2.3 to 3.2 uA enabled,
+                       1.8 to 2.7 nA disabled. Decides 1 mV right in 4.1 to 6.0 ns. Offset -1.87 to +2.93 mV
+                       over 30 mismatch samples at tt, sigma 1.41 mV (``--samples 30``)
+renflo_trim_load       18.3 to 22.5 kOhm per leg on. Off: 5 to 108 pA at a pin held at 0 V or VDD, 66 to 77 fF
+renflo_level_up        20 to 186 nA each. Output 0.02 to 0.05 V with VCCD absent. 3.9 to 5.4 ns
+renflo_level_down      0.2 nA at most, 1.4 to 2.4 ns
+=====================  =======================================================================================
+
+The trim search bench (trim_search) runs the whole driver with these blocks and the extracted core in ngspice. The controller runs in Icarus through ngspice's d_cosim, fed through bridges with 200 ohm source resistance and clocked at 1 MHz. It searches at 27 C with 1 MOhm || 100 pF per leg, loads the code it found, and reads the output common mode at -40, 27 and 85 C, first with 1 MOhm || 100 pF per leg and then with the standard load. Over the 30 mismatch samples at tt (``signoff sim signoff/renflo.toml trim_search --corner tt --samples 30``, 2026-12-25):
+
+=====================  ===================  ===================  ===================
+Vcm - AGND             -40 C                27 C                 85 C
+=====================  ===================  ===================  ===================
+1 MOhm || 100 pF       -389 to +94 mV       -210 to -11 mV       -212 to +41 mV
+Standard load          -22.4 to +15.1 mV    -17.3 to -2.0 mV     -15.9 to +6.5 mV
+=====================  ===================  ===================  ===================
+
+Untrimmed, the same samples read -1.93 to +1.41 V with 1 MOhm per leg. The codes found run from -21 to +13, and every search took 1792.5 us. The residual with 1 MOhm is mostly the DAC's resolution: half a step, 1 uA of common-mode current, times the driver's own load of 35 to 154 kOhm. runs/trim_search.md (``make trim-records``) holds each sample's figures, the five samples with the largest codes at -40 and 85 C, and the same search with 10 m of cable (1 nF per leg) at 1 MHz and at 500 kHz.
+
+The stock OpenROAD flow for sky130hd (``flow/trim_flow.py``, trim_flow bench, 2026-12-25) routes the controller with no violation in 164 cells and 1688 um2. Against a 100 ns clock with a 5 % derate the setup slack is 76.69 ns at the slow corner and 78.88 ns at the fast one, and the hold slack 0.299 ns and 0.121 ns.
 
 Supply, cable and faults at the pins
 ------------------------------------
 
 ``make records`` runs these on the extracted core at the five corners (runs/records.md, 2026-12-25). They are recorded and gate nothing.
 
-=================================================================  =================  ==============
-Figure                                                             Over the corners   Worst corner
-=================================================================  =================  ==============
+==================================================================  =================  ==============
+Figure                                                              Over the corners   Worst corner
+==================================================================  =================  ==============
 Differential rejection of VDD at 1 kHz (input at AGND, clean AGND)  89.7 to 103.1 dB   ff_hot
-Differential rejection of VDD at 100 kHz                           59.3 to 62.4 dB    ff_hot_low
-Output common mode against VDD at 1 kHz                            -37.3 to -20.4 dB  ff_hot
-Current in a short from OUTP to OUTN, full-scale input             8.5 to 17.8 mA     ss_cold_high
-Common-mode current during that short                              4.2 to 17.8 uA     ff_hot
-Clip current with OUTN at VSS, 2.5 V peak (8 dB over full scale)   250 to 307 uA      ss_cold_high
-Differential margin with 20 kOhm || 10 nF per leg                  71.3 to 79.5 deg   ff_hot_low
-Common-mode margin with 20 kOhm || 10 nF per leg                   52.8 to 56.4 deg   ss_cold
-=================================================================  =================  ==============
+Differential rejection of VDD at 100 kHz                            59.3 to 62.4 dB    ff_hot_low
+Output common mode against VDD at 1 kHz                             -37.3 to -20.4 dB  ff_hot
+Current in a short from OUTP to OUTN, full-scale input              8.5 to 17.8 mA     ss_cold_high
+Common-mode current during that short                               4.2 to 17.8 uA     ff_hot
+Clip current with OUTN at VSS, 2.5 V peak (8 dB over full scale)    250 to 307 uA      ss_cold_high
+Differential margin with 20 kOhm || 10 nF per leg                   71.3 to 79.5 deg   ff_hot_low
+Common-mode margin with 20 kOhm || 10 nF per leg                    52.8 to 56.4 deg   ss_cold
+==================================================================  =================  ==============
 
 The output common mode follows the supply at a loss of 20 dB or more, so a receiver with good common-mode rejection sees little of the supply. The driver stays stable with 100 m of cable (10 nF per leg), with less margin than with 10 m.
 
@@ -259,7 +350,13 @@ Noise
    The differential output noise at 1 kHz reads 223 to 316 nV/rtHz over the corners against the stretch goal of 60 nV/rtHz. Flicker noise of Gm1's folding sources dominates, and the feedback resistors alone exceed the goal. The stretch row gates nothing.
 
 Light loads
-   The output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). With 50 kOhm it reads -0.618 to +0.813 V, and with 200 kOhm a sample reaches a rail.
+   Untrimmed, the output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). Trimmed at 27 C, 1 MOhm || 100 pF per leg reads -389 to +94 mV at -40 C over the 30 samples, within the 0.5 V goal but with little room (trim_search bench). A search with a leg grounded or a load that doesn't return to AGND finds a wrong code: store the code found at test and load it at power-up.
+
+Writing the trim code
+   With 1 MOhm per leg the driver can hold a second operating point with the sense preamplifier's NMOS pair in charge. When a code was written with nothing after it, one sample of 30 stayed at +1.12 V. The controller therefore runs 512 clocks with the search load on after each write, and the driver then settles to the code's common mode in every sample. Logic that drives TRIM5..0 directly should do the same: TRIM_EN high for 0.5 ms after a code changes, TRIM_CLK low.
+
+Trim blocks
+   The trim's DAC, comparator, search load and level shifters are on the schematic with estimated wire loads and are not drawn yet.
 
 Grounded leg with a light or heavy live load
    With a receiver that grounds OUTN, the common-mode loop holds 56 deg or more with 5 kOhm and 20 kOhm on OUTP at every corner. With OUTP clipped its gain follows OUTP's load current, and the margin reads 35.3 to 38.9 deg with 1 MOhm at tt and the cold corners, and 50.0 to 52.1 deg with 100 kOhm at tt and the ff corners. With OUTP 1 V above VSS it reads 32.3 deg with 100 kOhm at ss_cold_high. The project's own limit is 55 deg. The clip current with OUTN grounded stays within its limit (131 to 164 uA with the standard load).

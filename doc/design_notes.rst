@@ -272,6 +272,10 @@ The model's decks and the VCCD supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file.
 
+A written code that the driver did not follow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first 30-sample run each read loaded the code found and waited with the search load off. Sample 8 searched to its code correctly, but after the load its output common mode stayed at +1.12 V with 1 MOhm per leg at every temperature. With the outputs that far above AGND the sense preamplifier's NMOS pair carries the loop, and with the light load the driver holds that second operating point. A load now starts a settling phase as long as the MSB trial, 512 clocks with the search load on and the comparator idle, before done rises. The search load pulls the outputs back to the PMOS pair's range, and the driver then settles to the code's common mode. Samples 6, 8, 10, 15 and 29 of that run, run again with the phase, all read within 0.5 V, and so does every sample of the later 30-sample runs. The controller's bench checks the phase clock by clock.
+
 Reads paced by a clock they no longer needed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A sample of the 30-sample run took about 6.5 minutes, and the three light-load reads took two thirds of it: the 1 MHz clock kept running through the 2 ms of free settling, and its edges held ngspice's steps to half a microsecond. After a written code's settling phase the registers hold their state, so each read's clock now stops 10 us after that phase (a controller still busy at the end fails the read), and the read's steps may grow to 5 us. A light-load read took 65 s and now takes about 10 s, with the same figures on sample 1 to 0.01 mV (``signoff sim signoff/renflo.toml trim_search --corner tt --samples 2``), and the free settling grew to 3 ms, six and a half of the slowest time constant.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and with small linear models of the common-mode loop. A second review of the plan brought two more cases (R9 and R10), a review of the first circuit six more (R11 to R16), and a review of the drawn core and the model the cases from R17 on that this release covers. The table keeps each finding, its fix, and the testbench or run that covers it today. Figures are from ``signoff run signoff/renflo.toml`` with renflo_core extracted from its layout (capacitance only) and the bias and output cells on the schematic, at the five locked corners, unless a line says otherwise.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and with small linear models of the common-mode loop. A second review of the plan brought two more cases (R9 and R10), a review of the first circuit six more (R11 to R16), a review of the drawn core and the model the cases R17 to R22 and R28 on, and a review of the trim and companion receiver plan R23 to R27. The table keeps each finding, its fix, and the testbench or run that covers it today. Figures are from ``signoff run signoff/renflo.toml`` with renflo_core extracted from its layout (capacitance only) and the bias and output cells on the schematic, at the five locked corners, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +113,41 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - at 5.5 V and -40 C impact ionization in the floating class-AB PMOS made a grounded leg's gate node a negative conductance, an open-loop pole near 160 kHz. That PMOS now sits in a well on its source, the gate clamps sit two Vt from the rail, and R-C lead branches into the gates (R28) add phase near 100 kHz. The clipped loop's gain still follows the live leg's load current, so the light and heavy loads stay short of 55 deg: out of reach, with the attempts in runs/attempts/
      - own rows pm_common_mode_grounded (32.3 to 139 deg) and pm_common_mode_clipped (35.3 to 91.9 deg) at 5 kOhm, 20 kOhm, 100 kOhm and 1 MOhm, listed in signoff/pending; with 20 kOhm both hold 58.9 deg or more at every corner
+   * - R21
+     - With 1 MOhm || 100 pF per leg the output common mode of 10 samples at tt spread from -2.22 to +0.87 V, and where a leg reached a rail the differential error reached 1147 mV; the companion receiver is such a load
+     - high
+     - the common-mode trim: a 6-bit DAC into the sense preamplifier's folding nodes, a comparator on the pin-side sense node, a switched search load and a successive-approximation controller in SystemVerilog. Untrimmed the 30 samples read -1.93 to +1.41 V with 1 MOhm per leg; trimmed at 27 C they read -389 to +94 mV at -40 C, -210 to -11 mV at 27 C and -212 to +41 mV at 85 C
+     - own rows trim_common_mode_light (at most 0.5 V) and trim_common_mode_standard (at most 0.1 V, 22.4 mV worst) on the trim search bench, 30 samples at tt, transistors with the controller in Icarus; planted fault trim_dac_sign, which fails trim_common_mode_light
    * - R22
      - tools/setup.sh installed matplotlib with pip, which a Debian-managed python3 refuses
      - low
      - set-up installs make, patch, python3-numpy and python3-matplotlib with apt, and the Makefile runs its tools on /usr/bin/python3
      - .ci/run on a clean clone with an empty HOME and a bare PATH
+   * - R23
+     - The common-mode loop makes the outputs look like about 2 nF to AGND (about 4 nF on the drawn core), so with 1 MOhm per leg a 128 us trial settles only 38% and a sample whose null lies between codes returns the untrimmed code
+     - high
+     - a search load of about 20 kOhm per leg to AGND, switched in only while TRIM_EN is high (18.3 to 22.5 kOhm over the corners, 5 to 108 pA off); 256 clocks a trial at 1 MHz and 512 for the MSB trial, when the load switches on. The controller's bench model carries the time constant with and without the load
+     - trim search bench (30 samples, 100 pF per leg); own rows trim_load_resistance, trim_load_leakage_vss and trim_load_leakage_vdd at every corner; the search with 10 m of cable at 1 MHz and 500 kHz, ``make trim-records`` (runs/trim_search.md)
+   * - R24
+     - The receiver's input range left out the driver's common mode, the ground difference and the trim residual
+     - high
+     - none yet: the companion receiver comes after the trim; the trim's residual with the standard load is 22.4 mV at most
+     - not built yet: the receiver's rows stand in signoff/pending
+   * - R25
+     - Complementary input pairs in the receiver put an offset step inside the signal
+     - high
+     - none yet: the companion receiver comes after the trim
+     - not built yet: the receiver's rows stand in signoff/pending
+   * - R26
+     - In offset binary all inputs low is full-scale trim, so with the 1.8 V logic unpowered the driver would run at -32 steps and every bench with the trim pins low would too
+     - medium
+     - two's complement, so all inputs low is code 0; reset gives code 0 and never starts a search; each level-up shifter's output stays low with VCCD absent (0.02 to 0.05 V) and after VCCD falls away
+     - own rows startup_vccd_late and startup_vccd_first (VCCD 1 ms after and 1 ms before VDD), level_up_vccd_absent and level_up_vccd_lost at every corner; locked row trim_reset; every other bench runs with the trim pins low and keeps its figures
+   * - R27
+     - DAC units from a fixed bias follow 1 / gm of the sense pair over temperature while the offset they cancel does not, leaving 0.53 to 0.76 V with 1 MOhm on a 0.6 mV sample at -40 C
+     - medium
+     - the DAC's unit comes from a replica of the sense pair (15/8 against 600/8) at the pair's current density, with 2 % of AGND between its gates, so the trim is a voltage at the preamplifier's input; its step reads 34.1 to 42.7 uV over the corners
+     - trim_common_mode_light reads each sample at -40, 27 and 85 C with the code found at 27 C; runs/trim_search.md lists the five samples with the largest codes at -40 and 85 C; own rows trim_dac_step and trim_dac_monotonic at every corner
    * - R28
      - With 1 nF per leg the margins fell to 47.7 deg differential and 47.3 deg common mode
      - high

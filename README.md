@@ -15,7 +15,17 @@ Two loops share one pair of Miller integrators. The differential loop (Gm1 with 
                       |        |                                         |   +--+--+----+
                       +--------+--[ Gm2: PI node + PMOS output pair ]<---+ level shift, alpha 3/4
                                    sense preamplifier <-- stage taps - pin taps (C3 on pin side)
+                                         ^ TRIMA/TRIMB                          | SENSE
+ 1.8 V logic (VCCD)          5 V (VDD)   |                                      v
+ TRIM[5:0] --[ level up x6 ]--[ trim DAC, replica of the sense pair ]   [ comparator ]--[ level down ]-- CMP
+ TRIM_CLK ---[ level up ]--------------------------------------------------> clock ^ enable
+ TRIM_EN ----[ level up ]--+-----------------------------------------------------+
+                           +--[ search load, 20 kOhm from OUTP and OUTN to AGND ]
+
+ rtl/renflo_trim.sv: successive-approximation controller and code register, 1.8 V standard cells
 ```
+
+A 6-bit common-mode trim anchors the output common mode with light loads. A DAC ahead of the PI integrator cancels the sense preamplifier's offset, and a comparator on the pin-side sense node gives the sign of the output common mode. The search runs in the controller, a SystemVerilog block for the stock OpenROAD flow, while a switched 20 kOhm load per leg speeds each trial.
 
 ## Results
 
@@ -78,20 +88,22 @@ make layout      # the drawn core, build/gds/renflo_core.gds
 make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
 ```
 
-Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make thd-mechanisms` runs runs/thd_mechanisms.toml, copies of the THD bench that each take one mechanism out, on the schematic at the five corners at full scale and 3 dB over, and writes runs/thd_mechanisms.md. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Each of the three takes `JOBS=N` to cap the cores of its run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`.
+Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make thd-mechanisms` runs runs/thd_mechanisms.toml, copies of the THD bench that each take one mechanism out, on the schematic at the five corners at full scale and 3 dB over, and writes runs/thd_mechanisms.md. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Each of the three takes `JOBS=N` to cap the cores of its run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `make trim-records` runs runs/trim_search.toml, the trim search over the 30 mismatch samples with 10 m of cable (1 nF per leg) at 1 MHz and at 500 kHz, and writes runs/trim_search.md with each sample's code and trimmed common mode, adding the 100 pF search of the last `signoff run signoff/renflo.toml` when build/signoff/renflo holds one (`make trim-record` rewrites the record alone). `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`. `tools/setup.sh` also checks for Icarus Verilog (iverilog, vvp), ngspice's Icarus library (ivlng.so), Yosys, OpenROAD and the stock flow under `$FLOW_HOME`.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top cell renflo |
+| rtl/ | the trim controller in synthesisable SystemVerilog (renflo_trim.sv) |
+| flow/ | the controller's run through the stock OpenROAD flow: trim_flow.py, its config.mk, constraints and report hook |
 | model/ | the Verilog-A model of the driver (renflo.va), the block simulations and fits that give it its parameters (extract.py, fit.py), its command benches (bench.py) and its long records (records.py, records.toml, records.md, thd_level.csv, thd_frequency.csv) |
-| bench/ | plain ngspice testbenches, one per figure prefix of the limits file |
+| bench/ | plain ngspice testbenches, one per figure prefix of the limits file; the trim search (trim_search.py, the driver in ngspice with the controller in Icarus) and the controller's self-checking Icarus bench (trim_logic.sv, trim_logic.sh) |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core, the THD mechanism study with its testbench copies in runs/thd_mechanisms/), their written tables, the generators of the THD tables (thd_level.py, thd_mechanisms.py), and runs/attempts/ with the records of the attempts on the open rows |
+| runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core, the THD mechanism study with its testbench copies in runs/thd_mechanisms/, the trim search with cable), their written tables, the generators of the THD tables and the trim record (thd_level.py, thd_mechanisms.py, trim_records.py), and runs/attempts/ with the records of the attempts on the open rows |
 | tools/ | set-up check |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |
-| tests/cases/ | inputs the project wrote for its own tests: margin-scan cases and layout unit cells |
-| tests/ | unit tests of the margin scan, the model's fits, benches and records, the THD tables, the datasheet table and the plots |
+| tests/cases/ | inputs the project wrote for its own tests: margin-scan cases, layout unit cells, flow reports and trim records |
+| tests/ | unit tests of the margin scan, the model's fits, benches and records, the trim search's readings, the flow script, the trim record, the THD tables, the datasheet table and the plots |
 | doc/ | datasheet (with its generated table and doc/plots/), the generators of both (datasheet_table.py, plots.py), design description, design review and design notes |
