@@ -234,7 +234,7 @@ Vcm - AGND             -40 C                27 C                 85 C
 Standard load          -22.4 to +15.1 mV    -17.3 to -2.0 mV     -15.9 to +6.5 mV
 =====================  ===================  ===================  ===================
 
-Untrimmed, the same samples read -1.93 to +1.41 V with 1 MOhm per leg. The codes found run from -21 to +13, and every search took 1792.5 us. The residual with 1 MOhm is mostly the DAC's resolution: half a step, 1 uA of common-mode current, times the driver's own load of 35 to 154 kOhm. runs/trim_search.md (``make trim-records``) holds each sample's figures, the five samples with the largest codes at -40 and 85 C, and the same search with 10 m of cable (1 nF per leg) at 1 MHz and at 500 kHz.
+Untrimmed, the same samples read -1.93 to +1.41 V with 1 MOhm per leg. The codes found run from -21 to +13, and every search took 1792.5 us. The residual with 1 MOhm is mostly the DAC's resolution: half a step, 1 uA of common-mode current, times the driver's own load of 35 to 154 kOhm. With 10 m of cable (1 nF per leg) the search finds the same code in every sample, at 1 MHz and at 500 kHz (3585 us a search), and 1 MOhm || 1 nF per leg reads -383 to +93 mV at -40 C (``make trim-records``: runs/trim_search.md from ``signoff run runs/trim_search.toml``, 2026-12-25). That record also lists the five samples with the largest codes at -40 and 85 C.
 
 The stock OpenROAD flow for sky130hd (``flow/trim_flow.py``, trim_flow bench, 2026-12-25) routes the controller with no violation in 164 cells and 1688 um2. Against a 100 ns clock with a 5 % derate the setup slack is 76.69 ns at the slow corner and 78.88 ns at the fast one, and the hold slack 0.299 ns and 0.121 ns.
 
