@@ -138,6 +138,7 @@ trim_comp_current             Comparator supply current, enabled and clocked
 trim_comp_disabled_current    Comparator supply current, disabled
 level_up_vccd_absent          Level-up output with VDD up and VCCD absent
 level_up_vccd_lost            Level-up output driven high, after VCCD falls away
+level_down_delay              Delay of the comparator's level-down shifter into a 1.8 V input
 trim_load_leakage_vss         Search load off: leakage at a pin held at 0 V
 trim_load_leakage_vdd         Search load off: leakage at a pin held at VDD
 trim_load_resistance          Search load on, per leg to AGND

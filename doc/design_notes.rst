@@ -270,7 +270,7 @@ The DAC testbench put ammeters between TRIMA and a node ``trima``, which ngspice
 
 The model's decks and the VCCD supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file.
+The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file. The drawn core's configuration met the same error in CI on a clean clone: its locked corners set no ``vccd``, so the clip row gave no value. That configuration now includes bench/vccd_nominal.spice, which sets VCCD to 1.8 V; its clip bench ties the trim pins low, and the row reads 140.8 uA at tt as before.
 
 A written code that the driver did not follow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
