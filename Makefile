@@ -1,6 +1,7 @@
 # Renflo make targets
 
 CONFIG := signoff/renflo.toml
+TRIM_CONFIG := signoff/renflo_trim.toml
 BENCH ?= function
 CORNER ?= tt
 
@@ -59,6 +60,7 @@ test: setup $(GDS) $(OSDI)
 	$(PYTHON) -m unittest discover -v -s tests -p "test_*.py"
 	signoff run signoff/renflo_core.toml
 	signoff run $(CONFIG)
+	signoff run $(TRIM_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -106,8 +108,8 @@ model-records: setup $(GDS) $(OSDI)
 # CI, and its record; the 100 pF row of the record comes from TRIM_MAIN when that folder
 # holds a run of the trim_search bench. make trim-record rewrites the record alone.
 TRIM_OUT ?= build/signoff/renflo-trim-search
-TRIM_MAIN ?= build/signoff/renflo
-TRIM_MAIN_RUN ?= signoff run $(CONFIG)
+TRIM_MAIN ?= build/signoff/renflo_trim
+TRIM_MAIN_RUN ?= signoff run $(TRIM_CONFIG)
 trim-records: setup $(GDS)
 	-signoff run runs/trim_search.toml -j $(or $(JOBS),3) --out $(TRIM_OUT)
 	$(MAKE) trim-record
@@ -120,10 +122,21 @@ trim-record:
 # the datasheet's table and curves from the last sign-off run, make light-load,
 # make model-records and make thd-level
 RUN_DATE = $$(date -u -r build/signoff/renflo/spec/values.csv +%F)
+TRIM_RUN_DATE = $$(date -u -r build/signoff/renflo_trim/spec/values.csv +%F)
+# rows whose benches simulate one trim block alone, on its schematic
+TRIM_BLOCK_ROWS = trim_dac_monotonic trim_dac_step trim_dac_current trim_dac_idle_current trim_comp_cap \
+  trim_comp_decisions trim_comp_current trim_comp_disabled_current level_up_vccd_absent level_up_vccd_lost \
+  level_down_delay trim_load_leakage_vss trim_load_leakage_vdd trim_load_resistance
 MODEL_RUN = make model-records, $$(date -u -r model/thd_level.csv +%F)
 THD_RUN = make thd-level, $$(date -u -r runs/thd_level.csv +%F)
 datasheet: setup
-	$(PYTHON) doc/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)"
+	$(PYTHON) doc/datasheet_table.py --run "signoff run $(CONFIG), $(RUN_DATE)" \
+	  $(foreach row,$(TRIM_BLOCK_ROWS),--row-netlist "$(row)=schematic") \
+	  --row-netlist "trim_logic=RTL in Icarus" --row-netlist "trim_reset=RTL in Icarus" \
+	  $(foreach row,trim_flow_violations trim_setup_slack trim_hold_slack,--row-netlist "$(row)=routed controller")
+	$(PYTHON) doc/datasheet_table.py --values build/signoff/renflo_trim/spec/values.csv --config $(TRIM_CONFIG) \
+	  --output doc/datasheet_trim_rows.rst --run "signoff run $(TRIM_CONFIG), $(TRIM_RUN_DATE)" \
+	  --netlist "extracted core, trim blocks schematic, controller in Icarus"
 	mkdir -p build/model
 	cp build/signoff/renflo/spec/model_agreement/tt/transistors/clip_wave.txt build/model/clip_wave_tt_transistor.txt
 	cp build/signoff/renflo/spec/model_agreement/tt/model/clip_wave.txt build/model/clip_wave_tt_model.txt

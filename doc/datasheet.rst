@@ -143,7 +143,7 @@ trim_load_leakage_vss         Search load off: leakage at a pin held at 0 V
 trim_load_leakage_vdd         Search load off: leakage at a pin held at VDD
 trim_load_resistance          Search load on, per leg to AGND
 trim_common_mode_light        Trimmed abs(Vcm - AGND) with 1 MOhm || 100 pF per leg, worst of -40, 27 and 85 C,
-                              code found at 27 C, 30 mismatch samples at tt (trim search bench)
+                              code found at 27 C, 30 mismatch samples at tt (signoff/renflo_trim.toml)
 trim_common_mode_standard     The same with the standard load, code found with 1 MOhm || 100 pF
 ============================  ===========================================================================
 
@@ -207,7 +207,7 @@ Each trial holds its code until the output common mode has settled. The loop mak
 
 Power-up order is free. With VCCD absent every level-up shifter gives a low output, and all inputs low is code 0, so the driver runs untrimmed. The startup rows startup_vccd_late and startup_vccd_first run the startup bench with VCCD 1 ms after and 1 ms before VDD. Every other testbench ties the trim pins low.
 
-The trim's blocks are on the schematic in this release, with estimated wire loads. ``signoff sim signoff/renflo.toml`` of the benches trim_dac, trim_comp, level_up, level_down and trim_load at the five corners (2026-12-25) reads:
+The trim's blocks are on the schematic in this release, with estimated wire loads. Their benches in ``signoff run signoff/renflo.toml`` (2026-12-25) read, over the five corners:
 
 =====================  =======================================================================================
 Block                  Figures over the five corners
@@ -220,13 +220,13 @@ renflo_trim_dac        Binary sinks mirrored from a unit that a replica of the s
 renflo_trim_comp       PMOS preamplifier, each device on its own source behind 1 MOhm, and a StrongARM latch.
                        40 to 67 fF on the sense node enabled, 1.4 to 1.6 fF disabled. 2.3 to 3.2 uA enabled,
                        1.8 to 2.7 nA disabled. Decides 1 mV right in 4.1 to 6.0 ns. Offset -1.87 to +2.93 mV
-                       over 30 mismatch samples at tt, sigma 1.41 mV (``--samples 30``)
+                       over 30 mismatch samples at tt, sigma 1.41 mV (``signoff sim signoff/renflo.toml trim_comp --corner tt --samples 30``, outside CI)
 renflo_trim_load       18.3 to 22.5 kOhm per leg on. Off: 5 to 108 pA at a pin held at 0 V or VDD, 66 to 77 fF
 renflo_level_up        20 to 186 nA each. Output 0.02 to 0.05 V with VCCD absent. 3.9 to 5.4 ns
 renflo_level_down      0.2 nA at most, 1.4 to 2.4 ns
 =====================  =======================================================================================
 
-The trim search bench (trim_search) runs the whole driver with these blocks and the extracted core in ngspice. The controller runs in Icarus through ngspice's d_cosim, fed through bridges with 200 ohm source resistance and clocked at 1 MHz. It searches at 27 C with 1 MOhm || 100 pF per leg, loads the code it found, and reads the output common mode at -40, 27 and 85 C, first with 1 MOhm || 100 pF per leg and then with the standard load. Over the 30 mismatch samples at tt (``signoff sim signoff/renflo.toml trim_search --corner tt --samples 30``, 2026-12-25):
+The trim search bench (trim_search) runs the whole driver with these blocks and the extracted core in ngspice. The controller runs in Icarus through ngspice's d_cosim, fed through bridges with 200 ohm source resistance and clocked at 1 MHz. It searches at 27 C with 1 MOhm || 100 pF per leg, loads the code it found, and reads the output common mode at -40, 27 and 85 C, first with 1 MOhm || 100 pF per leg and then with the standard load. Over the 30 mismatch samples at tt (``signoff run signoff/renflo_trim.toml``, 2026-12-25; each sample in runs/trim_search.md):
 
 =====================  ===================  ===================  ===================
 Vcm - AGND             -40 C                27 C                 85 C
@@ -235,9 +235,13 @@ Vcm - AGND             -40 C                27 C                 85 C
 Standard load          -22.4 to +15.1 mV    -17.3 to -2.0 mV     -15.9 to +6.5 mV
 =====================  ===================  ===================  ===================
 
+The search and its two rows have a configuration of their own, signoff/renflo_trim.toml, at the specification's typical corner; its table is generated like the one above:
+
+.. include:: datasheet_trim_rows.rst
+
 Untrimmed, the same samples read -1.93 to +1.41 V with 1 MOhm per leg. The codes found run from -21 to +13, and every search took 1792.5 us. The residual with 1 MOhm is mostly the DAC's resolution: half a step, 1 uA of common-mode current, times the driver's own load of 35 to 154 kOhm. With 10 m of cable (1 nF per leg) the search finds the same code in every sample, at 1 MHz and at 500 kHz (3585 us a search), and 1 MOhm || 1 nF per leg reads -383 to +93 mV at -40 C (``make trim-records``: runs/trim_search.md from ``signoff run runs/trim_search.toml``, 2026-12-25). That record also lists the five samples with the largest codes at -40 and 85 C.
 
-The stock OpenROAD flow for sky130hd (``flow/trim_flow.py``, trim_flow bench, 2026-12-25) routes the controller with no violation in 164 cells and 1688 um2. Against a 100 ns clock with a 5 % derate the setup slack is 76.69 ns at the slow corner and 78.88 ns at the fast one, and the hold slack 0.299 ns and 0.121 ns.
+The stock OpenROAD flow for sky130hd (``flow/trim_flow.py``, trim_flow bench of ``signoff run signoff/renflo.toml``, 2026-12-25) routes the controller with no violation in 164 cells and 1688 um2. Against a 100 ns clock with a 5 % derate the setup slack is 76.69 ns at the slow corner and 78.88 ns at the fast one, and the hold slack 0.299 ns and 0.121 ns.
 
 Supply, cable and faults at the pins
 ------------------------------------

@@ -112,8 +112,26 @@ def limit_text(spec):
     return f"{words} {unit}".strip()
 
 
-def table_rows(specs, values, netlist, run):
-    """One list of cells per limit row, in the limits' order."""
+def row_netlists(pairs, specs):
+    """{row: label} from ROW=LABEL pairs, each naming a row of the limits."""
+    names = {spec["name"] for spec in specs}
+    labels = {}
+    for pair in pairs:
+        row, equals, label = pair.partition("=")
+        row, label = row.strip(), label.strip()
+        if not equals or not row or not label:
+            raise DatasheetError(f"--row-netlist {pair!r}: expected ROW=LABEL")
+        if row not in names:
+            raise DatasheetError(f"--row-netlist {pair!r}: the limits have no row {row}")
+        if row in labels:
+            raise DatasheetError(f"--row-netlist {pair!r}: row {row} is labelled twice")
+        labels[row] = label
+    return labels
+
+
+def table_rows(specs, values, netlist, run, labels=None):
+    """One list of cells per limit row, in the limits' order; labels overrides netlist per row."""
+    labels = labels or {}
     names = {spec["name"] for spec in specs}
     measured = {}
     for row, where, value, unit in values:
@@ -138,7 +156,7 @@ def table_rows(specs, values, netlist, run):
         elif status == "not met" and spec.get("out_of_reach"):
             status += " (out of reach)"
         figure = f"{number(value)} {spec.get('unit', '')}".strip()
-        rows.append([name, limit_text(spec), figure, where, status, netlist, run])
+        rows.append([name, limit_text(spec), figure, where, status, labels.get(name, netlist), run])
     return rows
 
 
@@ -169,12 +187,16 @@ def main(argv=None):
     # values.csv labels every row "schematic" even where the run simulates
     # renflo_core from its extracted layout, so the label is given here.
     parser.add_argument("--netlist", default="extracted core", help="netlist label for every row")
+    # Rows whose benches simulate one block alone, or no netlist at all, say so here.
+    parser.add_argument("--row-netlist", action="append", default=[], metavar="ROW=LABEL",
+                        help="netlist label of one row in place of --netlist")
     args = parser.parse_args(argv)
 
     try:
         specs = read_limits(args.config)
         values = read_values(args.values)
-        rows = table_rows(specs, values, args.netlist, args.run)
+        labels = row_netlists(args.row_netlist, specs)
+        rows = table_rows(specs, values, args.netlist, args.run, labels)
     except DatasheetError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

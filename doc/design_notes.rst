@@ -284,6 +284,10 @@ Icarus ahead of a step that ngspice cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the first 30-sample run three samples stopped on "Error: time reversal (A->B) in Icarus Shim VPI!", printed where the controller's outputs switch the search load and the comparator off. ngspice had cut a step that Icarus had already run through, and the shim waits until ngspice catches up. With the reads' steps at 5 us the reversal reached 3.8 us, and with the search's at 1 us 0.75 us, which spans a falling clock edge: ngspice then gives Icarus that edge and the next rising one again, a clock counted twice. An analog pulse as the clock, whose edges are breakpoints, would bound the reversal too, but its 2000 breakpoints a millisecond made a trial search more than five times slower (over 270 s against 45 s for sample 1). The search's steps are now at most 0.4 of a clock period, so a cut step holds at most the one edge that Icarus sees again at the same level, and the bench accepts a reversal shorter than half a period; a search that lasts a clock more or less than its 1792 clocks fails. A read's clock only times its settling phase, so a read accepts a reversal shorter than its 5 us step and checks the code held and the controller idle at the end. Every other line that starts with "Error" still fails the deck.
 
+A planted fault on one core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the trim search, its rows and the DAC fault in signoff/renflo.toml, CI on a clean clone ran the driver's rows in 17 minutes and then the planted faults. signoff gives each fault the run's cores divided by the number of faults, one core among five, and the DAC fault's 30-sample search took 1.4 minutes a sample there, about 42 minutes in all. The search, its two rows and that fault now have a configuration of their own, signoff/renflo_trim.toml, at the same typical corner and with the same samples, whose single fault gets every core.
+
 Trim blocks
 -----------
 

@@ -17,13 +17,13 @@ MIN_ONLY = {"name": "zcm", "min": 20, "unit": "kOhm"}
 BOTH = {"name": "offset_common_mode", "min": -0.5, "max": 0.5, "unit": "V"}
 
 
-def generate(values, config="config.toml"):
+def generate(values, config="config.toml", extra=()):
     with tempfile.TemporaryDirectory() as folder:
         output = pathlib.Path(folder) / "rows.rst"
         run = subprocess.run(
             [sys.executable, "doc/datasheet_table.py", "--values", str(CASES / values),
              "--config", str(CASES / config), "--output", str(output),
-             "--run", "signoff run test, case"],
+             "--run", "signoff run test, case", *extra],
             cwd=ROOT, capture_output=True, text=True, timeout=60, check=False,
         )
         text = output.read_text() if output.exists() else ""
@@ -88,6 +88,24 @@ class Table(unittest.TestCase):
         self.assertEqual(by_name["clip_overrange_swing"][2:5], ["2.35 V", "ff_hot", "not met (out of reach)"])
         self.assertEqual(by_name["noise"][4], "not met (stretch)")
         self.assertEqual(by_name["clip_current"][5:], ["extracted core", "signoff run test, case"])
+
+    def test_row_netlist_labels_one_row(self):
+        run, text = generate("values.csv", extra=["--row-netlist", "zcm=schematic",
+                                                  "--row-netlist", "noise = RTL in Icarus"])
+        self.assertEqual(run.returncode, 0, run.stderr)
+        by_name = {row[0]: row for row in rows_of(text)[1:]}
+        self.assertEqual(by_name["zcm"][5], "schematic")
+        self.assertEqual(by_name["noise"][5], "RTL in Icarus")
+        self.assertEqual(by_name["clip_current"][5], "extracted core")
+
+    def test_row_netlist_garbled_or_unknown_fails(self):
+        for pair in ("zcm", "=schematic", "zcm=", "nosuchrow=schematic"):
+            run, _text = generate("values.csv", extra=["--row-netlist", pair])
+            self.assertNotEqual(run.returncode, 0, pair)
+            self.assertIn("--row-netlist", run.stderr)
+        run, _text = generate("values.csv", extra=["--row-netlist", "zcm=a", "--row-netlist", "zcm=b"])
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("twice", run.stderr)
 
     def test_missing_values_fail(self):
         run, _text = generate("absent.csv")

@@ -63,6 +63,24 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | zcm_real_10hz (own row), 30 samples | at least 20 kOhm | 28.4 to 284 kOhm | | | | | extracted core |
 | clip_overrange_current (own row) | at most 300 uA | 226 uA | 245 uA | 222 uA | 264 uA | 212 uA | extracted core |
 | clip_overrange_swing (own row, out of reach) | at least 3.9 V | 2.57 V | 2.63 V | 2.47 V | 3.00 V | 2.18 V | extracted core |
+| trim_logic, failures of the controller's self-checking bench | at most 0 | 0 | | | | | RTL in Icarus |
+| trim_reset, unknown outputs after reset | at most 0 | 0 | | | | | RTL in Icarus |
+| trim_flow_violations | at most 0 | 0 | | | | | stock flow, sky130hd |
+| trim_setup_slack, worse of slow and fast, 100 ns clock, 5% derate | at least 0 ns | 76.69 ns | | | | | routed controller |
+| trim_hold_slack, worse of slow and fast | at least 0 ns | 0.121 ns | | | | | routed controller |
+| trim_common_mode_light (own row, renflo_trim.toml), 1 MOhm \|\| 100 pF per leg, worst of -40, 27 and 85 C, 30 samples | at most 0.5 V | 0.014 to 0.389 V | | | | | extracted core, trim blocks schematic, controller in Icarus |
+| trim_common_mode_standard (own row, renflo_trim.toml), standard load, 30 samples | at most 0.1 V | 2.5 to 22.4 mV | | | | | the same |
+| startup_vccd_late (own row), VCCD 1 ms after VDD | at most 100 us | 31.6 us | 24.9 us | 22.9 us | 30.8 us | 24.0 us | extracted core |
+| startup_vccd_first (own row), VCCD 1 ms before VDD | at most 100 us | 31.6 us | 24.9 us | 22.9 us | 30.9 us | 24.0 us | extracted core |
+| trim_dac_step (own row), at the preamplifier's input | 25 to 50 uV | 38.4 uV | 34.1 uV | 42.7 uV | 41.4 uV | 35.3 uV | schematic |
+| trim_dac_monotonic (own row), smallest step in mean steps | at least 0.5 | 0.95 | 0.87 | 0.77 | 0.86 | 0.72 | schematic |
+| trim_comp_cap (own row), on the sense node | at most 100 fF | 53.2 fF | 42.1 fF | 64.6 fF | 40.3 fF | 66.7 fF | schematic |
+| trim_comp_decisions (own row), wrong at 1 mV | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| trim_load_resistance (own row), on, per leg | 15 to 25 kOhm | 20.5 kOhm | 22.5 kOhm | 18.3 kOhm | 22.4 kOhm | 18.5 kOhm | schematic |
+| trim_load_leakage_vss and _vdd (own rows), off | at most 1000 pA | 13 pA | 5 pA | 108 pA | 45 pA | 66 pA | schematic |
+| level_up_vccd_absent (own row), output with VCCD absent | at most 0.5 V | 0.034 V | 0.048 V | 0.021 V | 0.048 V | 0.021 V | schematic |
+
+The common-mode trim's search and its two rows come from `signoff run signoff/renflo_trim.toml` (2026-12-25), a configuration of their own at the typical corner, and the controller's and the trim blocks' rows from `signoff run signoff/renflo.toml`. The trim search runs the whole driver in ngspice (the extracted core, the trim blocks on the schematic) with the controller in Icarus through d_cosim at 1 MHz, searches at 27 C with 1 MOhm || 100 pF per leg and reads each of the 30 samples at -40, 27 and 85 C. Untrimmed they read -1.93 to +1.41 V with 1 MOhm per leg. Trimmed they read -389 to +94 mV at -40 C, -210 to -11 mV at 27 C and -212 to +41 mV at 85 C, and within 22.4 mV with the standard load. The codes found run from -21 to +13, and every search takes 1792.5 us. The controller routes through the stock flow in 164 cells and 1688 um2, with 76.69 / 78.88 ns of setup slack and 0.299 / 0.121 ns of hold slack at the slow / fast corner against a 100 ns clock. The other trim block rows (DAC and comparator currents, level shifters) are met at every corner (doc/datasheet_rows.rst). `make trim-records` (runs/trim_search.md) repeats the search with 10 m of cable (1 nF per leg) at 1 MHz and 500 kHz: the same codes, and -383 to +93 mV at -40 C with 1 MOhm.
 
 The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
 
@@ -85,7 +103,7 @@ On a fresh machine:
 ```
 make function    # set-up, then the function bench at tt with its figures
 make layout      # the drawn core, build/gds/renflo_core.gds
-make test        # set-up, the layout, the unit tests, both sign-off runs and the pending list
+make test        # set-up, the layout, the unit tests, the three sign-off runs and the pending list
 ```
 
 Every target that runs a bench draws the core first when build/gds/renflo_core.gds is missing or older than the layout scripts and netlists, and the model benches also compile the Verilog-A model with OpenVAF (`make model`, build/model/renflo.osdi). `make setup` installs make, patch, python3-numpy and python3-matplotlib from Debian where they are missing, and the Makefile runs its Python tools on /usr/bin/python3 and the layout scripts on $PYTHON_EXE (/opt/eda/bin/python3 when unset), which has the klayout module. `make bench BENCH=clip CORNER=ss_cold` runs one bench at one corner. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (`runs/crossings.toml`) and writes runs/crossings.md, outside CI. `make light-load` writes runs/light_load.md. `make records` runs runs/records.toml on the drawn core at the five corners (the clip bench at 8 dB over full scale, a short between the legs, both loops with 10 nF per leg, and supply rejection) and writes runs/records.md. `make layout-plot` redraws doc/renflo_core_layout.png. `make thd-level` runs runs/thd_level.toml on the drawn core at the five corners (THD at -20, -6, 0 and +3 dB of full scale at 1 kHz, and at full scale at 5, 10 and 20 kHz) and writes runs/thd_level.md and runs/thd_level.csv. `make thd-mechanisms` runs runs/thd_mechanisms.toml, copies of the THD bench that each take one mechanism out, on the schematic at the five corners at full scale and 3 dB over, and writes runs/thd_mechanisms.md. `make model-records` runs the model's long records (model/records.toml) and writes model/records.md, model/thd_level.csv and model/thd_frequency.csv (full scale, 20 Hz to 20 kHz). Each of the three takes `JOBS=N` to cap the cores of its run. `make datasheet` regenerates doc/datasheet_rows.rst and the plots in doc/plots/ from the last `signoff run signoff/renflo.toml`, `make light-load`, `make model-records` and `make thd-level`. The THD plots against level and frequency draw the model's curve at a corner only where that sign-off run's model_thd_agreement row is at most 3 dB (for the frequency plot, model_thd_agreement_20k too), and the transistor points of runs/thd_level.csv at the other corners. `make trim-records` runs runs/trim_search.toml, the trim search over the 30 mismatch samples with 10 m of cable (1 nF per leg) at 1 MHz and at 500 kHz, and writes runs/trim_search.md with each sample's code and trimmed common mode, adding the 100 pF search of the last `signoff run signoff/renflo.toml` when build/signoff/renflo holds one (`make trim-record` rewrites the record alone). `.ci/run` sets the kit's defaults, runs `tools/setup.sh` and calls `make test`. `tools/setup.sh` also checks for Icarus Verilog (iverilog, vvp), ngspice's Icarus library (ivlng.so), Yosys, OpenROAD and the stock flow under `$FLOW_HOME`.
@@ -100,7 +118,7 @@ Every target that runs a bench draws the core first when build/gds/renflo_core.g
 | model/ | the Verilog-A model of the driver (renflo.va), the block simulations and fits that give it its parameters (extract.py, fit.py), its command benches (bench.py) and its long records (records.py, records.toml, records.md, thd_level.csv, thd_frequency.csv) |
 | bench/ | plain ngspice testbenches, one per figure prefix of the limits file; the trim search (trim_search.py, the driver in ngspice with the controller in Icarus) and the controller's self-checking Icarus bench (trim_logic.sv, trim_logic.sh) |
 | layout/ | the klayout.db script that draws renflo_core, its device primitives and the picture script |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the three sign-off configurations (the drawn core, the driver, the trim search), the locked limits and the pending list |
 | runs/ | configurations run by hand outside CI (crossings, light loads, records and THD on the drawn core, the THD mechanism study with its testbench copies in runs/thd_mechanisms/, the trim search with cable), their written tables, the generators of the THD tables and the trim record (thd_level.py, thd_mechanisms.py, trim_records.py), and runs/attempts/ with the records of the attempts on the open rows |
 | tools/ | set-up check |
 | tests/faults/ | planted faults, applied by the sign-off run to a copy of the project |

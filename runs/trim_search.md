@@ -6,7 +6,35 @@ The controller searches at 27 C with 1 MOhm per leg to AGND beside the configura
 
 ## 100 pF per leg, 1 MHz clock
 
-No run of this configuration was given when this record was written.
+Bench trim_search, from `signoff run signoff/renflo.toml` of 2026-12-25, with renflo_core extracted from the layout and renflo_bias, renflo_level_down, renflo_level_up, renflo_output, renflo_trim_comp, renflo_trim_dac, renflo_trim_load from their schematics. 30 of 30 samples ran.
+
+| Row | Worst of the samples that ran | Status in the run's table |
+|---|---|---|
+| trim_common_mode_light | 389.3 mV | met on the schematic |
+| trim_common_mode_standard | 22.4 mV | met on the schematic |
+
+Trimmed Vcm - AGND, in mV, with the code found at 27 C held:
+
+| Load per leg | Temperature | Worst | Sample | Least | Greatest | Sigma |
+|---|---|---|---|---|---|---|
+| 1 MOhm | -40 C | -389.3 | 15 | -389.3 | 94.3 | 83.0 |
+| 1 MOhm | 27 C | -210.2 | 15 | -210.2 | -11.4 | 40.9 |
+| 1 MOhm | 85 C | -211.8 | 29 | -211.8 | 41.2 | 46.8 |
+| 20 kOhm | -40 C | -22.4 | 18 | -22.4 | 15.1 | 8.9 |
+| 20 kOhm | 27 C | -17.3 | 11 | -17.3 | -2.0 | 4.3 |
+| 20 kOhm | 85 C | -15.9 | 11 | -15.9 | 6.5 | 5.6 |
+
+Codes found, with the number of samples at each: -21 (1), -20 (1), -12 (1), -10 (1), -9 (2), -8 (3), -5 (3), -4 (2), -3 (2), -2 (1), -1 (2), 1 (2), 2 (1), 3 (1), 4 (1), 5 (2), 9 (1), 11 (1), 12 (1), 13 (1). The search took 1792.5 us in every sample. Untrimmed, averaged over the 19 us before the search starts, the common mode was -1927.3 to 1414.9 mV.
+
+The five samples with the largest offset, by abs(code) and then by the untrimmed common mode (mV):
+
+| Sample | Code | Untrimmed | 1 MOhm, -40 C | 1 MOhm, 27 C | 1 MOhm, 85 C | 20 kOhm, -40 C | 20 kOhm, 27 C | 20 kOhm, 85 C |
+|---|---|---|---|---|---|---|---|---|
+| 3 | -21 | 798.7 | -24.2 | -18.9 | -18.8 | -5.3 | -4.0 | -3.9 |
+| 13 | -20 | 632.0 | -30.2 | -69.7 | -100.6 | -5.0 | -11.1 | -15.6 |
+| 23 | 13 | -941.0 | -48.2 | -11.6 | 15.4 | -10.4 | -2.4 | 2.9 |
+| 4 | 12 | -1207.9 | -94.7 | -15.4 | 41.2 | -16.9 | -2.6 | 6.5 |
+| 14 | -12 | 681.2 | -10.4 | -44.1 | -68.2 | -2.3 | -9.3 | -13.8 |
 
 ## 10 m of cable (1 nF per leg), 1 MHz clock
 
