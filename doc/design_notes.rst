@@ -288,6 +288,10 @@ A planted fault on one core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the trim search, its rows and the DAC fault in signoff/renflo.toml, CI on a clean clone ran the driver's rows in 17 minutes and then the planted faults. signoff gives each fault the run's cores divided by the number of faults, one core among five, and the DAC fault's 30-sample search took 1.4 minutes a sample there, about 42 minutes in all. The search, its two rows and that fault now have a configuration of their own, signoff/renflo_trim.toml, at the same typical corner and with the same samples, whose single fault gets every core.
 
+A planted fault that no longer applied
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When the core brought out its pin-side sense node for the trim, the node SNSO became the port SENSE, and the patch of the planted fault c3_stage_side no longer applied: the sign-off run on a clean clone reported the fault as an error. The patch now moves C3 from SENSE to SNSS, and ``signoff sim signoff/renflo.toml loop --corner tt`` on a patched copy reads a common-mode margin of 6.4 deg.
+
 Trim blocks
 -----------
 

@@ -6,7 +6,7 @@ The controller searches at 27 C with 1 MOhm per leg to AGND beside the configura
 
 ## 100 pF per leg, 1 MHz clock
 
-Bench trim_search, from `signoff run signoff/renflo.toml` of 2026-12-25, with renflo_core extracted from the layout and renflo_bias, renflo_level_down, renflo_level_up, renflo_output, renflo_trim_comp, renflo_trim_dac, renflo_trim_load from their schematics. 30 of 30 samples ran.
+Bench trim_search, from `signoff run signoff/renflo_trim.toml` of 2026-12-25, with renflo_core extracted from the layout and renflo_bias, renflo_level_down, renflo_level_up, renflo_output, renflo_trim_comp, renflo_trim_dac, renflo_trim_load from their schematics. 30 of 30 samples ran.
 
 | Row | Worst of the samples that ran | Status in the run's table |
 |---|---|---|
