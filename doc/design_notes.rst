@@ -270,7 +270,7 @@ The DAC testbench put ammeters between TRIMA and a node ``trima``, which ngspice
 
 The model's decks and the VCCD supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file. The drawn core's configuration met the same error in CI on a clean clone: its locked corners set no ``vccd``, so the clip row gave no value. That configuration now includes bench/vccd_nominal.spice, which sets VCCD to 1.8 V; its clip bench ties the trim pins low, and the row reads 140.8 uA at tt as before.
+The testbenches' supply file gained VCCD, and the model's clip deck stopped on an undefined ``vccd``. The model leaves the trim pins open, so model/bench.py only sets the parameter for the supply file. In CI on a clean clone the model benches model_agreement and model_thd stopped on "unknown subckt" for renflo_level_up: their transistor decks build the top cell, which now holds the trim, but their cell lists named only the bias, core and output cells, so the sign-off netlist lacked the trim's blocks. The three model benches now list the trim cells too, and model_agreement and model_thd read at tt what they read before (137.3 against 140.8 uA; 0, 0.26 and 0.98 dB). In the CI run before that, the drawn core's configuration met the VCCD error: its locked corners set no ``vccd``, so the clip row gave no value. That configuration now includes bench/vccd_nominal.spice, which sets VCCD to 1.8 V; its clip bench ties the trim pins low, and the row reads 140.8 uA at tt as before.
 
 A written code that the driver did not follow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
