@@ -1,7 +1,7 @@
 Renflo startup: idle outputs after a 20 us supply ramp
 .include netlist/renflo.spice
 
-* ramped supplies and references
+* ramped supplies
 * The 1.8 V logic supply may come up well after VDD or well before it, which
 * vccd_delay sets (negative for VCCD first). Until VCCD is up the trim pins read low.
 .param vccd_delay=0
@@ -15,8 +15,12 @@ vccd VCCD 0 pwl(0 0 {vccd_start+1n} 0 {vccd_start+20u} {vccd})
 eagnd agnd_ref 0 VDD 0 0.5
 ragnd agnd_ref AGND 10
 cagnd AGND VSS 1u
+
+* IREF reference
+* A reference on the same supply gives no current until VDD rises, so IREF
+* scales with the ramp and reaches 10 uA only at its end.
 vrefsupply ref_supply 0 pwl(0 0 {vdd_start+1n} 0 {vdd_start+20u} {vdd})
-iref ref_supply IREF 10u
+giref ref_supply IREF ref_supply 0 {10u/vdd}
 rref ref_supply IREF 10meg
 
 * idle source

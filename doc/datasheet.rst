@@ -1,7 +1,7 @@
 Renflo datasheet
 ================
 
-Renflo is a balanced, floating line-output driver for 5 V sensor chips on SKY130, built from the g5v0d10v5 devices. It takes a single-ended signal around AGND and drives OUTP and OUTN differentially with a gain of 2. Like a line transformer, it forces the two output currents to be equal and opposite, so the output floats with the receiver's ground. A receiver that grounds one leg sees no current spike when the other leg clips.
+Renflo is a balanced, floating line-output driver for 5 V sensor chips on SKY130, built from the g5v0d10v5 devices. It takes a single-ended signal around AGND and drives OUTP and OUTN differentially with a gain of 2. Like a line transformer, it forces the two output currents to be equal and opposite, so the output common mode follows the loads' return, which is AGND in normal use. A receiver that grounds one leg sees no current spike when the other leg clips.
 
 Two loops share one pair of Miller integrators. The differential loop (Gm1 with Rin and Rf) sets Vod = 2 Vemf. The common-mode loop (Gm2) senses the summed drop across the two 50 ohm build-out resistors and integrates it to zero. The technique follows G. K. Hebert, "An Improved Balanced, Floating Output Driver IC", sections 3.1 and 3.2.
 
@@ -102,7 +102,9 @@ offset                        Differential output offset, untrimmed
 zcm                           Common-mode output impedance at 1 kHz, both legs driven together
 pm_differential               Phase margin of the differential loop, standard load
 pm_common_mode                Phase margin of the common-mode loop, standard load
-startup                       Time from the supply reaching 90% of its ramp until the outputs settle
+startup                       Time from the supply reaching 90% of its ramp until Vod stays within 10 mV
+                              and the output common mode within 0.5 V of AGND, with IREF rising with the
+                              supply. Both outputs first rise to VDD together.
 thd                           THD at 1 kHz, 4 Vpp differential, standard load
 iq                            Quiescent supply current, tt at 5.0 V
 noise                         Differential output noise at 1 kHz from .noise (stretch row, gates nothing)
@@ -182,7 +184,7 @@ Load per leg         Output common mode        Within 0.5 V
 1 MOhm || 100 pF     -2.50 to +2.50 V          no
 ===================  ========================  ============
 
-Untrimmed, the output common mode stays within 0.5 V of AGND over mismatch only down to 20 kOhm per leg, and with 200 kOhm a sample reaches a rail. The common-mode trim below anchors it with lighter loads.
+Untrimmed, the output common mode stays within 0.5 V of AGND over the 30 samples only down to 20 kOhm per leg, and with 200 kOhm a sample reaches a rail. A die beyond those samples can sit outside the window with the standard load too. The sense preamplifier's NMOS pair then holds it there, with less common-mode margin, until it is trimmed. The common-mode trim below anchors the output common mode with lighter loads.
 
 Common-mode trim
 ----------------
@@ -355,7 +357,7 @@ Noise
    The differential output noise at 1 kHz reads 223 to 316 nV/rtHz over the corners against the stretch goal of 60 nV/rtHz. Flicker noise of Gm1's folding sources dominates, and the feedback resistors alone exceed the goal. The stretch row gates nothing.
 
 Light loads
-   Untrimmed, the output common mode stays within 0.5 V of AGND over mismatch only with 20 kOhm or less per leg (schematic, ``make light-load``). Trimmed at 27 C, 1 MOhm || 100 pF per leg reads -389 to +94 mV at -40 C over the 30 samples, within the 0.5 V goal but with little room (trim_search bench). A search with a leg grounded or a load that doesn't return to AGND finds a wrong code: store the code found at test and load it at power-up.
+   Untrimmed, the output common mode stays within 0.5 V of AGND over the 30 samples only with 20 kOhm or less per leg (schematic, ``make light-load``). A die beyond those samples can sit outside the window with the standard load too, held by the sense preamplifier's NMOS pair with less common-mode margin, until it is trimmed. Trimmed at 27 C, 1 MOhm || 100 pF per leg reads -389 to +94 mV at -40 C over the 30 samples, within the 0.5 V goal but with little room (trim_search bench). A search with a leg grounded or a load that doesn't return to AGND finds a wrong code: store the code found at test and load it at power-up.
 
 Writing the trim code
    With 1 MOhm per leg the driver can hold a second operating point with the sense preamplifier's NMOS pair in charge. When a code was written with nothing after it, one sample of 30 stayed at +1.12 V. The controller therefore runs 512 clocks with the search load on after each write, and the driver then settles to the code's common mode in every sample. Logic that drives TRIM5..0 directly should do the same: TRIM_EN high for 0.5 ms after a code changes, TRIM_CLK low.
@@ -365,6 +367,9 @@ Trim blocks
 
 Grounded leg with a light or heavy live load
    With a receiver that grounds OUTN, the common-mode loop holds 56 deg or more with 5 kOhm and 20 kOhm on OUTP at every corner. With OUTP clipped its gain follows OUTP's load current, and the margin reads 35.3 to 38.9 deg with 1 MOhm at tt and the cold corners, and 50.0 to 52.1 deg with 100 kOhm at tt and the ff corners. With OUTP 1 V above VSS it reads 32.3 deg with 100 kOhm at ss_cold_high. The project's own limit is 55 deg. The clip current with OUTN grounded stays within its limit (131 to 164 uA with the standard load).
+
+Loads not returned to AGND
+   The output common mode follows the loads' return. With OUTN grounded at VSS, OUTP swings only into a load returned to AGND, and it falls short of its full-scale peak there, more so with light loads. A load returned to VSS, as an unbalanced receiver grounded at the chip's ground has it, holds OUTP near VSS, so such a receiver gets no signal. Its return current would have to flow into the grounded OUTN, and the common-mode loop keeps the two pin currents equal. A receiver whose ground sits well above AGND lifts the output common mode with it. The sense preamplifier's NMOS pair then carries the loop, and the common-mode margin falls below 55 deg.
 
 Over-range input with a grounded leg
    With OUTN grounded and a 2 V peak input (6 dB over full scale), OUTP peaks at only 2.18 to 3.00 V against the own goal of 3.9 V. The common-mode current stays at 212 to 264 uA, within 300 uA. At 8 dB over full scale it reaches 307 uA at ss_cold_high (``make records``).

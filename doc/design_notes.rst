@@ -307,3 +307,10 @@ Overload recovery
 ~~~~~~~~~~~~~~~~~
 With the 1 MOhm source resistors the preamplifier needs more than a microsecond to recover after 0.4 V at its input, and a 1 mV decision 1 us after such an overload came out wrong. In the search the sense node moves with the common-mode loop's tens of microseconds and each trial settles for 256 clocks, so the bench now gives the 1 mV decision after an overload 3.5 us, and every corner decides it right.
 
+
+Start-up testbench
+------------------
+
+A reference current that flowed before the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The startup testbench fed IREF from an ideal 10 uA source hung from a node that ramps with VDD. An ideal source forces its current into IREF while VDD is still 0 V, so the bias was already running when the supply ramped, and the startup row read 23.0 to 31.7 us. A reference on the same supply can't do that. IREF now scales with the ramp, from zero at 0 V to 10 uA at its end. Both outputs first rise to VDD together and stay within 0.1 V of it for 37 us at tt and 42 us at ss_cold after the supply's 90 % point (plain ngspice copies of the testbench with the sign-off start-up file), then come down to AGND. The startup row now reads 55.1 to 75.8 us over the corners on the extracted core (``signoff sim signoff/renflo.toml startup``), still within its 100 us, and startup_vccd_late and startup_vccd_first read the same within 0.1 us.

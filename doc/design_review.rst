@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An NMOS Gm2 input has no headroom with the taps at VSS at ss_cold
      - medium
      - PMOS input pairs for Gm1 and the Gm2 preamplifier, level shift toward AGND
-     - clip bench at ss_cold and ss_cold_high, 151 and 164 uA, and at the crossings of runs/crossings.toml (schematic), at most 176 uA
+     - clip bench at ss_cold and ss_cold_high, 151 and 164 uA, and at the crossings of runs/crossings.toml (schematic), at most 155 uA
    * - R6
      - The start-up settle exceeds 100 us at ss_cold
      - medium
      - integrating path with C3 near 3 MHz
-     - startup bench, 23.0 to 31.7 us
+     - startup bench with IREF rising with the supply, 55.1 to 75.8 us; own rows startup_vccd_late and startup_vccd_first, 55.1 to 75.8 us
    * - R7
      - The noise budget left out flicker noise
      - low
@@ -163,5 +163,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - every target that runs a bench builds the layout first, and the model benches build the model
      - ``make function`` in a fresh clone
+   * - R33
+     - The startup testbench forced 10 uA into IREF at 0 V of VDD, so the bias ran before the supply
+     - medium
+     - IREF rises from zero with the supply
+     - the three startup rows (R6)
 
 The review also found the gain budget with the 100 ohm source, the quiescent current, the differential loop, the Gm1 input range, the output swing and the class-AB levels sound. The gain bench reads 6.006 to 6.013 dB and iq 1.23 mA on the extracted core.

@@ -1,6 +1,6 @@
 # Renflo
 
-Renflo is a balanced, floating line-output driver IP for 5 V sensor chips on SKY130, built with the g5v0d10v5 devices for 4.5 to 5.5 V and -40 to 85 C. It takes a single-ended signal around half the supply and drives OUTP and OUTN differentially with a gain of 2. Like a transformer, it forces the two output currents to be equal and opposite, so the output floats with the receiver's ground. A receiver that grounds one leg while the other clips sees no current spike.
+Renflo is a balanced, floating line-output driver IP for 5 V sensor chips on SKY130, built with the g5v0d10v5 devices for 4.5 to 5.5 V and -40 to 85 C. It takes a single-ended signal around half the supply and drives OUTP and OUTN differentially with a gain of 2. Like a transformer, it forces the two output currents to be equal and opposite, so the output common mode follows the loads' return, which is AGND in normal use. A receiver that grounds one leg while the other clips sees no current spike.
 
 Two loops share one pair of Miller integrators. The differential loop (Gm1 with Rin and Rf) sets Vod = 2 Vemf. The common-mode loop (Gm2) senses the summed drop across the two 50 ohm build-out resistors and integrates it to zero, injecting equal currents at Gm1's folding nodes. The technique follows G. K. Hebert, "An Improved Balanced, Floating Output Driver IC" (sections 3.1 and 3.2).
 
@@ -44,7 +44,7 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | zcm_mismatch, 30 samples | at least 20 kOhm | 26.3 to 66.3 kOhm | | | | | extracted core |
 | pm_differential | at least 55 deg | 89.3 deg | 88.8 deg | 88.5 deg | 88.5 deg | 88.6 deg | extracted core |
 | pm_common_mode | at least 55 deg | 102 deg | 92.4 deg | 114 deg | 92.7 deg | 114 deg | extracted core |
-| startup | at most 100 us | 31.7 us | 25.1 us | 23.0 us | 31.1 us | 24.1 us | extracted core |
+| startup, IREF rising with the supply | at most 100 us | 68.7 us | 75.8 us | 55.1 us | 70.9 us | 61.0 us | extracted core |
 | thd | at most -70 dB | -110 dB | -100 dB | -110 dB | -99.5 dB | -106 dB | extracted core |
 | iq | at most 2.0 mA | 1.23 mA | | | | | extracted core |
 | model_clip, 20 ms record | at most 300 uA | 137 uA | 147 uA | 136 uA | 160 uA | 128 uA | model, parameters from the extracted core |
@@ -70,8 +70,8 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 | trim_hold_slack, worse of slow and fast | at least 0 ns | 0.121 ns | | | | | routed controller |
 | trim_common_mode_light (own row, renflo_trim.toml), 1 MOhm \|\| 100 pF per leg, worst of -40, 27 and 85 C, 30 samples | at most 0.5 V | 0.014 to 0.389 V | | | | | extracted core, trim blocks schematic, controller in Icarus |
 | trim_common_mode_standard (own row, renflo_trim.toml), standard load, 30 samples | at most 0.1 V | 2.5 to 22.4 mV | | | | | the same |
-| startup_vccd_late (own row), VCCD 1 ms after VDD | at most 100 us | 31.6 us | 24.9 us | 22.9 us | 30.8 us | 24.0 us | extracted core |
-| startup_vccd_first (own row), VCCD 1 ms before VDD | at most 100 us | 31.6 us | 24.9 us | 22.9 us | 30.9 us | 24.0 us | extracted core |
+| startup_vccd_late (own row), VCCD 1 ms after VDD | at most 100 us | 68.7 us | 75.8 us | 55.1 us | 70.8 us | 61.0 us | extracted core |
+| startup_vccd_first (own row), VCCD 1 ms before VDD | at most 100 us | 68.7 us | 75.8 us | 55.1 us | 70.8 us | 61.0 us | extracted core |
 | trim_dac_step (own row), at the preamplifier's input | 25 to 50 uV | 38.4 uV | 34.1 uV | 42.7 uV | 41.4 uV | 35.3 uV | schematic |
 | trim_dac_monotonic (own row), smallest step in mean steps | at least 0.5 | 0.95 | 0.87 | 0.77 | 0.86 | 0.72 | schematic |
 | trim_comp_cap (own row), on the sense node | at most 100 fF | 53.2 fF | 42.1 fF | 64.6 fF | 40.3 fF | 66.7 fF | schematic |
@@ -82,7 +82,7 @@ Figures from `signoff run signoff/renflo.toml` at the five locked corners: tt (5
 
 The common-mode trim's search and its two rows come from `signoff run signoff/renflo_trim.toml` (2026-12-25), a configuration of their own at the typical corner, and the controller's and the trim blocks' rows from `signoff run signoff/renflo.toml`. The trim search runs the whole driver in ngspice (the extracted core, the trim blocks on the schematic) with the controller in Icarus through d_cosim at 1 MHz, searches at 27 C with 1 MOhm || 100 pF per leg and reads each of the 30 samples at -40, 27 and 85 C. Untrimmed they read -1.93 to +1.41 V with 1 MOhm per leg. Trimmed they read -389 to +94 mV at -40 C, -210 to -11 mV at 27 C and -212 to +41 mV at 85 C, and within 22.4 mV with the standard load. The codes found run from -21 to +13, and every search takes 1792.5 us. The controller routes through the stock flow in 164 cells and 1688 um2, with 76.69 / 78.88 ns of setup slack and 0.299 / 0.121 ns of hold slack at the slow / fast corner against a 100 ns clock. The other trim block rows (DAC and comparator currents, level shifters) are met at every corner (doc/datasheet_rows.rst). `make trim-records` (runs/trim_search.md) repeats the search with 10 m of cable (1 nF per leg) at 1 MHz and 500 kHz: the same codes, and -383 to +93 mV at -40 C with 1 MOhm.
 
-The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the output common mode within 0.5 V over mismatch down to 20 kOhm per leg only.
+The drawn core is 730.8 x 617.3 um (0.451 mm2) and passes DRC (KLayout and Magic) and LVS (netgen) in `signoff run signoff/renflo_core.toml`. Outside CI, `make crossings` (runs/crossings.md, schematic) finds the locked rows held at the four crossings of the passives against the transistors, and `make light-load` (runs/light_load.md, schematic) finds the untrimmed output common mode within 0.5 V over the 30 samples down to 20 kOhm per leg only. A die beyond those samples can sit outside the window with the standard load too, held there by the sense preamplifier's NMOS pair with less common-mode margin, until it is trimmed.
 
 The model's clip figure against the transistors', at 3 ms on the clip bench, is 137.3 / 146.5 / 136.3 / 159.5 / 128.3 uA on the model against 140.8 / 150.7 / 139.6 / 164.2 / 131.3 uA on the extracted core (tt, ss_cold, ff_hot, ss_cold_high, ff_hot_low; model_agreement bench), within the agreement limit at every corner. Under the planted fault gm2_tail the model's clip record reads 27 to 37 mA. The model also carries what sets the THD (doc/design_notes.rst, "What sets the THD"), and its THD is within 1 dB of the transistors' at full scale, 3 dB over it and 20 kHz at every corner (model_thd bench): -110.2 / -100.3 / -109.0 / -99.5 / -105.6 dB on the model against -110.3 / -100.2 / -109.5 / -99.5 / -106.2 dB at 1 kHz and full scale, -79.5 / -74.2 / -81.5 / -73.7 / -79.4 dB against -80.4 / -74.2 / -82.1 / -73.8 / -79.7 dB at 20 kHz. `make model-records` writes model/records.md: the 20 ms clip records with OUT- at VSS (128.3 to 159.6 uA) and at AGND (19.4 to 24.1 uA), THD against level from -40 to +3 dB of full scale, and THD at full scale from 20 Hz to 20 kHz, on the model. At -20 and -6 dB and at 5 and 10 kHz it agrees with the transistor runs of `make thd-level` (runs/thd_level.md, extracted core) within 0.4 dB. `make thd-mechanisms` (runs/thd_mechanisms.md, schematic) takes the mechanisms out one at a time: H2 comes from the input common mode on Gm1's input pair, H3 from the output legs and the gate clamps. `make records` writes runs/records.md (extracted core, five corners): supply rejection of 89.7 to 103.1 dB at 1 kHz with the output common mode following the supply at -20.4 to -37.3 dB, 8.5 to 17.8 mA in a short between the legs, 250 to 307 uA of clip current at 8 dB over full scale, and at 10 nF per leg 71.3 to 79.5 deg differential and 52.8 to 56.4 deg common-mode margin. The datasheet is doc/datasheet.rst.
 
