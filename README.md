@@ -92,7 +92,7 @@ Three own rows stay unmet after their recorded attempts (runs/attempts/, doc/des
 
 The project needs the `signoff` command, which is installed on the machine with ngspice and the SKY130 kit under `$PDK_ROOT`. It runs every bench at every corner and holds each figure to the locked limits in `signoff/renflo.limits.toml` and `signoff/renflo_core.limits.toml`, unchanged copies of the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-`signoff run` on each configuration (2026-12-25, from a clean clone by `.ci/run` in 31 minutes on 8 cores): renflo_core ends in SIGNOFF PASS, and so does renflo_trim, the trim search over the 30 mismatch samples, whose planted fault trim_dac_sign (a DAC bit wired with the wrong sign) is caught by trim_common_mode_light. renflo ends in SIGNOFF OPEN: every locked row of the driver is met at the five corners and over the mismatch run, with the trim pins low in every bench, and so are the model's three THD agreement rows, the five rows of the trim controller (its Icarus bench, its reset test and the stock flow) and the trim blocks' own rows. Its four planted faults are caught: gm2_tail by model_clip, c3_stage_side by pm_common_mode, model_common_mode_reference (the model's common mode taken from VSS) by model_thd_agreement, and trim_logic_sense (a controller bit kept on the wrong comparator sense) by trim_logic. The open items are the receiver rows, which are not built yet, the three out-of-reach own rows, the noise stretch row and the sign-off table's netlist label. A `--release` run stays closed while the receiver rows are open.
+`signoff run` on each configuration (2026-12-26, from a clean clone by `.ci/run` in 86 minutes on 8 cores): renflo_core ends in SIGNOFF PASS, and so does renflo_trim, the trim search over the 30 mismatch samples, whose planted fault trim_dac_sign (a DAC bit wired with the wrong sign) is caught by trim_common_mode_light. renflo ends in SIGNOFF OPEN: every locked row of the driver is met at the five corners and over the mismatch run, with the trim pins low in every bench, and so are the model's three THD agreement rows, the five rows of the trim controller (its Icarus bench, its reset test and the stock flow) and the trim blocks' own rows. Its four planted faults are caught: gm2_tail by model_clip, c3_stage_side by pm_common_mode, model_common_mode_reference (the model's common mode taken from VSS) by model_thd_agreement, and trim_logic_sense (a controller bit kept on the wrong comparator sense) by trim_logic. The open items are the receiver rows, which are not built yet, the three out-of-reach own rows, the noise stretch row, the sign-off table's netlist label, and the review cases R30 and R32, which wait for the core's second pass. A `--release` run stays closed while the receiver rows are open.
 
 While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`; `signoff run signoff/renflo_core.toml` judges the drawn core alone.
 
