@@ -307,7 +307,6 @@ Overload recovery
 ~~~~~~~~~~~~~~~~~
 With the 1 MOhm source resistors the preamplifier needs more than a microsecond to recover after 0.4 V at its input, and a 1 mV decision 1 us after such an overload came out wrong. In the search the sense node moves with the common-mode loop's tens of microseconds and each trial settles for 256 clocks, so the bench now gives the 1 mV decision after an overload 3.5 us, and every corner decides it right.
 
-
 Start-up testbench
 ------------------
 

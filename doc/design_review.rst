@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The start-up settle exceeds 100 us at ss_cold
      - medium
      - integrating path with C3 near 3 MHz
-     - startup bench with IREF rising with the supply, 55.1 to 75.8 us; own rows startup_vccd_late and startup_vccd_first, 55.1 to 75.8 us
+     - startup bench with IREF rising with the supply and own rows startup_vccd_late and startup_vccd_first, 55.1 to 75.8 us
    * - R7
      - The noise budget left out flicker noise
      - low
